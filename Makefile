@@ -1,0 +1,51 @@
+# gait-cells build
+
+SHELL := bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+CONFIG := signoff/delay_cell.toml
+
+LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+SCHEMATICS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
+LIBRARY := $(wildcard lib/*.tcl)
+
+.PHONY: all layouts netlists signoff check test-lib clean
+
+all: layouts netlists signoff
+
+layouts: $(LAYOUTS:%=build/gds/%.gds)
+
+netlists: $(SCHEMATICS:%=build/xschem/%.spice)
+
+# Draw one cell; the script exits non-zero on any error
+build/gds/%.gds: layout/%.tcl $(LIBRARY)
+	@mkdir -p build/gds build/log
+	LAYOUT_OUT=build/gds $(MAGIC) $< > build/log/layout_$*.log 2>&1 || { cat build/log/layout_$*.log; exit 1; }
+	@test -s $@ || { echo "layout $*: no GDS written"; exit 1; }
+	@grep "^layout $*:" build/log/layout_$*.log
+
+build/xschem/%.spice: xschem/%.sch xschem/netlist.sh
+	bash xschem/netlist.sh $* build/xschem
+
+# Run the whole sign-off and print its wall time
+define run_signoff
+	@start=$$(date +%s); status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "signoff run wall time: $$(( $$(date +%s) - start )) s"; exit $$status
+endef
+
+signoff: layouts netlists
+	$(run_signoff)
+
+check: layouts netlists
+	$(MAKE) test-lib
+	$(run_signoff)
+
+test-lib:
+	@mkdir -p build/tests
+	MAGICRC=$(MAGICRC) $(MAGIC) tests/test_lib.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,6 @@
+# Layout library
+
+set lib_dir [file dirname [file normalize [info script]]]
+foreach part {rules params draw mos ring primitives top} {
+    source [file join $lib_dir $part.tcl]
+}

@@ -1,0 +1,134 @@
+# Transistor core
+
+# The core is drawn with the diffusion's lower left corner at 0 0, gates
+# vertical and the gate bar on top. Callers mirror it for a bar below.
+
+namespace eval mos {
+    # Source or drain extension past the outer gates, and the space between gates
+    proc end_extension {} {
+        expr {[rules::nm Cnt.c] + [rules::nm Cnt.a] + [rules::nm Cnt.f]}
+    }
+
+    proc gate_space {} {
+        expr {2 * [rules::nm Cnt.f] + [rules::nm Cnt.a]}
+    }
+
+    # Centre of diffusion column c, counted from the left
+    proc column_x {l c} {
+        set pitch [expr {$l + [gate_space]}]
+        if {$c == 0} {
+            return [expr {[rules::nm Cnt.c] + [rules::nm Cnt.a] / 2}]
+        }
+        expr {[end_extension] + ($c - 1) * $pitch + $l + [rules::nm Cnt.f] + [rules::nm Cnt.a] / 2}
+    }
+
+    proc gate_x {l i} {
+        expr {[end_extension] + $i * ($l + [gate_space])}
+    }
+
+    proc diffusion_length {l fingers} {
+        expr {2 * [end_extension] + $fingers * $l + ($fingers - 1) * [gate_space]}
+    }
+
+    # Height of the gate bar's contact row above the diffusion
+    proc bar_contact_y {w} {
+        expr {$w + [rules::nm Gat.c] + [rules::nm Cnt.d]}
+    }
+
+    # Draw a core: type n or p, sizes in nm. Returns a dict:
+    #   shapes     shape list
+    #   keepout    box that a guard ring must stay outside
+    #   columns    x of each diffusion column
+    #   strips     Metal1 box of each column
+    #   gate_y     y of the gate bar's Metal1 centre line
+    #   gate_m1    Metal1 box of the gate bar
+    # via_columns lists the columns that get a Via1 at their top end, and
+    # gate_via the x of a Via1 on the gate bar ({} for none).
+    proc core {type w l fingers via_columns gate_via} {
+        set diffusion [expr {$type eq "n" ? "ndiff" : "pdiff"}]
+        set contact [expr {$type eq "n" ? "ndiffc" : "pdiffc"}]
+        set length [diffusion_length $l $fingers]
+        set shapes [list [draw::rect $diffusion 0 0 $length $w]]
+
+        # gates and their bar
+        set cnt [rules::nm Cnt.a]
+        set bar_y0 [expr {$w + [rules::nm Gat.c]}]
+        set contact_y [bar_contact_y $w]
+        set bar_y1 [expr {$contact_y + $cnt + [rules::nm Cnt.d]}]
+        set bar_x0 {}
+        set bar_x1 {}
+        set gate_contacts {}
+        for {set i 0} {$i < $fingers} {incr i} {
+            set x0 [gate_x $l $i]
+            set x1 [expr {$x0 + $l}]
+            lappend shapes [draw::rect poly $x0 [expr {-[rules::nm Gat.c]}] $x1 $bar_y0]
+            set centre [draw::snap [expr {$x0 + $l / 2.0}]]
+            set cx0 [expr {$centre - $cnt / 2}]
+            lappend gate_contacts [draw::rect polycont $cx0 $contact_y [expr {$cx0 + $cnt}] [expr {$contact_y + $cnt}]]
+            set left [expr {min($x0, $cx0 - [rules::nm Cnt.d])}]
+            set right [expr {max($x1, $cx0 + $cnt + [rules::nm Cnt.d])}]
+            set bar_x0 [expr {$bar_x0 eq {} ? $left : min($bar_x0, $left)}]
+            set bar_x1 [expr {$bar_x1 eq {} ? $right : max($bar_x1, $right)}]
+        }
+        lappend shapes [draw::rect poly $bar_x0 $bar_y0 $bar_x1 $bar_y1]
+        lappend shapes {*}$gate_contacts
+
+        # gate bar Metal1, wide enough for a Via1
+        set gate_y [expr {$contact_y + $cnt / 2}]
+        set half_m1 [expr {[rules::nm V1.a] / 2 + [rules::nm V1.c]}]
+        set gate_x0 [expr {[lindex $gate_contacts 0 1] - [rules::nm M1.c1]}]
+        set gate_x1 [expr {[lindex $gate_contacts end 3] + [rules::nm M1.c1]}]
+        if {$gate_via ne {}} {
+            set reach [expr {[rules::nm V1.a] / 2 + [rules::nm V1.c1]}]
+            set gate_x0 [expr {min($gate_x0, $gate_via - $reach)}]
+            set gate_x1 [expr {max($gate_x1, $gate_via + $reach)}]
+        }
+        set gate_m1 [list $gate_x0 [expr {$gate_y - $half_m1}] $gate_x1 [expr {$gate_y + $half_m1}]]
+        set min_area [expr {[rules::value M1.d] * 1e6}]
+        set gate_width [expr {$gate_x1 - $gate_x0}]
+        if {$gate_width * 2 * $half_m1 < $min_area} {
+            set gate_x1 [expr {$gate_x0 + int(ceil($min_area / (2.0 * $half_m1) / 5.0)) * 5}]
+            lset gate_m1 2 $gate_x1
+        }
+        lappend shapes [draw::rect m1 {*}$gate_m1]
+        if {$gate_via ne {}} {
+            lappend shapes {*}[draw::via1 $gate_via $gate_y x y]
+        }
+
+        # source and drain columns
+        set columns {}
+        set strips {}
+        set strip_half [expr {[rules::nm V1.a] / 2 + [rules::nm V1.c]}]
+        set min_strip [expr {int(ceil($min_area / (2.0 * $strip_half) / 5.0)) * 5}]
+        for {set c 0} {$c <= $fingers} {incr c} {
+            set x [column_x $l $c]
+            lappend columns $x
+            set row [draw::contact_row $contact y [rules::nm Cnt.c] [expr {$w - [rules::nm Cnt.c]}] [expr {$x - $cnt / 2}]]
+            if {![llength $row]} {
+                error "no contact fits a width of $w nm"
+            }
+            lappend shapes {*}$row
+            set top [expr {[lindex $row end 4] + [rules::nm M1.c1]}]
+            set bottom [expr {min([lindex $row 0 2] - [rules::nm M1.c1], $top - $min_strip)}]
+            set strip [list [expr {$x - $strip_half}] $bottom [expr {$x + $strip_half}] $top]
+            lappend strips $strip
+            lappend shapes [draw::rect m1 {*}$strip]
+            if {$c in $via_columns} {
+                set via_y [expr {$top - [rules::nm V1.c1] - [rules::nm V1.a] / 2}]
+                lappend shapes {*}[draw::via1 $x $via_y y y]
+            }
+        }
+
+        # keep-out for a guard ring: implant spacing around diffusion and gates,
+        # poly spacing, and wide Metal1 spacing
+        set implant [expr {[rules::nm pSD.j] + $rules::tap_implant * 1000}]
+        set side [expr {[rules::nm pSD.d] + $rules::tap_implant * 1000}]
+        set keepout [list [expr {-$side}] [expr {-$implant}] [expr {$length + $side}] [expr {$w + $implant}]]
+        set keepout [draw::union $keepout [draw::grow [draw::bbox $shapes poly] [rules::nm Gat.d]]]
+        set keepout [draw::union $keepout [draw::grow [draw::bbox $shapes m1] [rules::nm M1.e]]]
+        set keepout [lmap v $keepout {expr {int(round($v))}}]
+
+        dict create shapes $shapes keepout $keepout columns $columns strips $strips \
+            gate_y $gate_y gate_m1 $gate_m1 length $length
+    }
+}

@@ -1,0 +1,82 @@
+# Test harness
+
+namespace eval harness {
+    variable passed 0
+    variable failed {}
+    variable missed {}
+    variable listed {}
+
+    # Read the tests:miss rows of the pending list
+    proc read_misses {path} {
+        variable listed
+        if {![file exists $path]} {
+            error "no pending list $path"
+        }
+        set channel [open $path]
+        foreach line [split [read $channel] \n] {
+            if {[regexp {^tests:miss:(\S+)} $line -> name]} {
+                lappend listed $name
+            }
+        }
+        close $channel
+    }
+
+    proc record {name ok detail} {
+        variable passed
+        variable failed
+        variable missed
+        variable listed
+        if {$ok} {
+            incr passed
+            puts "pass  $name"
+            if {$name in $listed} {
+                lappend failed $name
+                puts "      $name is listed as a miss but passes: drop its row"
+            }
+        } elseif {$name in $listed} {
+            lappend missed $name
+            puts "miss  $name: $detail"
+        } else {
+            lappend failed $name
+            puts "FAIL  $name: $detail"
+        }
+    }
+
+    # The script must run without error; returns its result
+    proc accepts {name script} {
+        if {[catch {uplevel #0 $script} message]} {
+            record $name 0 "refused: $message"
+            return {}
+        }
+        record $name 1 {}
+        return $message
+    }
+
+    # The script must fail with a message matching the pattern
+    proc refuses {name pattern script} {
+        if {![catch {uplevel #0 $script} message]} {
+            record $name 0 "accepted, returned '$message'"
+        } elseif {![regexp -- $pattern $message]} {
+            record $name 0 "refused, but the message '$message' does not match '$pattern'"
+        } else {
+            record $name 1 {}
+        }
+    }
+
+    # A condition, evaluated by the caller, that must hold
+    proc holds {name ok {detail {}}} {
+        record $name [expr {bool($ok)}] $detail
+    }
+
+    # Print the totals; exit 1 on any failure that is not a listed miss
+    proc finish {} {
+        variable passed
+        variable failed
+        variable missed
+        if {[llength $missed]} {
+            puts "listed misses: [llength $missed] ([join $missed {, }])"
+        }
+        puts "$passed passed, [llength $failed] failed"
+        exit [expr {[llength $failed] ? 1 : 0}]
+    }
+}
