@@ -40,59 +40,69 @@ namespace eval mos {
     #   keepout    box that a guard ring must stay outside
     #   columns    x of each diffusion column
     #   strips     Metal1 box of each column
-    #   gate_y     y of the gate bar's Metal1 centre line
-    #   gate_m1    Metal1 box of the gate bar
-    # via_columns lists the columns that get a Via1 at their top end, and
-    # gate_via the x of a Via1 on the gate bar ({} for none).
-    proc core {type w l fingers via_columns gate_via} {
+    #   gate_y     y of the gate bars' Metal1 centre line
+    #   gate_m1    Metal1 box of each gate group
+    # gates lists groups {first last via_x}: fingers first to last share one
+    # poly bar and Metal1 strip, with a Via1 at via_x ({} for none).
+    # via_columns lists the columns that get a Via1 at their via_end, top
+    # (next to the gate bars) or bottom.
+    proc core {type w l fingers gates via_columns {via_end top}} {
         set diffusion [expr {$type eq "n" ? "ndiff" : "pdiff"}]
         set contact [expr {$type eq "n" ? "ndiffc" : "pdiffc"}]
         set length [diffusion_length $l $fingers]
         set shapes [list [draw::rect $diffusion 0 0 $length $w]]
 
-        # gates and their bar
+        # gate fingers
         set cnt [rules::nm Cnt.a]
         set bar_y0 [expr {$w + [rules::nm Gat.c]}]
         set contact_y [bar_contact_y $w]
         set bar_y1 [expr {$contact_y + $cnt + [rules::nm Cnt.d]}]
-        set bar_x0 {}
-        set bar_x1 {}
-        set gate_contacts {}
         for {set i 0} {$i < $fingers} {incr i} {
             set x0 [gate_x $l $i]
-            set x1 [expr {$x0 + $l}]
-            lappend shapes [draw::rect poly $x0 [expr {-[rules::nm Gat.c]}] $x1 $bar_y0]
-            set centre [draw::snap [expr {$x0 + $l / 2.0}]]
-            set cx0 [expr {$centre - $cnt / 2}]
-            lappend gate_contacts [draw::rect polycont $cx0 $contact_y [expr {$cx0 + $cnt}] [expr {$contact_y + $cnt}]]
-            set left [expr {min($x0, $cx0 - [rules::nm Cnt.d])}]
-            set right [expr {max($x1, $cx0 + $cnt + [rules::nm Cnt.d])}]
-            set bar_x0 [expr {$bar_x0 eq {} ? $left : min($bar_x0, $left)}]
-            set bar_x1 [expr {$bar_x1 eq {} ? $right : max($bar_x1, $right)}]
+            lappend shapes [draw::rect poly $x0 [expr {-[rules::nm Gat.c]}] [expr {$x0 + $l}] $bar_y0]
         }
-        lappend shapes [draw::rect poly $bar_x0 $bar_y0 $bar_x1 $bar_y1]
-        lappend shapes {*}$gate_contacts
 
-        # gate bar Metal1, wide enough for a Via1
+        # gate bars, each with its contacts and a Metal1 strip wide enough for a Via1
         set gate_y [expr {$contact_y + $cnt / 2}]
         set half_m1 [expr {[rules::nm V1.a] / 2 + [rules::nm V1.c]}]
-        set gate_x0 [expr {[lindex $gate_contacts 0 1] - [rules::nm M1.c1]}]
-        set gate_x1 [expr {[lindex $gate_contacts end 3] + [rules::nm M1.c1]}]
-        if {$gate_via ne {}} {
-            set reach [expr {[rules::nm V1.a] / 2 + [rules::nm V1.c1]}]
-            set gate_x0 [expr {min($gate_x0, $gate_via - $reach)}]
-            set gate_x1 [expr {max($gate_x1, $gate_via + $reach)}]
-        }
-        set gate_m1 [list $gate_x0 [expr {$gate_y - $half_m1}] $gate_x1 [expr {$gate_y + $half_m1}]]
         set min_area [expr {[rules::value M1.d] * 1e6}]
-        set gate_width [expr {$gate_x1 - $gate_x0}]
-        if {$gate_width * 2 * $half_m1 < $min_area} {
-            set gate_x1 [expr {$gate_x0 + int(ceil($min_area / (2.0 * $half_m1) / 5.0)) * 5}]
-            lset gate_m1 2 $gate_x1
-        }
-        lappend shapes [draw::rect m1 {*}$gate_m1]
-        if {$gate_via ne {}} {
-            lappend shapes {*}[draw::via1 $gate_via $gate_y x y]
+        set gate_m1 {}
+        foreach group $gates {
+            lassign $group first last gate_via
+            set bar_x0 {}
+            set bar_x1 {}
+            set contacts {}
+            for {set i $first} {$i <= $last} {incr i} {
+                set x0 [gate_x $l $i]
+                set centre [draw::snap [expr {$x0 + $l / 2.0}]]
+                set cx0 [expr {$centre - $cnt / 2}]
+                lappend contacts [draw::rect polycont $cx0 $contact_y [expr {$cx0 + $cnt}] [expr {$contact_y + $cnt}]]
+                set left [expr {min($x0, $cx0 - [rules::nm Cnt.d])}]
+                set right [expr {max($x0 + $l, $cx0 + $cnt + [rules::nm Cnt.d])}]
+                set bar_x0 [expr {$bar_x0 eq {} ? $left : min($bar_x0, $left)}]
+                set bar_x1 [expr {$bar_x1 eq {} ? $right : max($bar_x1, $right)}]
+            }
+            lappend shapes [draw::rect poly $bar_x0 $bar_y0 $bar_x1 $bar_y1]
+            lappend shapes {*}$contacts
+
+            set x0 [expr {[lindex $contacts 0 1] - [rules::nm M1.c1]}]
+            set x1 [expr {[lindex $contacts end 3] + [rules::nm M1.c1]}]
+            if {$gate_via ne {}} {
+                set reach [expr {[rules::nm V1.a] / 2 + [rules::nm V1.c1]}]
+                set x0 [expr {min($x0, $gate_via - $reach)}]
+                set x1 [expr {max($x1, $gate_via + $reach)}]
+                lappend shapes {*}[draw::via1 $gate_via $gate_y x y]
+            }
+            # Grow a short strip away from the diffusion to meet M1.d, so
+            # that neighbouring single-finger strips keep their spacing
+            set y0 [expr {$gate_y - $half_m1}]
+            set y1 [expr {$gate_y + $half_m1}]
+            if {($x1 - $x0) * ($y1 - $y0) < $min_area} {
+                set y1 [expr {$y0 + int(ceil($min_area / double($x1 - $x0) / 5.0)) * 5}]
+            }
+            set box [list $x0 $y0 $x1 $y1]
+            lappend gate_m1 $box
+            lappend shapes [draw::rect m1 {*}$box]
         }
 
         # source and drain columns
@@ -114,7 +124,8 @@ namespace eval mos {
             lappend strips $strip
             lappend shapes [draw::rect m1 {*}$strip]
             if {$c in $via_columns} {
-                set via_y [expr {$top - [rules::nm V1.c1] - [rules::nm V1.a] / 2}]
+                set offset [expr {[rules::nm V1.c1] + [rules::nm V1.a] / 2}]
+                set via_y [expr {$via_end eq "top" ? $top - $offset : $bottom + $offset}]
                 lappend shapes {*}[draw::via1 $x $via_y y y]
             }
         }

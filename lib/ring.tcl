@@ -23,14 +23,23 @@ namespace eval ring {
             lappend shapes [draw::rect m1 {*}$edge]
         }
 
-        # contacts centred across the ring width
+        # contacts centred across the ring width, one fixed in each corner so
+        # that neighbours sharing an edge of the same height draw the same cuts
         set cnt [rules::nm Cnt.a]
+        set space [rules::nm Cnt.b]
         set inset [draw::snap [expr {($width - $cnt) / 2.0}]]
-        set enclosure [rules::nm Cnt.c]
         foreach y [list [expr {$oy0 + $inset}] [expr {$y1 + $inset}]] {
-            lappend shapes {*}[draw::contact_row $contact x [expr {$ox0 + $enclosure}] [expr {$ox1 - $enclosure}] $y]
+            set left [expr {$ox0 + $inset}]
+            set right [expr {$ox1 - $inset - $cnt}]
+            if {$right - $left < $cnt + $space} {
+                lappend shapes {*}[draw::contact_row $contact x [expr {$ox0 + [rules::nm Cnt.c]}] [expr {$ox1 - [rules::nm Cnt.c]}] $y]
+                continue
+            }
+            lappend shapes [draw::rect $contact $left $y [expr {$left + $cnt}] [expr {$y + $cnt}]]
+            lappend shapes [draw::rect $contact $right $y [expr {$right + $cnt}] [expr {$y + $cnt}]]
+            lappend shapes {*}[draw::contact_row $contact x [expr {$left + $cnt + $space}] [expr {$right - $space}] $y]
         }
-        set clear [expr {$inset + $cnt + [rules::nm Cnt.b]}]
+        set clear [expr {$inset + $cnt + $space}]
         foreach x [list [expr {$ox0 + $inset}] [expr {$x1 + $inset}]] {
             lappend shapes {*}[draw::contact_row $contact y [expr {$oy0 + $clear}] [expr {$oy1 - $clear}] $x]
         }

@@ -16,28 +16,45 @@ namespace eval top {
         set index 0
     }
 
-    # Place a library cell with its origin at x y (nm), optionally mirrored
-    proc place {cell x y {orientation {}}} {
+    # Magic's names for the orientations R0, MX (upside down), MY and R180
+    variable turns {R0 {} MX v MY h R180 180}
+
+    # Place a library cell with its origin at x y (nm)
+    proc place {cell x y {orientation R0}} {
         variable name
+        variable turns
         lib::fact $cell box
+        if {![dict exists $turns $orientation]} {
+            error "unknown orientation $orientation"
+        }
         load $name
         box values 0 0 0 0
-        if {$orientation eq {}} {
-            getcell $cell child 0 0 parent [draw::um $x] [draw::um $y]
-        } else {
-            getcell $cell $orientation child 0 0 parent [draw::um $x] [draw::um $y]
+        getcell $cell {*}[dict get $turns $orientation] child 0 0 parent [draw::um $x] [draw::um $y]
+    }
+
+    # Point px py of a cell placed at x y
+    proc point {px py x y orientation} {
+        switch -- $orientation {
+            R0 { list [expr {$x + $px}] [expr {$y + $py}] }
+            MX { list [expr {$x + $px}] [expr {$y - $py}] }
+            MY { list [expr {$x - $px}] [expr {$y + $py}] }
+            R180 { list [expr {$x - $px}] [expr {$y - $py}] }
         }
     }
 
-    # Label the ports of a placed cell in the top cell
-    proc ports {cell x y {rename {}}} {
+    # Label the ports of a placed cell in the top cell; rename maps a port
+    # to its top-level name, or to {} to leave it unlabelled
+    proc ports {cell x y {orientation R0} {rename {}}} {
         variable index
         dict for {port where} [lib::fact $cell ports] {
             lassign $where layer px py direction
             if {[dict exists $rename $port]} {
                 set port [dict get $rename $port]
+                if {$port eq {}} {
+                    continue
+                }
             }
-            draw::label_port $port $layer [expr {$px + $x}] [expr {$py + $y}] [incr index] $direction
+            draw::label_port $port $layer {*}[point $px $py $x $y $orientation] [incr index] $direction
         }
     }
 

@@ -50,7 +50,7 @@ set contacted [rules::contacted_width]
 set length [rules::min_l]
 
 # inverter
-set base {wn 0.6 wp 1.2 l 0.13 fingers 2}
+set base {wn 0.6 wp 1.2 l 0.13 fingers 2 height 0}
 length_limit inverter $base wn $contacted
 length_limit inverter $base wp $contacted
 length_limit inverter $base l $length
@@ -86,12 +86,79 @@ drawn guard_ring.kind.n guard_ring [dict replace $base kind n]
 refused_cleanly guard_ring.kind.unknown "parameter kind = 'x' is not one of" guard_ring [dict replace $base kind x]
 garbage guard_ring $base height
 
+# Check a height whose minimum depends on the other sizes: the refusal
+# of a far too small height names the minimum
+proc height_limit {primitive base} {
+    global step
+    catch {lib::$primitive [dict replace $base height 0.5]} message
+    if {![regexp {below its minimum ([0-9.]+) um} $message -> minimum]} {
+        harness::holds $primitive.height.minimum_named 0 "no minimum in '$message'"
+        return
+    }
+    set limit [expr {round($minimum * 1000)}]
+    puts "-- $primitive height, limit [um $limit] um"
+    drawn $primitive.height.at_limit $primitive [dict replace $base height [um $limit]]
+    refused_cleanly $primitive.height.below_limit "parameter height = .* below its minimum" \
+        $primitive [dict replace $base height [um [expr {$limit - $step}]]]
+    drawn $primitive.height.natural $primitive [dict replace $base height 0]
+}
+
+set base {wn 0.6 wp 1.2 l 0.13 fingers 1 height 0}
+height_limit inverter $base
+set base {wn 0.72 wp 1.2 l 0.13 height 0}
+height_limit tgate $base
+
+# NAND2
+set base {wn 0.6 wp 0.6 l 0.13 height 0}
+length_limit nand2 $base wn $contacted
+length_limit nand2 $base wp $contacted
+length_limit nand2 $base l $length
+height_limit nand2 $base
+garbage nand2 $base wn
+
+# tap strip
+set base {length 2.0 kind p}
+length_limit tap_strip $base length $contacted
+puts "-- tap_strip kind"
+drawn tap_strip.kind.n tap_strip [dict replace $base kind n]
+refused_cleanly tap_strip.kind.unknown "parameter kind = 'x' is not one of" tap_strip [dict replace $base kind x]
+garbage tap_strip $base length
+
+# frame
+set base {width 5.0 height 6.0 rail 0.48}
+length_limit frame $base width [rules::nm NW.a]
+length_limit frame $base height [expr {2 * [rules::nm NW.a]}]
+length_limit frame $base rail [rules::nm M1.a]
+puts "-- frame height against its rails"
+set rails [expr {(2 * [rules::nm NW.a] - [rules::nm M1.b]) / 2 + 100}]
+set limit [expr {2 * $rails + [rules::nm M1.b]}]
+drawn frame.height.rails_at_limit frame [dict create width 5.0 height [um $limit] rail [um $rails]]
+refused_cleanly frame.height.rails_below_limit "parameter height = .* below its minimum" \
+    frame [dict create width 5.0 height [um [expr {$limit - $step}]] rail [um $rails]]
+garbage frame $base rail
+
+# matched pair
+set base {type n w 1.0 l 0.13 fingers 2 dummies 1}
+length_limit matched_pair $base w $contacted
+length_limit matched_pair $base l $length
+puts "-- matched_pair counts and type"
+drawn matched_pair.fingers.at_limit matched_pair [dict replace $base fingers 2]
+drawn matched_pair.fingers.four matched_pair [dict replace $base fingers 4]
+refused_cleanly matched_pair.fingers.below_limit "parameter fingers = 0 is below its minimum 2" matched_pair [dict replace $base fingers 0]
+refused_cleanly matched_pair.fingers.odd "parameter fingers = 3 is not even" matched_pair [dict replace $base fingers 3]
+drawn matched_pair.dummies.at_limit matched_pair [dict replace $base dummies 1]
+drawn matched_pair.dummies.two matched_pair [dict replace $base dummies 2]
+refused_cleanly matched_pair.dummies.zero "parameter dummies = 0 is below its minimum 1" matched_pair [dict replace $base dummies 0]
+drawn matched_pair.type.p matched_pair [dict replace $base type p]
+refused_cleanly matched_pair.type.unknown "parameter type = 'q' is not one of" matched_pair [dict replace $base type q]
+garbage matched_pair $base w
+
 # same parameters give the same cell
 puts "-- cell names"
 set first [lib::inverter {wn 0.5 wp 1.0 l 0.13 fingers 2}]
 set second [lib::inverter {wn 0.50 wp 1 l 0.130 fingers 2}]
 harness::holds names.same_sizes [expr {$first eq $second}] "$first differs from $second"
-harness::holds names.sizes_in_name [expr {$first eq "inv_wn0p5_wp1_l0p13_fingers2"}] "got $first"
+harness::holds names.sizes_in_name [expr {$first eq "inv_wn0p5_wp1_l0p13_fingers2_height0"}] "got $first"
 
 # missing cells
 puts "-- missing cells"

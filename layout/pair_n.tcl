@@ -1,0 +1,9 @@
+# nMOS matched pair test cell
+
+source [file join [file dirname [info script]] .. lib library.tcl]
+
+layout pair_n {
+    set cell [lib::matched_pair {type n w 1.0 l 0.13 fingers 2 dummies 1}]
+    top::place $cell 0 0
+    top::ports $cell 0 0
+}
