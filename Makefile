@@ -12,7 +12,7 @@ LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 SCHEMATICS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 LIBRARY := $(wildcard lib/*.tcl)
 
-.PHONY: all layouts netlists signoff check test-lib clean
+.PHONY: all layouts netlists signoff check test-lib check-rings test-rings clean
 
 all: layouts netlists signoff
 
@@ -41,7 +41,16 @@ signoff: layouts netlists
 
 check: layouts netlists
 	$(MAKE) test-lib
+	$(MAKE) check-rings
+	$(MAKE) test-rings
 	$(run_signoff)
+
+# Closed guard ring around every gate of every built cell
+check-rings: layouts
+	$(MAGIC) lib/check_rings.tcl
+
+test-rings:
+	MAGICRC=$(MAGICRC) tclsh tests/test_rings.tcl
 
 test-lib:
 	@mkdir -p build/tests

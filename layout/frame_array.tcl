@@ -3,6 +3,7 @@
 source [file join [file dirname [info script]] .. lib library.tcl]
 
 layout frame_array {
+    top::expect transistors 8
     set height 6.6
     set inverter [lib::inverter [list wn 0.6 wp 1.2 l 0.13 fingers 1 height $height]]
     lassign [lib::fact $inverter box] x0 y0 width rows

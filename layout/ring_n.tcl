@@ -3,6 +3,7 @@
 source [file join [file dirname [info script]] .. lib library.tcl]
 
 layout ring_n {
+    top::expect transistors 1
     set device [lib::transistor {type n w 1.0 l 0.13}]
     lassign [lib::fact $device keepout] x0 y0 x1 y1
     set ring [lib::guard_ring [list kind p width [lib::um_text [expr {$x1 - $x0}]] \

@@ -3,6 +3,7 @@
 source [file join [file dirname [info script]] .. lib library.tcl]
 
 layout tap_strip {
+    top::expect transistors 2
     set inverter [lib::inverter {wn 0.6 wp 1.2 l 0.13 fingers 1}]
     lassign [lib::fact $inverter n_ring] x0 y0 x1 y1
     set strip [lib::tap_strip [list length [lib::um_text [expr {$y1 - $y0}]] kind p]]

@@ -12,8 +12,10 @@ namespace eval top {
             error "top cell $cell exists already"
         }
         load $cell -silent
+        variable expected
         set name $cell
         set index 0
+        set expected {}
     }
 
     # Magic's names for the orientations R0, MX (upside down), MY and R180
@@ -58,6 +60,16 @@ namespace eval top {
         }
     }
 
+    # Declare the gate count that the ring check expects of this cell
+    variable expected {}
+    proc expect {what count} {
+        variable expected
+        if {$what ne "transistors" || ![string is integer -strict $count]} {
+            error "top::expect takes transistors and a count"
+        }
+        set expected $count
+    }
+
     # Paint shapes into the top cell
     proc shapes {shapes} {
         variable name
@@ -68,6 +80,7 @@ namespace eval top {
     # Write the GDS and check it
     proc finish {folder} {
         variable name
+        variable expected
         load $name
         select top cell
         set path [file join $folder $name.gds]
@@ -77,7 +90,7 @@ namespace eval top {
         if {![file exists $path] || [file size $path] == 0} {
             error "no GDS written for $name"
         }
-        puts "layout $name: [file size $path] bytes in $path"
+        puts "layout $name: [file size $path] bytes in $path, $expected gates expected"
     }
 }
 

@@ -1,0 +1,266 @@
+# Closed guard ring check
+
+# Reads each cell's GDS back into Magic, flattens it, and confirms that
+# every nMOS gate lies inside a closed p+ substrate ring and every pMOS gate
+# inside a closed n+ n-well ring. The expected gate count of each cell is
+# declared in its layout script by top::expect.
+
+namespace eval check_rings {
+    variable ring_types {nmos {psubdiff psubdiffcont} pmos {nsubdiff nsubdiffcont}}
+    variable ring_names {nmos p+ pmos n+}
+
+    # Expected gate counts, {cell count ...}, from the layout scripts
+    proc expected {folder only} {
+        set scripts [lsort [glob -nocomplain -directory $folder *.tcl]]
+        if {![llength $scripts]} {
+            error "no layout scripts in $folder"
+        }
+        set counts {}
+        foreach script $scripts {
+            set channel [open $script]
+            set text [read $channel]
+            close $channel
+            if {![regexp -line {^layout\s+(\S+)\s+\{} $text -> cell]} {
+                error "$script has no layout line"
+            }
+            if {$only ne {} && $cell ni $only} {
+                continue
+            }
+            if {![regexp {top::expect\s+transistors\s+(\d+)} $text -> count]} {
+                error "$script declares no transistor count"
+            }
+            dict set counts $cell $count
+        }
+        foreach cell $only {
+            if {![dict exists $counts $cell]} {
+                error "no layout script draws $cell"
+            }
+        }
+        return $counts
+    }
+
+    # A GDS stream ends with the ENDLIB record
+    proc gds_state {path} {
+        if {![file exists $path]} {
+            return "no GDS $path"
+        }
+        if {[file size $path] == 0} {
+            return "empty GDS $path"
+        }
+        set channel [open $path rb]
+        seek $channel -4 end
+        set tail [read $channel 4]
+        close $channel
+        if {$tail ne "\x00\x04\x04\x00"} {
+            return "truncated GDS $path, no ENDLIB record at its end"
+        }
+        return {}
+    }
+
+    # Rectangles of a saved .mag file, {type {rect ...} ...}
+    proc rectangles {path} {
+        set channel [open $path]
+        set type {}
+        set found {}
+        foreach line [split [read $channel] \n] {
+            if {[regexp {^<< (\S+) >>$} $line -> type]} {
+                continue
+            }
+            if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
+                dict lappend found $type [list $x0 $y0 $x1 $y1]
+            }
+        }
+        close $channel
+        return $found
+    }
+
+    # Groups of touching rectangles, as bounding boxes
+    proc groups {boxes} {
+        set count [llength $boxes]
+        set parent {}
+        for {set i 0} {$i < $count} {incr i} {
+            lappend parent $i
+        }
+        for {set i 0} {$i < $count} {incr i} {
+            lassign [lindex $boxes $i] ax0 ay0 ax1 ay1
+            for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+                lassign [lindex $boxes $j] bx0 by0 bx1 by1
+                if {$ax0 <= $bx1 && $bx0 <= $ax1 && $ay0 <= $by1 && $by0 <= $ay1} {
+                    set a [root $parent $i]
+                    set b [root $parent $j]
+                    lset parent $a $b
+                }
+            }
+        }
+        set merged {}
+        for {set i 0} {$i < $count} {incr i} {
+            set r [root $parent $i]
+            lassign [lindex $boxes $i] x0 y0 x1 y1
+            if {[dict exists $merged $r]} {
+                lassign [dict get $merged $r] mx0 my0 mx1 my1
+                dict set merged $r [list [expr {min($mx0, $x0)}] [expr {min($my0, $y0)}] \
+                    [expr {max($mx1, $x1)}] [expr {max($my1, $y1)}]]
+            } else {
+                dict set merged $r [list $x0 $y0 $x1 $y1]
+            }
+        }
+        dict values $merged
+    }
+
+    proc root {parent i} {
+        while {[lindex $parent $i] != $i} {
+            set i [lindex $parent $i]
+        }
+        return $i
+    }
+
+    # For each gate box, 1 when the ring material closes around it. The plane
+    # is cut along every edge of the material, so a gap of one grid step is
+    # its own column of free cells, and free regions that reach the border
+    # are open.
+    proc enclosed {gates material} {
+        set xs {}
+        set ys {}
+        set all [concat $gates $material]
+        foreach box $all {
+            lassign $box x0 y0 x1 y1
+            lappend xs $x0 $x1
+            lappend ys $y0 $y1
+        }
+        set xs [lsort -integer -unique $xs]
+        set ys [lsort -integer -unique $ys]
+        set xs [list [expr {[lindex $xs 0] - 1}] {*}$xs [expr {[lindex $xs end] + 1}]]
+        set ys [list [expr {[lindex $ys 0] - 1}] {*}$ys [expr {[lindex $ys end] + 1}]]
+        set columns [expr {[llength $xs] - 1}]
+        set rows [expr {[llength $ys] - 1}]
+
+        # mark the cells covered by material
+        set blocked [dict create]
+        foreach box $material {
+            lassign $box x0 y0 x1 y1
+            set i0 [lsearch -sorted -integer -exact $xs $x0]
+            set i1 [lsearch -sorted -integer -exact $xs $x1]
+            set j0 [lsearch -sorted -integer -exact $ys $y0]
+            set j1 [lsearch -sorted -integer -exact $ys $y1]
+            for {set i $i0} {$i < $i1} {incr i} {
+                for {set j $j0} {$j < $j1} {incr j} {
+                    dict set blocked $i,$j 1
+                }
+            }
+        }
+
+        # fill from each gate until the border or the ring stops it
+        set results {}
+        foreach box $gates {
+            lassign $box x0 y0
+            set start [lsearch -sorted -integer -exact $xs $x0],[lsearch -sorted -integer -exact $ys $y0]
+            set seen [dict create $start 1]
+            set queue [list $start]
+            set open 0
+            while {[llength $queue] && !$open} {
+                set queue [lassign $queue cell]
+                lassign [split $cell ,] i j
+                foreach {di dj} {1 0 -1 0 0 1 0 -1} {
+                    set ni [expr {$i + $di}]
+                    set nj [expr {$j + $dj}]
+                    if {$ni < 0 || $nj < 0 || $ni >= $columns || $nj >= $rows} {
+                        set open 1
+                        break
+                    }
+                    set next $ni,$nj
+                    if {[dict exists $seen $next] || [dict exists $blocked $next]} {
+                        continue
+                    }
+                    dict set seen $next 1
+                    lappend queue $next
+                }
+            }
+            lappend results [expr {!$open}]
+        }
+        return $results
+    }
+
+    # Check one cell; returns {ok message}
+    proc cell {cell gds expected work} {
+        variable ring_types
+        variable ring_names
+        set problem [gds_state $gds]
+        if {$problem ne {}} {
+            return [list 0 $problem]
+        }
+        if {[catch {gds read $gds} message]} {
+            return [list 0 "GDS $gds does not read: $message"]
+        }
+        if {[cellname list exists $cell] eq "0"} {
+            return [list 0 "cell $cell is not in $gds"]
+        }
+        load $cell
+        select top cell
+        set flat ${cell}_rings_flat
+        flatten $flat
+        load $flat
+        file mkdir $work
+        save [file join $work $flat]
+        set saved [file join $work $flat.mag]
+        if {![file exists $saved]} {
+            return [list 0 "flattened $cell was not saved"]
+        }
+        set found [rectangles $saved]
+
+        set gates 0
+        set closed 0
+        set faults {}
+        dict for {type material_types} $ring_types {
+            if {![dict exists $found $type]} {
+                continue
+            }
+            set boxes [groups [dict get $found $type]]
+            set material {}
+            foreach material_type $material_types {
+                if {[dict exists $found $material_type]} {
+                    lappend material {*}[dict get $found $material_type]
+                }
+            }
+            foreach box $boxes inside [enclosed $boxes $material] {
+                incr gates
+                if {$inside} {
+                    incr closed
+                } else {
+                    lassign $box x0 y0
+                    lappend faults "$type gate at ([format %.3f [expr {$x0 * 0.005}]], [format %.3f [expr {$y0 * 0.005}]]) um has no closed [dict get $ring_names $type] ring"
+                }
+            }
+        }
+        set summary "$gates gates, $closed in closed rings, $expected expected"
+        if {[llength $faults]} {
+            return [list 0 "$summary; [join $faults {; }]"]
+        }
+        if {$gates != $expected} {
+            return [list 0 "$summary; the gate count differs from the layout script"]
+        }
+        return [list 1 $summary]
+    }
+
+    proc run {} {
+        global env
+        set layouts [expr {[info exists env(RINGS_LAYOUTS)] ? $env(RINGS_LAYOUTS) : "layout"}]
+        set gds_folder [expr {[info exists env(RINGS_GDS)] ? $env(RINGS_GDS) : "build/gds"}]
+        set only [expr {[info exists env(RINGS_ONLY)] ? $env(RINGS_ONLY) : {}}]
+        set work [file join build rings]
+        set failed 0
+        set counts [expected $layouts $only]
+        dict for {name count} $counts {
+            lassign [cell $name [file join $gds_folder $name.gds] $count $work] ok message
+            puts "[expr {$ok ? "pass" : "FAIL"}]  rings $name: $message"
+            incr failed [expr {!$ok}]
+        }
+        puts "rings: [dict size $counts] cells checked, $failed failed"
+        return $failed
+    }
+}
+
+if {[catch {check_rings::run} failed]} {
+    puts "FAIL  rings: $failed"
+    exit 1
+}
+exit [expr {$failed ? 1 : 0}]

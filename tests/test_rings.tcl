@@ -1,0 +1,73 @@
+# Guard ring check tests
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tests harness.tcl]
+harness::read_misses [file join $root signoff pending]
+cd $root
+
+set cases [file join tests cases rings]
+set out [file join build tests rings]
+set magic [list magic -dnull -noconsole -rcfile $env(MAGICRC)]
+file delete -force $out
+file mkdir $out
+
+# Case, expected verdict, and a pattern of what the check must print
+set expected {
+    ring_closed           pass {1 gates, 1 in closed rings, 1 expected}
+    ring_edge_cut         fail {nmos gate at .* has no closed p\+ ring}
+    ring_gap_one_step     fail {nmos gate at .* has no closed p\+ ring}
+    pmos_ring_p           fail {pmos gate at .* has no closed n\+ ring}
+    ring_shared_neighbour pass {2 gates, 2 in closed rings, 2 expected}
+    ring_abutting         pass {4 gates, 4 in closed rings, 4 expected}
+    gds_missing           fail {no GDS}
+    gds_empty             fail {empty GDS}
+    gds_truncated         fail {truncated GDS}
+    gds_wrong_top         fail {cell gds_wrong_top is not in}
+    count_differs         fail {2 gates, 2 in closed rings, 3 expected; the gate count differs}
+    no_count              fail {declares no transistor count}
+}
+
+# Draw every case
+puts "-- drawing the cases"
+foreach {case verdict pattern} $expected {
+    if {[catch {exec env LAYOUT_OUT=$out {*}$magic [file join $cases $case.tcl] >& [file join $out $case.log]} message]} {
+        harness::holds draw.$case 0 "layout script failed: $message"
+    }
+}
+
+# Damage the GDS of the input cases
+set gds [file join $out gds_missing.gds]
+file delete $gds
+close [open [file join $out gds_empty.gds] w]
+set channel [open [file join $out gds_truncated.gds] rb]
+set bytes [read $channel]
+close $channel
+set channel [open [file join $out gds_truncated.gds] wb]
+puts -nonewline $channel [string range $bytes 0 [expr {[string length $bytes] / 2}]]
+close $channel
+file copy -force [file join $out ring_closed.gds] [file join $out gds_wrong_top.gds]
+
+# Run the check on each case alone
+puts "-- checking the cases"
+foreach {case verdict pattern} $expected {
+    set status 0
+    if {[catch {exec env RINGS_LAYOUTS=$cases RINGS_GDS=$out RINGS_ONLY=$case {*}$magic lib/check_rings.tcl 2>@1} output options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    set line [lindex [regexp -all -inline -line {^(?:pass|FAIL)  rings.*$} $output] 0]
+    puts "      $case: $line"
+    harness::holds rings.$case.verdict [expr {($verdict eq "pass") == ($status == 0)}] \
+        "exit status $status, expected $verdict"
+    harness::holds rings.$case.message [regexp -- $pattern $line] "printed '$line'"
+}
+
+# The whole check over every case must fail, and name each failing case
+puts "-- checking all cases together"
+set status 0
+if {[catch {exec env RINGS_LAYOUTS=$cases RINGS_GDS=$out {*}$magic lib/check_rings.tcl 2>@1} output options]} {
+    set status [lindex [dict get $options -errorcode] 2]
+}
+harness::holds rings.all.status [expr {$status != 0}] "exit status $status"
+harness::holds rings.all.no_count [regexp {declares no transistor count} $output] "a script without a count was not refused"
+
+harness::finish

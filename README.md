@@ -1,0 +1,82 @@
+# gait-cells
+
+A programmable delay cell for IHP SG13G2 1.2 V CMOS (sg13_lv_nmos and sg13_lv_pmos), drawn from a layout library written in Magic Tcl.
+
+## Design
+
+The delay cell is the passives-less programmable delay of the delay-cell paper (sections II.B and II.C). An edge at IN is copied by a grid provider, slowed in two switchable-delay multiplexers whose outputs blend at INT1 and INT2, and restored by an output stage. The control bits C[3:0] choose which transmission gates conduct, and code 0000 blocks the edge. The transistors are sized from equation system (2) of the paper, section II.C.
+
+The cell is built only from primitives of the library in lib/. Each primitive is a Tcl procedure that takes a dictionary of parameters with defaults, checks it against the kit's rules, and draws one Magic cell named after its parameters. Every transistor sits in a closed guard ring, a p+ ring around nMOS and an n+ ring in n-well around pMOS, and signals leave the rings on Metal2. The rule values are kept in lib/rules.tcl under the rule names of the kit's design rule manual.
+
+The delay cell itself is not drawn yet. The primitive test cells below pass the kit's DRC, LVS and extraction in the sign-off, and `signoff run` prints the area of each in its figures line and in build/signoff/delay_cell/report.json.
+
+| Test cell | Primitive | Sizes (um) |
+|---|---|---|
+| inv_f2 | inverter, 2 fingers | wn 0.5 and wp 1.0 per finger, l 0.13 |
+| tg_fast | fast transmission gate | wn 0.72, wp 1.2, l 0.13 |
+| tg_slow | slow transmission gate | wn 0.3, wp 0.5, l 0.13 |
+| ring_n | p+ guard ring around one nMOS | w 1.0, l 0.13 |
+| tap_strip | p+ tap strip beside an inverter | strip as tall as the nMOS ring |
+| frame_array | four frames in R0, MX, MY and R180, an inverter in each | frame height 6.6, rails 0.48 |
+| pair_n | nMOS matched pair ABBA, one dummy finger at each end | w 1.0 per finger, 2 fingers per device |
+| nand2 | two-input NAND | wn 0.6, wp 0.6, l 0.13 |
+
+Every gate of these cells must sit inside a closed ring of the right kind. `make check-rings` reads each cell back from its GDS in Magic and checks this, because extraction carries no substrate coupling and no simulation can see a missing ring. Each layout script declares the gate count that the check must find, with `top::expect transistors N`.
+
+## Building
+
+You run every command from the repository root. The kit must be in $PDK_ROOT/ihp-sg13g2, and PDK_ROOT defaults to /opt/pdk. The Makefile sets PDK to ihp-sg13g2 for the tools it calls, because an environment that carries another kit's name (such as sky130A) makes the kit's xschem setup fail.
+
+| Command | What it does |
+|---|---|
+| `make` | draws every layout of layout/ into build/gds/, netlists every schematic of xschem/ into build/xschem/, and runs the sign-off |
+| `make check` | builds the same views, runs the project's own tests and the ring check, then runs `signoff run signoff/delay_cell.toml` whole and prints its wall time |
+| `make check-rings` | the closed guard ring check on every built cell |
+| `make clean` | removes build/ |
+
+A layout script that fails exits Magic with status 1, so `make` stops at the first broken cell. Nothing in build/ is committed.
+
+CI runs `bash .ci/run`. It installs make, Tcl, tcllib, patch, rsync and git from Debian, stops at once if a tool of the table below is missing from PATH, runs `make check` with an empty home folder of its own, and prints signoff/pending.
+
+## Sign-off
+
+The sign-off is the `signoff` command of the design machine. It is not part of this repository and the project does not install it. Read `signoff help` for what it checks. It runs the kit's KLayout DRC, Magic and netgen LVS, parasitic extraction and the specification benches, compares signoff/delay_cell.limits.toml with the locked copy of the specification, and plants the faults listed in signoff/delay_cell.toml. Its last line is the verdict:
+
+| Last line | Meaning |
+|---|---|
+| SIGNOFF PASS | every check passed, and only this is signed off |
+| SIGNOFF OPEN | every check that failed is listed in signoff/pending (exit status 0) |
+| SIGNOFF PARTIAL | a run with `--only` left checks out (exit status 0) |
+| SIGNOFF FAIL | a check failed that is not listed in signoff/pending (exit status 1) |
+| SIGNOFF ERROR | the configuration could not be read (exit status 2) |
+
+signoff/pending lists, one row each with its reason, what is not built or not met yet. Its rows are still run and printed, so a SIGNOFF OPEN run shows how far each open item is. The limits are those of the specification and are never revised.
+
+## Folders
+
+| Folder | Contents |
+|---|---|
+| lib/ | primitive procedures and the SG13G2 rule values |
+| layout/ | one Magic Tcl script for each cell |
+| xschem/ | schematics, symbols and the netlist script |
+| bench/ | ngspice testbenches |
+| model/ | Tcl model of equation system (2) and its ideal ngspice netlist |
+| signoff/ | sign-off configuration, the specification's limits and the pending list |
+| doc/ | design review table and reports |
+| tests/ | own tests, with inputs written here in tests/cases/, files from elsewhere in tests/fixtures/, and deliberate-bug patches in tests/faults/ |
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| magic | drawing layouts from the Tcl scripts, and LVS extraction in the sign-off |
+| netgen | LVS in the sign-off |
+| klayout | the kit's DRC in the sign-off |
+| xschem | schematics and their netlists |
+| ngspice | testbenches |
+| signoff | the sign-off command of the design machine |
+| tclsh with tcllib | Tcl scripts and tests |
+| make, bash | the build |
+| patch, rsync | the sign-off fault check, which applies patches with `patch -p1` |
+
+xschem needs a .xschem folder in your HOME. Create it with `mkdir -p ~/.xschem` before you run xschem yourself.
