@@ -29,7 +29,7 @@ Findings
      - The sign-off LVS fails an analog cell whose schematic holds no device, so a bare ring, a bare tap strip or frame_array as four empty frames fails every run. The two outer VSS rails of a 2 by 2 frame array are also separate nets.
      - high
      - Every test cell holds a transistor. ring_n is a ring around one nMOS, tap_strip has an inverter beside the strip, and frame_array has an inverter in each frame. The outer VSS rails of frame_array are strapped in metal.
-     - Exists: the sign-off DRC, LVS and extraction items of ring_n, tap_strip and frame_array pass. ring_n holds a transistor, tap_strip an inverter beside the strip, and frame_array an inverter in each of its four frames, with its two outer VSS rails strapped on Metal2 so that LVS finds one VSS net.
+     - Exists: the sign-off DRC, LVS and extraction items of ring_n, tap_strip and frame_array pass. ring_n holds a transistor, tap_strip an inverter beside its two strips, and frame_array an inverter in each of its four frames, with its two outer VSS rails strapped on Metal2 so that LVS finds one VSS net.
    * - 3
      - Crossings paired wrongly at 2 GHz
      - Code 0101 at ss, or in Monte Carlo at 1.08 V, takes 520 to 600 ps, which is longer than the 500 ps period. Pairing an IN crossing with the next OUT crossing reads about 50 ps, so coarse_swaps becomes 1 and every Monte Carlo sample fails.
@@ -53,7 +53,7 @@ Findings
      - 1,590 to 2,235 transients at 3 to 5.4 s each take 40 to 100 minutes on 2 cores, against 60 minutes for CI. As probe figures, a 1 ps step cost 4.7 s a transient and a 5 ps step 0.8 s, with delays within 0.1 ps of each other.
      - high
      - The benches use a 5 ps step. Monte Carlo runs the ten distinct paths and checks the decode of all fifteen codes with an operating point each. The sign-off run is budgeted at 30 minutes on 2 cores, and its time is printed on every CI run.
-     - Exists: ``make check`` prints the wall time of the sign-off run, and the CI script prints the time of ``make check``. To be written: the benches that take most of the budget, so the time printed now is that of the eight primitive test cells only.
+     - Exists: ``make check`` prints the wall time of the sign-off run, and the CI script prints the time of ``make check``. To be written: the benches that take most of the budget, so the time printed now is that of the nine primitive test cells only.
    * - 7
      - Coarse order on a knife edge
      - With the first targets, R1/R0 is pinned near 1.35, where the gap between codes 0111 and 1001 moves 52 ps per unit of the ratio. At ss_cold the ratio of slow to fast gate delay drops by 20% and the gap goes to about -10 ps. At tt and 1.08 V, a mismatch sigma of 4 ps gives about 2.8 swaps in 40 samples.

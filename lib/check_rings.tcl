@@ -1,10 +1,5 @@
 # Closed guard ring check
 
-# Reads each cell's GDS back into Magic, flattens it, and confirms that
-# every nMOS gate lies inside a closed p+ substrate ring and every pMOS gate
-# inside a closed n+ n-well ring. The expected gate count of each cell is
-# declared in its layout script by top::expect.
-
 namespace eval check_rings {
     variable ring_types {nmos {psubdiff psubdiffcont} pmos {nsubdiff nsubdiffcont}}
     variable ring_names {nmos p+ pmos n+}
@@ -81,14 +76,20 @@ namespace eval check_rings {
         for {set i 0} {$i < $count} {incr i} {
             lappend parent $i
         }
-        for {set i 0} {$i < $count} {incr i} {
+
+        # sweep in order of left edges, so only boxes that can touch are compared
+        set order [lsort -integer -indices [lmap box $boxes {lindex $box 0}]]
+        for {set k 0} {$k < $count} {incr k} {
+            set i [lindex $order $k]
             lassign [lindex $boxes $i] ax0 ay0 ax1 ay1
-            for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            for {set m [expr {$k + 1}]} {$m < $count} {incr m} {
+                set j [lindex $order $m]
                 lassign [lindex $boxes $j] bx0 by0 bx1 by1
-                if {$ax0 <= $bx1 && $bx0 <= $ax1 && $ay0 <= $by1 && $by0 <= $ay1} {
-                    set a [root $parent $i]
-                    set b [root $parent $j]
-                    lset parent $a $b
+                if {$bx0 > $ax1} {
+                    break
+                }
+                if {$ay0 <= $by1 && $by0 <= $ay1} {
+                    lset parent [root $parent $i] [root $parent $j]
                 }
             }
         }
@@ -114,15 +115,14 @@ namespace eval check_rings {
         return $i
     }
 
-    # For each gate box, 1 when the ring material closes around it. The plane
-    # is cut along every edge of the material, so a gap of one grid step is
-    # its own column of free cells, and free regions that reach the border
-    # are open.
+    # For each gate box, the number of the closed region of the plane that
+    # holds it, or -1 when its region reaches the border. The plane is cut
+    # along every edge of the material, so a gap of one grid step is its own
+    # column of free cells. Each closed region is the hole of one ring.
     proc enclosed {gates material} {
         set xs {}
         set ys {}
-        set all [concat $gates $material]
-        foreach box $all {
+        foreach box [concat $gates $material] {
             lassign $box x0 y0 x1 y1
             lappend xs $x0 $x1
             lappend ys $y0 $y1
@@ -149,33 +149,39 @@ namespace eval check_rings {
             }
         }
 
-        # fill from each gate until the border or the ring stops it
+        # fill the region of each gate, once for gates that share one
+        set region [dict create]
+        set open_regions {}
         set results {}
+        set count 0
         foreach box $gates {
             lassign $box x0 y0
             set start [lsearch -sorted -integer -exact $xs $x0],[lsearch -sorted -integer -exact $ys $y0]
-            set seen [dict create $start 1]
-            set queue [list $start]
-            set open 0
-            while {[llength $queue] && !$open} {
-                set queue [lassign $queue cell]
-                lassign [split $cell ,] i j
-                foreach {di dj} {1 0 -1 0 0 1 0 -1} {
-                    set ni [expr {$i + $di}]
-                    set nj [expr {$j + $dj}]
-                    if {$ni < 0 || $nj < 0 || $ni >= $columns || $nj >= $rows} {
-                        set open 1
-                        break
+            if {![dict exists $region $start]} {
+                set number [incr count]
+                dict set region $start $number
+                set queue [list $start]
+                while {[llength $queue]} {
+                    set queue [lassign $queue cell]
+                    lassign [split $cell ,] i j
+                    foreach {di dj} {1 0 -1 0 0 1 0 -1} {
+                        set ni [expr {$i + $di}]
+                        set nj [expr {$j + $dj}]
+                        if {$ni < 0 || $nj < 0 || $ni >= $columns || $nj >= $rows} {
+                            lappend open_regions $number
+                            continue
+                        }
+                        set next $ni,$nj
+                        if {[dict exists $blocked $next] || [dict exists $region $next]} {
+                            continue
+                        }
+                        dict set region $next $number
+                        lappend queue $next
                     }
-                    set next $ni,$nj
-                    if {[dict exists $seen $next] || [dict exists $blocked $next]} {
-                        continue
-                    }
-                    dict set seen $next 1
-                    lappend queue $next
                 }
             }
-            lappend results [expr {!$open}]
+            set number [dict get $region $start]
+            lappend results [expr {$number in $open_regions ? -1 : $number}]
         }
         return $results
     }
@@ -209,6 +215,7 @@ namespace eval check_rings {
 
         set gates 0
         set closed 0
+        set rings {}
         set faults {}
         dict for {type material_types} $ring_types {
             if {![dict exists $found $type]} {
@@ -221,17 +228,18 @@ namespace eval check_rings {
                     lappend material {*}[dict get $found $material_type]
                 }
             }
-            foreach box $boxes inside [enclosed $boxes $material] {
+            foreach box $boxes hole [enclosed $boxes $material] {
                 incr gates
-                if {$inside} {
+                if {$hole >= 0} {
                     incr closed
+                    dict set rings $type,$hole 1
                 } else {
                     lassign $box x0 y0
                     lappend faults "$type gate at ([format %.3f [expr {$x0 * 0.005}]], [format %.3f [expr {$y0 * 0.005}]]) um has no closed [dict get $ring_names $type] ring"
                 }
             }
         }
-        set summary "$gates gates, $closed in closed rings, $expected expected"
+        set summary "$gates gates, $closed inside closed rings, [dict size $rings] rings checked, $expected gates expected"
         if {[llength $faults]} {
             return [list 0 "$summary; [join $faults {; }]"]
         }

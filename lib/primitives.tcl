@@ -58,7 +58,13 @@ namespace eval lib {
             }
             dict set sizes $name $value
         }
-        list $sizes $normal
+
+        # Name cells in the order of the defaults
+        set ordered {}
+        foreach name [dict keys $defaults] {
+            dict set ordered $name [dict get $normal $name]
+        }
+        list $sizes $ordered
     }
 
     proc too_small {primitive name value minimum} {
@@ -92,6 +98,15 @@ namespace eval lib {
     # Metal2 half width, and a via pad's reach along its line
     proc m2_half {} { expr {[rules::nm V1.a] / 2 + [rules::nm M2.c]} }
     proc m2_reach {} { expr {[rules::nm V1.a] / 2 + [rules::nm M2.c1]} }
+
+    # Centre to centre space of two Metal2 lines
+    proc m2_pitch {} { expr {2 * [m2_half] + [rules::nm M2.b]} }
+
+    # Size checks shared by the stacked primitives
+    proc stacked_checks {} {
+        list wn length [rules::contacted_width] wp length [rules::contacted_width] \
+            l length [rules::min_l] height length 0
+    }
 
     proc m2_line {x y0 y1} {
         set half [m2_half]
@@ -211,12 +226,8 @@ namespace eval lib {
 
     # Inverter with fingers; wn and wp are widths of one finger
     proc inverter {{given {}}} {
-        lassign [sizes inverter {wn 0.6 wp 1.2 l 0.13 fingers 1 height 0} $given [list \
-            wn length [rules::contacted_width] \
-            wp length [rules::contacted_width] \
-            l length [rules::min_l] \
-            fingers count 1 \
-            height length 0]] size normal
+        lassign [sizes inverter {wn 0.6 wp 1.2 l 0.13 fingers 1 height 0} $given \
+            [list {*}[stacked_checks] fingers count 1]] size normal
         dict with size {}
         set drains {}
         for {set c 1} {$c <= $fingers} {incr c 2} {
@@ -263,17 +274,12 @@ namespace eval lib {
 
     # Transmission gate: nMOS gate EN, pMOS gate ENB, between A and B
     proc tgate {{given {}}} {
-        lassign [sizes tgate {wn 0.6 wp 1.0 l 0.13 height 0} $given [list \
-            wn length [rules::contacted_width] \
-            wp length [rules::contacted_width] \
-            l length [rules::min_l] \
-            height length 0]] size normal
+        lassign [sizes tgate {wn 0.6 wp 1.0 l 0.13 height 0} $given [stacked_checks]] size normal
         dict with size {}
 
         # gate vias outside the two signal lines, on opposite sides
-        set clear [expr {2 * [m2_half] + [rules::nm M2.b]}]
-        set en_x [expr {[mos::column_x $l 0] - $clear}]
-        set enb_x [expr {[mos::column_x $l 1] + $clear}]
+        set en_x [expr {[mos::column_x $l 0] - [m2_pitch]}]
+        set enb_x [expr {[mos::column_x $l 1] + [m2_pitch]}]
         set pair [stacked_pair tgate [mos::core n $wn $l 1 [list [list 0 0 $en_x]] {0 1}] \
             [mos::core p $wp $l 1 [list [list 0 0 $enb_x]] {0 1}] $height]
 
@@ -308,16 +314,12 @@ namespace eval lib {
 
     # Two-input NAND: series nMOS with A next to VSS, parallel pMOS
     proc nand2 {{given {}}} {
-        lassign [sizes nand2 {wn 0.6 wp 0.6 l 0.13 height 0} $given [list \
-            wn length [rules::contacted_width] \
-            wp length [rules::contacted_width] \
-            l length [rules::min_l] \
-            height length 0]] size normal
+        lassign [sizes nand2 {wn 0.6 wp 0.6 l 0.13 height 0} $given [stacked_checks]] size normal
         dict with size {}
 
         # A via over column 0, B via right of column 2
         set a_x [mos::column_x $l 0]
-        set b_x [expr {[mos::column_x $l 2] + 2 * [m2_half] + [rules::nm M2.b]}]
+        set b_x [expr {[mos::column_x $l 2] + [m2_pitch]}]
         set gates [list [list 0 0 $a_x] [list 1 1 $b_x]]
         set pair [stacked_pair nand2 [mos::core n $wn $l 2 $gates {2}] \
             [mos::core p $wp $l 2 $gates {1}] $height]

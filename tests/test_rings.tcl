@@ -13,17 +13,17 @@ file mkdir $out
 
 # Case, expected verdict, and a pattern of what the check must print
 set expected {
-    ring_closed           pass {1 gates, 1 in closed rings, 1 expected}
+    ring_closed           pass {1 gates, 1 inside closed rings, 1 rings checked, 1 gates expected}
     ring_edge_cut         fail {nmos gate at .* has no closed p\+ ring}
     ring_gap_one_step     fail {nmos gate at .* has no closed p\+ ring}
     pmos_ring_p           fail {pmos gate at .* has no closed n\+ ring}
-    ring_shared_neighbour pass {2 gates, 2 in closed rings, 2 expected}
-    ring_abutting         pass {4 gates, 4 in closed rings, 4 expected}
+    ring_shared_neighbour pass {2 gates, 2 inside closed rings, 2 rings checked, 2 gates expected}
+    ring_abutting         pass {4 gates, 4 inside closed rings, 4 rings checked, 4 gates expected}
     gds_missing           fail {no GDS}
     gds_empty             fail {empty GDS}
     gds_truncated         fail {truncated GDS}
     gds_wrong_top         fail {cell gds_wrong_top is not in}
-    count_differs         fail {2 gates, 2 in closed rings, 3 expected; the gate count differs}
+    count_differs         fail {2 gates, 2 inside closed rings, 2 rings checked, 3 gates expected; the gate count differs}
     no_count              fail {declares no transistor count}
 }
 

@@ -16,9 +16,10 @@ The delay cell itself is not drawn yet. The primitive test cells below pass the 
 | tg_fast | fast transmission gate | wn 0.72, wp 1.2, l 0.13 |
 | tg_slow | slow transmission gate | wn 0.3, wp 0.5, l 0.13 |
 | ring_n | p+ guard ring around one nMOS | w 1.0, l 0.13 |
-| tap_strip | p+ tap strip beside an inverter | strip as tall as the nMOS ring |
+| tap_strip | p+ and n+ tap strips beside an inverter, strapped to its rings | each strip as tall as the ring beside it |
 | frame_array | four frames in R0, MX, MY and R180, an inverter in each | frame height 6.6, rails 0.48 |
 | pair_n | nMOS matched pair ABBA, one dummy finger at each end | w 1.0 per finger, 2 fingers per device |
+| pair_p | the same pair in pMOS | w 1.0 per finger, 2 fingers per device |
 | nand2 | two-input NAND | wn 0.6, wp 0.6, l 0.13 |
 
 Every gate of these cells must sit inside a closed ring of the right kind. `make check-rings` reads each cell back from its GDS in Magic and checks this, because extraction carries no substrate coupling and no simulation can see a missing ring. Each layout script declares the gate count that the check must find, with `top::expect transistors N`.
