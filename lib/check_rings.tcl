@@ -1,5 +1,7 @@
 # Closed guard ring check
 
+set lib_dir [file dirname [file normalize [info script]]]
+
 namespace eval check_rings {
     variable ring_types {nmos {psubdiff psubdiffcont} pmos {nsubdiff nsubdiffcont}}
     variable ring_names {nmos p+ pmos n+}
@@ -69,8 +71,9 @@ namespace eval check_rings {
         return $found
     }
 
-    # Groups of touching rectangles, as bounding boxes
-    proc groups {boxes} {
+    # Groups of touching rectangles, as bounding boxes, or as pairs of
+    # bounding box and member rectangles
+    proc groups {boxes {with_members 0}} {
         set count [llength $boxes]
         set parent {}
         for {set i 0} {$i < $count} {incr i} {
@@ -94,18 +97,26 @@ namespace eval check_rings {
             }
         }
         set merged {}
+        set members {}
         for {set i 0} {$i < $count} {incr i} {
             set r [root $parent $i]
-            lassign [lindex $boxes $i] x0 y0 x1 y1
-            if {[dict exists $merged $r]} {
-                lassign [dict get $merged $r] mx0 my0 mx1 my1
-                dict set merged $r [list [expr {min($mx0, $x0)}] [expr {min($my0, $y0)}] \
-                    [expr {max($mx1, $x1)}] [expr {max($my1, $y1)}]]
-            } else {
-                dict set merged $r [list $x0 $y0 $x1 $y1]
-            }
+            set box [lindex $boxes $i]
+            dict set merged $r [draw_union [expr {[dict exists $merged $r] ? [dict get $merged $r] : {}}] $box]
+            dict lappend members $r $box
+        }
+        if {$with_members} {
+            return [lmap r [dict keys $merged] {list [dict get $merged $r] [dict get $members $r]}]
         }
         dict values $merged
+    }
+
+    proc draw_union {a b} {
+        if {$a eq {}} {
+            return $b
+        }
+        lassign $a ax0 ay0 ax1 ay1
+        lassign $b bx0 by0 bx1 by1
+        list [expr {min($ax0, $bx0)}] [expr {min($ay0, $by0)}] [expr {max($ax1, $bx1)}] [expr {max($ay1, $by1)}]
     }
 
     proc root {parent i} {
@@ -194,24 +205,31 @@ namespace eval check_rings {
         if {$problem ne {}} {
             return [list 0 $problem]
         }
-        if {[catch {gds read $gds} message]} {
-            return [list 0 "GDS $gds does not read: $message"]
+
+        # Flatten with KLayout first, because Magic reads the layers of each
+        # GDS cell on their own, and a pMOS whose n-well lies in the ring's
+        # cell would come back as a varactor
+        file mkdir $work
+        set flat_gds [file join $work $cell.gds]
+        file delete -force $flat_gds
+        set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+        if {[catch {exec $python [file join $::lib_dir flatten_gds.py] $gds $cell $flat_gds 2>@1} message]} {
+            return [list 0 "GDS $gds does not flatten: [string trim $message]"]
+        }
+        if {[catch {gds read $flat_gds} message]} {
+            return [list 0 "GDS $flat_gds does not read: $message"]
         }
         if {[cellname list exists $cell] eq "0"} {
-            return [list 0 "cell $cell is not in $gds"]
+            return [list 0 "cell $cell is not in $flat_gds"]
         }
         load $cell
-        select top cell
-        set flat ${cell}_rings_flat
-        flatten $flat
-        load $flat
-        file mkdir $work
-        save [file join $work $flat]
-        set saved [file join $work $flat.mag]
-        if {![file exists $saved]} {
+        set saved [file join $work ${cell}_flat]
+        file delete -force $saved.mag
+        save $saved
+        if {![file exists $saved.mag]} {
             return [list 0 "flattened $cell was not saved"]
         }
-        set found [rectangles $saved]
+        set found [rectangles $saved.mag]
 
         set gates 0
         set closed 0
@@ -228,7 +246,37 @@ namespace eval check_rings {
                     lappend material {*}[dict get $found $material_type]
                 }
             }
-            foreach box $boxes hole [enclosed $boxes $material] {
+
+            # Fill inside each piece of connected ring material that spans a
+            # gate, on a grid of that piece alone
+            set holes [lrepeat [llength $boxes] -1]
+            set piece 0
+            foreach group [groups $material 1] {
+                incr piece
+                lassign $group outline members
+                lassign $outline ox0 oy0 ox1 oy1
+                set inside {}
+                set indexes {}
+                set index -1
+                foreach box $boxes {
+                    incr index
+                    lassign $box x0 y0 x1 y1
+                    if {$x0 > $ox0 && $y0 > $oy0 && $x1 < $ox1 && $y1 < $oy1 && [lindex $holes $index] < 0} {
+                        lappend inside $box
+                        lappend indexes $index
+                    }
+                }
+                if {![llength $inside]} {
+                    continue
+                }
+                foreach index $indexes hole [enclosed $inside $members] {
+                    if {$hole >= 0} {
+                        lset holes $index $piece.$hole
+                    }
+                }
+            }
+
+            foreach box $boxes hole $holes {
                 incr gates
                 if {$hole >= 0} {
                     incr closed

@@ -1,8 +1,5 @@
 # Shape lists and painting
 
-# A shape is {layer x0 y0 x1 y1} in nm. Procedures build shape lists,
-# move or mirror them, and paint them into the cell being edited.
-
 namespace eval draw {
     proc um {nm_value} {
         format %.3fum [expr {$nm_value / 1000.0}]
@@ -14,6 +11,7 @@ namespace eval draw {
         expr {int(floor($nm_value / double($grid))) * $grid}
     }
 
+    # A shape is {layer x0 y0 x1 y1} in nm
     proc rect {layer x0 y0 x1 y1} {
         if {$x1 <= $x0 || $y1 <= $y0} {
             error "empty $layer rectangle $x0 $y0 $x1 $y1"

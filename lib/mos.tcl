@@ -1,8 +1,5 @@
 # Transistor core
 
-# The core is drawn with the diffusion's lower left corner at 0 0, gates
-# vertical and the gate bar on top. Callers mirror it for a bar below.
-
 namespace eval mos {
     # Source or drain extension past the outer gates, and the space between gates
     proc end_extension {} {
@@ -35,7 +32,9 @@ namespace eval mos {
         expr {$w + [rules::nm Gat.c] + [rules::nm Cnt.d]}
     }
 
-    # Draw a core: type n or p, sizes in nm. Returns a dict:
+    # Draw a core: type n or p, sizes in nm, the diffusion's lower left
+    # corner at 0 0, gates vertical and the gate bars on top (callers mirror
+    # it for bars below). Returns a dict:
     #   shapes     shape list
     #   keepout    box that a guard ring must stay outside
     #   columns    x of each diffusion column

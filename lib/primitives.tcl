@@ -411,17 +411,28 @@ namespace eval lib {
         set strips [dict get $core strips]
         set columns [dict get $core columns]
 
-        # tie each dummy gate to the body column outside it
-        foreach group $gates m1 [dict get $core gate_m1] {
-            lassign $group first last via
-            if {$via ne {} || [lindex $order $first] ne "X"} {
-                continue
+        # Tie the dummy gates of each end to the body columns outside them
+        # with one Metal1 bar, since separate pads of neighbouring dummies
+        # would break M1.b
+        foreach side {left right} {
+            set bar {}
+            foreach group $gates m1 [dict get $core gate_m1] {
+                lassign $group first last via
+                if {$via ne {} || [lindex $order $first] ne "X"} {
+                    continue
+                }
+                set outer [expr {$first < $total / 2 ? $first : $first + 1}]
+                if {($side eq "left") != ($first < $total / 2)} {
+                    continue
+                }
+                lassign [lindex $strips $outer] sx0 sy0 sx1 sy1
+                lassign $m1 gx0 gy0 gx1 gy1
+                set bar [draw::union $bar [list [expr {min($sx0, $gx0)}] $gy0 [expr {max($sx1, $gx1)}] $gy1]]
+                lappend shapes [draw::rect m1 $sx0 $sy1 $sx1 $gy1]
             }
-            set outer [expr {$first < $total / 2 ? $first : $first + 1}]
-            lassign [lindex $strips $outer] sx0 sy0 sx1 sy1
-            lassign $m1 gx0 gy0 gx1 gy1
-            lappend shapes [draw::rect m1 [expr {min($sx0, $gx0)}] $gy0 [expr {max($sx1, $gx1)}] $gy1]
-            lappend shapes [draw::rect m1 $sx0 $sy1 $sx1 $gy1]
+            if {$bar ne {}} {
+                lappend shapes [draw::rect m1 {*}$bar]
+            }
         }
 
         # ring around the core

@@ -21,6 +21,9 @@ The delay cell itself is not drawn yet. The primitive test cells below pass the 
 | pair_n | nMOS matched pair ABBA, one dummy finger at each end | w 1.0 per finger, 2 fingers per device |
 | pair_p | the same pair in pMOS | w 1.0 per finger, 2 fingers per device |
 | nand2 | two-input NAND | wn 0.6, wp 0.6, l 0.13 |
+| lib_sweep | every stacked primitive, pair and ringed transistor over a range of sizes, lengths, finger counts and frame heights | the table in tests/cases/sweep_table.tcl |
+
+lib_sweep holds the library to the kit's decks beyond the sizes of the named test cells. Its schematic is not drawn in xschem but written by tests/sweep_netlist.tcl from the same table, with the devices that each instance must hold.
 
 Every gate of these cells must sit inside a closed ring of the right kind. `make check-rings` reads each cell back from its GDS in Magic and checks this, because extraction carries no substrate coupling and no simulation can see a missing ring. Each layout script declares the gate count that the check must find, with `top::expect transistors N`.
 
@@ -72,7 +75,7 @@ signoff/pending lists, one row each with its reason, what is not built or not me
 |---|---|
 | magic | drawing layouts from the Tcl scripts, and LVS extraction in the sign-off |
 | netgen | LVS in the sign-off |
-| klayout | the kit's DRC in the sign-off |
+| klayout | the kit's DRC in the sign-off; its Python module (in $PYTHON_EXE, or else python3) flattens layouts for the ring check |
 | xschem | schematics and their netlists |
 | ngspice | testbenches |
 | signoff | the sign-off command of the design machine |
