@@ -65,7 +65,7 @@ Findings
      - Magic creates an empty cell for a missing one and exits 0 after a missing GDS, and ngspice exits 0 after a failed measure. A ring check over zero primitives finds zero open rings.
      - high
      - Every own check fails on missing, empty, truncated or garbled input. The ring check compares its instance count with the layout scripts and prints it, and the model check rejects empty numbers.
-     - Exists for the library: the library tests of tests/test_lib.tcl, run by ``make check``. They require every primitive to refuse unknown, garbled, empty and off-grid parameters without drawing a cell, refuse a missing cell, and require a layout script that raises an error or names an unknown cell to make Magic exit non-zero and write no GDS. Exists for the layout: ``make check-rings`` reads each built cell back from its GDS, fails on a missing, empty or truncated GDS, on a top cell that the GDS does not hold, and on a gate count that differs from the count its layout script declares, and prints the count it checked. Its tests in tests/test_rings.tcl, run by ``make check``, hold a case for each of these inputs, rings with a cut edge, a gap one grid step wide and the wrong implant, and two cases that must pass, a ring closed through a neighbour's edge and two abutting inverters. To be written: the model check with a deck that holds an error, and the datasheet generator with a values.csv that lacks a corner.
+     - Exists for the library: the library tests of tests/test_lib.tcl, run by ``make check``. They require every primitive to refuse unknown, garbled, empty and off-grid parameters without drawing a cell, refuse a missing cell, and require a layout script that raises an error or names an unknown cell to make Magic exit non-zero and write no GDS. Exists for the layout: ``make check-rings`` reads each built cell back from its GDS, fails on a missing, empty or truncated GDS, on a top cell that the GDS does not hold, and on a gate count that differs from the count its layout script declares, and prints the count it checked. Its tests in tests/test_rings.tcl, run by ``make check``, hold a case for each of these inputs, rings with a cut edge, a gap one grid step wide, the wrong implant and no contact, and three cases that must pass, a ring closed through a neighbour's edge, two abutting inverters, and a pMOS whose n-well is drawn in the ring's cell. To be written: the model check with a deck that holds an error, and the datasheet generator with a values.csv that lacks a corner.
    * - 9
      - One failing Monte Carlo sample voids the run
      - A stuck OUT makes the delay measure fail. The sign-off voids a run whose failed measure feeds other lines, so the sample gives no figure and the yield row fails even at 39 good samples of 40.

@@ -247,13 +247,30 @@ namespace eval check_rings {
                 }
             }
 
+            # A ring is tied through its contacts
+            set contacts [dict create]
+            set contact_type [lindex $material_types 1]
+            if {[dict exists $found $contact_type]} {
+                foreach box [dict get $found $contact_type] {
+                    dict set contacts $box 1
+                }
+            }
+
             # Fill inside each piece of connected ring material that spans a
             # gate, on a grid of that piece alone
             set holes [lrepeat [llength $boxes] -1]
+            set untied {}
             set piece 0
             foreach group [groups $material 1] {
                 incr piece
                 lassign $group outline members
+                set tied 0
+                foreach box $members {
+                    if {[dict exists $contacts $box]} {
+                        set tied 1
+                        break
+                    }
+                }
                 lassign $outline ox0 oy0 ox1 oy1
                 set inside {}
                 set indexes {}
@@ -272,18 +289,27 @@ namespace eval check_rings {
                 foreach index $indexes hole [enclosed $inside $members] {
                     if {$hole >= 0} {
                         lset holes $index $piece.$hole
+                        if {!$tied} {
+                            lappend untied $index
+                        }
                     }
                 }
             }
 
+            set index -1
             foreach box $boxes hole $holes {
+                incr index
                 incr gates
-                if {$hole >= 0} {
+                lassign $box x0 y0
+                set place "$type gate at ([format %.3f [expr {$x0 * 0.005}]], [format %.3f [expr {$y0 * 0.005}]]) um"
+                set kind [dict get $ring_names $type]
+                if {$hole < 0} {
+                    lappend faults "$place has no closed $kind ring"
+                } elseif {$index in $untied} {
+                    lappend faults "$place is in a $kind ring with no contact"
+                } else {
                     incr closed
                     dict set rings $type,$hole 1
-                } else {
-                    lassign $box x0 y0
-                    lappend faults "$type gate at ([format %.3f [expr {$x0 * 0.005}]], [format %.3f [expr {$y0 * 0.005}]]) um has no closed [dict get $ring_names $type] ring"
                 }
             }
         }

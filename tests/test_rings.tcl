@@ -17,6 +17,7 @@ set expected {
     ring_edge_cut         fail {nmos gate at .* has no closed p\+ ring}
     ring_gap_one_step     fail {nmos gate at .* has no closed p\+ ring}
     pmos_ring_p           fail {pmos gate at .* has no closed n\+ ring}
+    ring_no_contacts      fail {nmos gate at .* is in a p\+ ring with no contact}
     ring_shared_neighbour pass {2 gates, 2 inside closed rings, 2 rings checked, 2 gates expected}
     ring_abutting         pass {4 gates, 4 inside closed rings, 4 rings checked, 4 gates expected}
     ring_split_cells      pass {1 gates, 1 inside closed rings, 1 rings checked, 1 gates expected}

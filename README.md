@@ -4,7 +4,7 @@ A programmable delay cell for IHP SG13G2 1.2 V CMOS (sg13_lv_nmos and sg13_lv_pm
 
 ## Design
 
-The delay cell is the passives-less programmable delay of the delay-cell paper (sections II.B and II.C). An edge at IN is copied by a grid provider, slowed in two switchable-delay multiplexers whose outputs blend at INT1 and INT2, and restored by an output stage. The control bits C[3:0] choose which transmission gates conduct, and code 0000 blocks the edge. The transistors are sized from equation system (2) of the paper, section II.C.
+The delay cell is the passives-less programmable delay of the delay-cell paper (sections II.B and II.C). An edge at IN is copied by a grid provider, slowed in two switchable-delay multiplexers whose outputs blend at INT1 and INT2, and restored by an output stage. The control bits C[3:0] choose which transmission gates conduct, and code 0000 blocks the edge. The transistors will be sized from equation system (2) of the paper, section II.C.
 
 The cell is built only from primitives of the library in lib/. Each primitive is a Tcl procedure that takes a dictionary of parameters with defaults, checks it against the kit's rules, and draws one Magic cell named after its parameters. Every transistor sits in a closed guard ring, a p+ ring around nMOS and an n+ ring in n-well around pMOS, and signals leave the rings on Metal2. The rule values are kept in lib/rules.tcl under the rule names of the kit's design rule manual.
 
@@ -25,7 +25,37 @@ The delay cell itself is not drawn yet. The primitive test cells below pass the 
 
 lib_sweep holds the library to the kit's decks beyond the sizes of the named test cells. Its schematic is not drawn in xschem but written by tests/sweep_netlist.tcl from the same table, with the devices that each instance must hold.
 
-Every gate of these cells must sit inside a closed ring of the right kind. `make check-rings` reads each cell back from its GDS in Magic and checks this, because extraction carries no substrate coupling and no simulation can see a missing ring. Each layout script declares the gate count that the check must find, with `top::expect transistors N`.
+Every gate of these cells must sit inside a closed ring of the right kind that holds at least one contact. `make check-rings` reads each cell back from its GDS in Magic and checks this, because extraction carries no substrate coupling and no simulation can see a missing ring. Each layout script declares the gate count that the check must find, with `top::expect transistors N`, and the check prints for each cell the gates and rings it found.
+
+## Using the library
+
+A layout script sources lib/library.tcl and calls the primitive procedures inside a `layout` block. Each procedure returns the name of the cell it drew, and a second call with the same sizes returns the same cell. Sizes are in um on the 5 nm grid. Widths are per finger, at least 0.3 um so that a contact fits, and lengths are at least 0.13 um. A size below its limit, an unknown parameter or a value that is not a number is refused with an error that names the parameter, and no cell is drawn.
+
+| Procedure | Parameters and defaults | Ports |
+|---|---|---|
+| `lib::inverter` | wn 0.6, wp 1.2, l 0.13, fingers 1, height 0 | IN, OUT, VDD, VSS |
+| `lib::tgate` | wn 0.6, wp 1.0, l 0.13, height 0 | A, B, EN (nMOS gate), ENB (pMOS gate), VDD, VSS |
+| `lib::nand2` | wn 0.6, wp 0.6, l 0.13, height 0 | A (nMOS next to VSS), B, Y, VDD, VSS |
+| `lib::matched_pair` | type n, w 1.0, l 0.13, fingers 2 (even, per device), dummies 1 (per end) | DA, DB, GA, GB, S, BODY |
+| `lib::guard_ring` | kind p, width 1.0, height 1.0 (inner box), ring 0.3 | VSS (kind p) or VDD (kind n) |
+| `lib::tap_strip` | length 1.0, kind p | VSS (kind p) or VDD (kind n) |
+| `lib::frame` | width 5.0, height 6.0, rail 0.48 | VSS, VDD |
+| `lib::transistor` | type n, w 0.6, l 0.13 | D, G, S, for use inside a guard_ring |
+
+With height 0 the stacked primitives (inverter, tgate, nand2) are as small as their devices allow. With a height they fill a frame of that height: the n-well boundary lies on the frame's middle, the rings keep the frame's margins, and the VSS and VDD rails of the frame overlap the ring edges. Primitives of one height placed side by side can share a ring edge.
+
+```tcl
+source [file join [file dirname [info script]] .. lib library.tcl]
+
+layout my_cell {
+    top::expect transistors 2
+    set cell [lib::inverter {wn 0.6 wp 1.2 l 0.13 fingers 1}]
+    top::place $cell 0 0
+    top::ports $cell 0 0
+}
+```
+
+`top::place` takes positions in nm and an orientation (R0, MX, MY or R180), and `top::ports` labels the cell's ports on metal in the top cell, renamed where you give a map. A script that fails exits Magic with status 1 and writes no GDS.
 
 ## Building
 
