@@ -21,6 +21,7 @@ The delay cell itself is not drawn yet. The primitive test cells below pass the 
 | pair_n | nMOS matched pair ABBA, one dummy finger at each end | w 1.0 per finger, 2 fingers per device |
 | pair_p | the same pair in pMOS | w 1.0 per finger, 2 fingers per device |
 | nand2 | two-input NAND | wn 0.6, wp 0.6, l 0.13 |
+| row_pair | an inverter driving a transmission gate in one frame, the two sharing a ring edge | inverter wn 0.6, wp 1.2; gate wn 0.72, wp 1.2; frame height 6.6 |
 | lib_sweep | every stacked primitive, pair and ringed transistor over a range of sizes, lengths, finger counts and frame heights | the table in tests/cases/sweep_table.tcl |
 
 lib_sweep holds the library to the kit's decks beyond the sizes of the named test cells. Its schematic is not drawn in xschem but written by tests/sweep_netlist.tcl from the same table, with the devices that each instance must hold.
@@ -42,7 +43,7 @@ A layout script sources lib/library.tcl and calls the primitive procedures insid
 | `lib::frame` | width 5.0, height 6.0, rail 0.48 | VSS, VDD |
 | `lib::transistor` | type n, w 0.6, l 0.13 | D, G, S, for use inside a guard_ring |
 
-With height 0 the stacked primitives (inverter, tgate, nand2) are as small as their devices allow. With a height they fill a frame of that height: the n-well boundary lies on the frame's middle, the rings keep the frame's margins, and the VSS and VDD rails of the frame overlap the ring edges. Primitives of one height placed side by side can share a ring edge.
+With height 0 the stacked primitives (inverter, tgate, nand2) are as small as their devices allow. With a height they fill a frame of that height: the n-well boundary lies on the frame's middle, the rings keep the frame's margins, and the VSS and VDD rails of the frame overlap the ring edges. Primitives of one height placed side by side can share a ring edge, as in row_pair.
 
 ```tcl
 source [file join [file dirname [info script]] .. lib library.tcl]
