@@ -115,9 +115,8 @@ namespace eval lib {
 
     # Smallest row height that holds both rings of a stacked pair in a frame
     proc frame_height {n_height p_height} {
-        set split_margin [expr {[rules::nm NW.f] > [rules::nm NW.e] ? [rules::nm NW.f] : [rules::nm NW.e]}]
-        set low [expr {2 * ($n_height + [frame::margin bottom] + $split_margin)}]
-        set high [expr {2 * ($p_height + [frame::margin top] + $split_margin)}]
+        set low [expr {2 * ($n_height + [frame::margin bottom] + [rules::nm NW.f])}]
+        set high [expr {2 * ($p_height + [frame::margin top] + [rules::nm NW.e])}]
         expr {int(ceil(max($low, $high) / 10.0)) * 10}
     }
 

@@ -4,15 +4,14 @@ namespace eval rules {
     # Values in um, named as in the kit's design rule manual
     variable um [dict create \
         grid    0.005 \
-        NW.a    0.62  NW.b    0.62  NW.c  0.31  NW.d  0.31  NW.e  0.24  NW.f  0.24 \
-        Act.a   0.15  Act.b   0.21  Act.c 0.23  Act.e 0.15 \
-        Gat.a   0.13  Gat.b   0.18  Gat.c 0.18  Gat.d 0.07 \
-        pSD.b   0.31  pSD.c   0.18  pSD.d   0.18  pSD.d1 0.03 pSD.i 0.30 pSD.j 0.30 \
-        Cnt.a   0.16  Cnt.b   0.18  Cnt.c 0.07  Cnt.d 0.07  Cnt.e 0.14  Cnt.f 0.11 \
+        NW.a    0.62  NW.e    0.24  NW.f  0.24 \
+        Act.e   0.15 \
+        Gat.a   0.13  Gat.c   0.18  Gat.d 0.07 \
+        pSD.b   0.31  pSD.d   0.18  pSD.j 0.30 \
+        Cnt.a   0.16  Cnt.b   0.18  Cnt.c 0.07  Cnt.d 0.07  Cnt.f 0.11 \
         M1.a    0.16  M1.b    0.18  M1.c1 0.05  M1.d  0.09  M1.e  0.22 \
-        M2.a    0.20  M2.b    0.21  M2.c  0.005 M2.c1 0.05  M2.d  0.144 M2.e 0.24 \
-        V1.a    0.19  V1.b    0.22  V1.c  0.01  V1.c1 0.05 \
-        LU.d1   6.0 \
+        M2.b    0.21  M2.c    0.005 M2.c1 0.05 \
+        V1.a    0.19  V1.c    0.01  V1.c1 0.05 \
     ]
 
     # Implant margin that Magic grows around a tap in its GDS output
