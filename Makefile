@@ -21,7 +21,7 @@ layouts: $(LAYOUTS:%=build/gds/%.gds)
 netlists: $(SCHEMATICS:%=build/xschem/%.spice) build/xschem/lib_sweep.spice
 
 # Draw one cell; the script exits non-zero on any error
-build/gds/%.gds: layout/%.tcl $(LIBRARY) tests/cases/sweep_table.tcl
+build/gds/%.gds: layout/%.tcl $(LIBRARY)
 	@mkdir -p build/gds build/log
 	LAYOUT_OUT=build/gds $(MAGIC) $< > build/log/layout_$*.log 2>&1 || { cat build/log/layout_$*.log; exit 1; }
 	@test -s $@ || { echo "layout $*: no GDS written"; exit 1; }
@@ -35,6 +35,8 @@ define run_signoff
 	@start=$$(date +%s); status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "signoff run wall time: $$(( $$(date +%s) - start )) s"; exit $$status
 endef
+
+build/gds/lib_sweep.gds: tests/cases/sweep_table.tcl
 
 # The sweep's schematic is written from its parameter table
 build/xschem/lib_sweep.spice: tests/sweep_netlist.tcl tests/cases/sweep_table.tcl

@@ -1,6 +1,8 @@
 # Closed guard ring check
 
 set lib_dir [file dirname [file normalize [info script]]]
+source [file join $lib_dir rules.tcl]
+source [file join $lib_dir draw.tcl]
 
 namespace eval check_rings {
     variable ring_types {nmos {psubdiff psubdiffcont} pmos {nsubdiff nsubdiffcont}}
@@ -101,22 +103,13 @@ namespace eval check_rings {
         for {set i 0} {$i < $count} {incr i} {
             set r [root $parent $i]
             set box [lindex $boxes $i]
-            dict set merged $r [draw_union [expr {[dict exists $merged $r] ? [dict get $merged $r] : {}}] $box]
+            dict set merged $r [draw::union [expr {[dict exists $merged $r] ? [dict get $merged $r] : {}}] $box]
             dict lappend members $r $box
         }
         if {$with_members} {
             return [lmap r [dict keys $merged] {list [dict get $merged $r] [dict get $members $r]}]
         }
         dict values $merged
-    }
-
-    proc draw_union {a b} {
-        if {$a eq {}} {
-            return $b
-        }
-        lassign $a ax0 ay0 ax1 ay1
-        lassign $b bx0 by0 bx1 by1
-        list [expr {min($ax0, $bx0)}] [expr {min($ay0, $by0)}] [expr {max($ax1, $bx1)}] [expr {max($ay1, $by1)}]
     }
 
     proc root {parent i} {
@@ -172,9 +165,8 @@ namespace eval check_rings {
                 set number [incr count]
                 dict set region $start $number
                 set queue [list $start]
-                while {[llength $queue]} {
-                    set queue [lassign $queue cell]
-                    lassign [split $cell ,] i j
+                for {set head 0} {$head < [llength $queue]} {incr head} {
+                    lassign [split [lindex $queue $head] ,] i j
                     foreach {di dj} {1 0 -1 0 0 1 0 -1} {
                         set ni [expr {$i + $di}]
                         set nj [expr {$j + $dj}]

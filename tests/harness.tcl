@@ -68,6 +68,19 @@ namespace eval harness {
         record $name [expr {bool($ok)}] $detail
     }
 
+    # Exit status of a command run by catch {exec ...}: -1 when it did not
+    # run at all, so that a missing tool never reads as a pass or a fail
+    proc status {failed options} {
+        if {!$failed} {
+            return 0
+        }
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            return [lindex $code 2]
+        }
+        return -1
+    }
+
     # Print the totals; exit 1 on any failure that is not a listed miss
     proc finish {} {
         variable passed

@@ -173,12 +173,9 @@ set out [file join $root build tests layout]
 file mkdir $out
 foreach {case expected} {layout_ok 0 layout_error 1 layout_unknown_cell 1} {
     file delete -force [file join $out $case.gds]
-    set status 0
-    if {[catch {exec env LAYOUT_OUT=$out magic -dnull -noconsole -rcfile $env(MAGICRC) \
-            [file join $root tests cases $case.tcl] >& [file join $out $case.log]} message options]} {
-        set code [lindex [dict get $options -errorcode] 0]
-        set status [expr {$code eq "CHILDSTATUS" ? [lindex [dict get $options -errorcode] 2] : -1}]
-    }
+    set failed [catch {exec env LAYOUT_OUT=$out magic -dnull -noconsole -rcfile $env(MAGICRC) \
+        [file join $root tests cases $case.tcl] >& [file join $out $case.log]} message options]
+    set status [harness::status $failed $options]
     harness::holds script.$case.status [expr {$status == $expected}] "exit status $status, expected $expected"
     set written [file exists [file join $out $case.gds]]
     harness::holds script.$case.gds [expr {$written == ($expected == 0)}] "GDS written: $written"

@@ -52,24 +52,20 @@ file copy -force [file join $out ring_closed.gds] [file join $out gds_wrong_top.
 # Run the check on each case alone
 puts "-- checking the cases"
 foreach {case verdict pattern} $expected {
-    set status 0
-    if {[catch {exec env RINGS_LAYOUTS=$cases RINGS_GDS=$out RINGS_ONLY=$case {*}$magic lib/check_rings.tcl 2>@1} output options]} {
-        set status [lindex [dict get $options -errorcode] 2]
-    }
+    set failed [catch {exec env RINGS_LAYOUTS=$cases RINGS_GDS=$out RINGS_ONLY=$case {*}$magic lib/check_rings.tcl 2>@1} output options]
+    set status [harness::status $failed $options]
     set line [lindex [regexp -all -inline -line {^(?:pass|FAIL)  rings.*$} $output] 0]
     puts "      $case: $line"
-    harness::holds rings.$case.verdict [expr {($verdict eq "pass") == ($status == 0)}] \
+    harness::holds rings.$case.verdict [expr {$verdict eq "pass" ? $status == 0 : $status == 1}] \
         "exit status $status, expected $verdict"
     harness::holds rings.$case.message [regexp -- $pattern $line] "printed '$line'"
 }
 
-# The whole check over every case must fail, and name each failing case
+# The whole check over every case must stop on the script without a count
 puts "-- checking all cases together"
-set status 0
-if {[catch {exec env RINGS_LAYOUTS=$cases RINGS_GDS=$out {*}$magic lib/check_rings.tcl 2>@1} output options]} {
-    set status [lindex [dict get $options -errorcode] 2]
-}
-harness::holds rings.all.status [expr {$status != 0}] "exit status $status"
+set failed [catch {exec env RINGS_LAYOUTS=$cases RINGS_GDS=$out {*}$magic lib/check_rings.tcl 2>@1} output options]
+set status [harness::status $failed $options]
+harness::holds rings.all.status [expr {$status == 1}] "exit status $status"
 harness::holds rings.all.no_count [regexp {declares no transistor count} $output] "a script without a count was not refused"
 
 harness::finish
