@@ -10,15 +10,17 @@ CONFIG := signoff/delay_cell.toml
 
 LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 SCHEMATICS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
+SYMBOLS := $(wildcard xschem/*.sym xschem/prim/*.sym)
+BENCHES := $(patsubst bench/%.sch,%,$(wildcard bench/*.sch))
 LIBRARY := $(wildcard lib/*.tcl)
 
-.PHONY: all layouts netlists signoff check test-lib check-rings test-rings clean
+.PHONY: all layouts netlists signoff check test-lib check-rings test-rings test-measure codebook gate-ron clean
 
 all: layouts netlists signoff
 
 layouts: $(LAYOUTS:%=build/gds/%.gds)
 
-netlists: $(SCHEMATICS:%=build/xschem/%.spice) build/xschem/lib_sweep.spice
+netlists: $(SCHEMATICS:%=build/xschem/%.spice) build/xschem/lib_sweep.spice $(BENCHES:%=build/bench/%.spice)
 
 # Draw one cell; the script exits non-zero on any error
 build/gds/%.gds: layout/%.tcl $(LIBRARY)
@@ -27,8 +29,12 @@ build/gds/%.gds: layout/%.tcl $(LIBRARY)
 	@test -s $@ || { echo "layout $*: no GDS written"; exit 1; }
 	@grep "^layout $*:" build/log/layout_$*.log
 
-build/xschem/%.spice: xschem/%.sch xschem/netlist.sh
+build/xschem/%.spice: xschem/%.sch xschem/netlist.sh $(SYMBOLS)
 	bash xschem/netlist.sh $* build/xschem
+
+# A bench deck holds the cells it instantiates
+build/bench/%.spice: bench/%.sch xschem/netlist.sh $(SYMBOLS) $(SCHEMATICS:%=xschem/%.sch)
+	bash xschem/netlist.sh --bench $* build/bench
 
 # Run the whole sign-off and print its wall time
 define run_signoff
@@ -50,6 +56,7 @@ check: layouts netlists
 	$(MAKE) test-lib
 	$(MAKE) check-rings
 	$(MAKE) test-rings
+	$(MAKE) test-measure
 	$(run_signoff)
 
 # Closed guard ring around every gate of every built cell
@@ -58,6 +65,24 @@ check-rings: layouts
 
 test-rings:
 	MAGICRC=$(MAGICRC) tclsh tests/test_rings.tcl
+
+test-measure:
+	tclsh tests/test_measure.tcl
+
+# Measure the code book at tt and rewrite bench/codebook.csv
+# The delay bench's post reads the committed book, so a missing one makes
+# that sim end with an error; its waveforms are still written.
+CODEBOOK_RUN := build/signoff/delay_cell.sim.delay/spec/delay/tt
+codebook: netlists
+	rm -rf $(CODEBOOK_RUN)
+	-signoff sim $(CONFIG) delay --corner tt --schematic
+	tclsh bench/codebook.tcl $(CODEBOOK_RUN) bench/codebook.csv
+
+# Mean on-resistance of the fast and slow gates at tt
+gate-ron:
+	@mkdir -p build/gate_ron
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/gate_ron/
+	cd build/gate_ron && ngspice -b ../../bench/gate_ron.sp
 
 test-lib:
 	@mkdir -p build/tests

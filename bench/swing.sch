@@ -1,0 +1,164 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {swing bench, every non-zero code at 2 GHz, then a switch to code 0000} -520 -420 0 0 0.5 0.5 {}
+T {Driver} -320 -180 0 0 0.4 0.4 {}
+T {Cell on its own supply} 260 -220 0 0 0.4 0.4 {}
+T {Load as the input stage of a next cell} 700 -340 0 0 0.4 0.4 {}
+T {Supplies and pulse source} -520 230 0 0 0.4 0.4 {}
+T {Code sources} 180 230 0 0 0.4 0.4 {}
+N -280 0 -300 0 {lab=src}
+N -240 -40 -240 -60 {lab=vdrv}
+N -240 40 -240 60 {lab=0}
+N -200 0 -160 0 {lab=inb}
+N -160 0 -120 0 {lab=inb}
+N -80 -40 -80 -60 {lab=vdrv}
+N -80 40 -80 60 {lab=0}
+N -40 0 0 0 {lab=in}
+N 0 0 240 0 {lab=in}
+N 300 100 300 120 {lab=c3}
+N 340 100 340 120 {lab=c2}
+N 380 100 380 120 {lab=c1}
+N 420 100 420 120 {lab=c0}
+N 400 -100 400 -120 {lab=vddc}
+N 500 100 500 120 {lab=0}
+N 560 0 600 0 {lab=out}
+N 600 0 760 0 {lab=out}
+N 760 -200 740 -200 {lab=out}
+N 840 -200 860 -200 {lab=load0}
+N 800 -240 800 -260 {lab=vdrv}
+N 800 -160 800 -140 {lab=0}
+N 840 0 860 0 {lab=load1a}
+N 800 -40 800 -60 {lab=vdrv}
+N 800 40 800 60 {lab=0}
+N 760 200 740 200 {lab=out}
+N 840 200 860 200 {lab=load2}
+N 800 160 800 140 {lab=vdrv}
+N 800 240 800 260 {lab=0}
+N -480 330 -480 310 {lab=vddc}
+N -480 390 -480 410 {lab=0}
+N -360 330 -360 310 {lab=vdrv}
+N -360 390 -360 410 {lab=0}
+N -240 330 -240 310 {lab=src}
+N -240 390 -240 410 {lab=0}
+N 200 330 200 310 {lab=c3}
+N 200 390 200 410 {lab=0}
+N 200 510 200 490 {lab=c2}
+N 200 570 200 590 {lab=0}
+N 200 690 200 670 {lab=c1}
+N 200 750 200 770 {lab=0}
+N 200 870 200 850 {lab=c0}
+N 200 930 200 950 {lab=0}
+C {prim/inverter.sym} -240 0 0 0 {name=xd1 wn=0.6 wp=1.2 l=0.13 ng=2 spiceprefix=X}
+C {lab_pin.sym} -300 0 0 0 {name=l1 sig_type=std_logic lab=src}
+C {lab_pin.sym} -240 -60 3 1 {name=l2 sig_type=std_logic lab=vdrv}
+C {gnd.sym} -240 60 0 0 {name=l3 lab=0}
+C {lab_pin.sym} -160 0 0 1 {name=l4 sig_type=std_logic lab=inb}
+C {prim/inverter.sym} -80 0 0 0 {name=xd2 wn=1.0 wp=2.0 l=0.13 ng=2 spiceprefix=X}
+C {lab_pin.sym} -80 -60 3 1 {name=l5 sig_type=std_logic lab=vdrv}
+C {gnd.sym} -80 60 0 0 {name=l6 lab=0}
+C {lab_pin.sym} 0 0 0 1 {name=l7 sig_type=std_logic lab=in}
+C {delay_cell.sym} 400 0 0 0 {name=xdut}
+C {lab_pin.sym} 300 120 3 0 {name=l8 sig_type=std_logic lab=c3}
+C {lab_pin.sym} 340 120 3 0 {name=l9 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 380 120 3 0 {name=l10 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 420 120 3 0 {name=l11 sig_type=std_logic lab=c0}
+C {lab_pin.sym} 400 -120 3 1 {name=l12 sig_type=std_logic lab=vddc}
+C {gnd.sym} 500 120 0 0 {name=l13 lab=0}
+C {lab_pin.sym} 600 0 0 1 {name=l14 sig_type=std_logic lab=out}
+C {prim/inverter.sym} 800 -200 0 0 {name=xl0 wn=0.6 wp=1.25 l=0.13 ng=2 spiceprefix=X}
+C {lab_pin.sym} 740 -200 0 0 {name=l15 sig_type=std_logic lab=out}
+C {lab_pin.sym} 860 -200 0 1 {name=l16 sig_type=std_logic lab=load0}
+C {lab_pin.sym} 800 -260 3 1 {name=l17 sig_type=std_logic lab=vdrv}
+C {gnd.sym} 800 -140 0 0 {name=l18 lab=0}
+C {prim/inverter.sym} 800 0 0 0 {name=xl1a wn=0.3 wp=0.45 l=0.2 ng=1 spiceprefix=X}
+C {lab_pin.sym} 860 0 0 1 {name=l19 sig_type=std_logic lab=load1a}
+C {lab_pin.sym} 800 -60 3 1 {name=l20 sig_type=std_logic lab=vdrv}
+C {gnd.sym} 800 60 0 0 {name=l21 lab=0}
+C {prim/inverter.sym} 800 200 0 0 {name=xl2 wn=0.6 wp=1.25 l=0.13 ng=2 spiceprefix=X}
+C {lab_pin.sym} 740 200 0 0 {name=l22 sig_type=std_logic lab=out}
+C {lab_pin.sym} 860 200 0 1 {name=l23 sig_type=std_logic lab=load2}
+C {lab_pin.sym} 800 140 3 1 {name=l24 sig_type=std_logic lab=vdrv}
+C {gnd.sym} 800 260 0 0 {name=l25 lab=0}
+C {vsource.sym} -480 360 0 0 {name=vdut value="\{vdd\}" savecurrent=false}
+C {lab_pin.sym} -480 310 3 1 {name=l26 sig_type=std_logic lab=vddc}
+C {gnd.sym} -480 410 0 0 {name=l27 lab=0}
+C {vsource.sym} -360 360 0 0 {name=vdrv value="\{vdd\}" savecurrent=false}
+C {lab_pin.sym} -360 310 3 1 {name=l28 sig_type=std_logic lab=vdrv}
+C {gnd.sym} -360 410 0 0 {name=l29 lab=0}
+C {vsource.sym} -240 360 0 0 {name=vsrc value="pulse(0 \{vdd\} 100p 20p 20p \{per/2-20p\} \{per\})" savecurrent=false}
+C {lab_pin.sym} -240 310 3 1 {name=l30 sig_type=std_logic lab=src}
+C {gnd.sym} -240 410 0 0 {name=l31 lab=0}
+C {vsource.sym} 200 360 0 0 {name=vc3 value="pwl(0 \{vdd*b3\} \{tsw\} \{vdd*b3\} \{tsw+20p\} \{vdd*a3\})" savecurrent=false}
+C {lab_pin.sym} 200 310 3 1 {name=l32 sig_type=std_logic lab=c3}
+C {gnd.sym} 200 410 0 0 {name=l33 lab=0}
+C {vsource.sym} 200 540 0 0 {name=vc2 value="pwl(0 \{vdd*b2\} \{tsw\} \{vdd*b2\} \{tsw+20p\} \{vdd*a2\})" savecurrent=false}
+C {lab_pin.sym} 200 490 3 1 {name=l34 sig_type=std_logic lab=c2}
+C {gnd.sym} 200 590 0 0 {name=l35 lab=0}
+C {vsource.sym} 200 720 0 0 {name=vc1 value="pwl(0 \{vdd*b1\} \{tsw\} \{vdd*b1\} \{tsw+20p\} \{vdd*a1\})" savecurrent=false}
+C {lab_pin.sym} 200 670 3 1 {name=l36 sig_type=std_logic lab=c1}
+C {gnd.sym} 200 770 0 0 {name=l37 lab=0}
+C {vsource.sym} 200 900 0 0 {name=vc0 value="pwl(0 \{vdd*b0\} \{tsw\} \{vdd*b0\} \{tsw+20p\} \{vdd*a0\})" savecurrent=false}
+C {lab_pin.sym} 200 850 3 1 {name=l38 sig_type=std_logic lab=c0}
+C {gnd.sym} 200 950 0 0 {name=l39 lab=0}
+C {code_shown.sym} 1100 -260 0 0 {name=params only_toplevel=false value=".param b3=0 b2=0 b1=0 b0=1
+.param a3=0 a2=0 a1=0 a0=1
+.param tsw=1u per=500p"}
+C {code_shown.sym} 1100 -120 0 0 {name=control only_toplevel=false value=".control
+set wr_singlescale
+set wr_vecnames
+
+* Run every non-zero code at 2 GHz
+foreach b3v 0 1
+ foreach b2v 0 1
+  foreach b1v 0 1
+   foreach b0v 0 1
+    if $b3v + $b2v + $b1v + $b0v > 0
+     alterparam b3=$b3v
+     alterparam b2=$b2v
+     alterparam b1=$b1v
+     alterparam b0=$b0v
+     alterparam a3=$b3v
+     alterparam a2=$b2v
+     alterparam a1=$b1v
+     alterparam a0=$b0v
+     reset
+     tran 5p 3n
+     wrdata swing_2g_$b3v$b2v$b1v$b0v v(in) v(out)
+     destroy all
+    end
+   end
+  end
+ end
+end
+
+* Find the second high phase of INT2 under code 1011
+* The delay to INT2 spreads over the corners by more than that phase is
+* wide, so no fixed switch time serves them all.
+alterparam b3=1
+alterparam b2=0
+alterparam b1=1
+alterparam b0=1
+alterparam a3=1
+alterparam a2=0
+alterparam a1=1
+alterparam a0=1
+reset
+tran 5p 1.2n
+let phase = (v(xdut.int2) ge 0.9*v(vddc)) * (time ge 700p) * (time lt 1.2n)
+let switch = (vecmin(time + 1 - phase) + vecmax(time * phase))/2 - 10p
+alterparam tsw=$&switch
+destroy all
+
+* Switch 1011 to 0000 in the middle of that phase
+alterparam a3=0
+alterparam a1=0
+alterparam a0=0
+reset
+tran 5p 3.5n
+wrdata swing_2g_zero v(in) v(out) v(xdut.int2) v(c3) v(c2) v(c1) v(c0)
+.endc"}

@@ -4,11 +4,54 @@ A programmable delay cell for IHP SG13G2 1.2 V CMOS (sg13_lv_nmos and sg13_lv_pm
 
 ## Design
 
-The delay cell is the passives-less programmable delay of the delay-cell paper (sections II.B and II.C). An edge at IN is copied by a grid provider, slowed in two switchable-delay multiplexers whose outputs blend at INT1 and INT2, and restored by an output stage. The control bits C[3:0] choose which transmission gates conduct, and code 0000 blocks the edge. The transistors will be sized from equation system (2) of the paper, section II.C.
+The delay cell is the passives-less programmable delay of the delay-cell paper (sections II.B and II.C). An edge at IN is copied by a grid provider, slowed in two switchable-delay multiplexers whose outputs blend at INT1 and INT2, and restored by an output stage. The control bits C[3:0] choose which transmission gates conduct, and code 0000 blocks the edge. The transistors are sized from equation system (2) of the paper, section II.C, as the report Delay cell sizing describes.
 
 The cell is built only from primitives of the library in lib/. Each primitive is a Tcl procedure that takes a dictionary of parameters with defaults, checks it against the kit's rules, and draws one Magic cell named after its parameters. Every transistor sits in a closed guard ring, a p+ ring around nMOS and an n+ ring in n-well around pMOS, and signals leave the rings on Metal2. The rule values are kept in lib/rules.tcl under the rule names of the kit's design rule manual.
 
-The delay cell itself is not drawn yet. The primitive test cells below pass the kit's DRC, LVS and extraction in the sign-off, and `signoff run` prints the area of each in its figures line and in build/signoff/delay_cell/report.json.
+## Delay cell
+
+The schematic is xschem/delay_cell.sch and its symbol xschem/delay_cell.sym. Every part is an instance of a library primitive (inverter, transmission gate, nand2 or ringed nMOS) whose symbol in xschem/prim/ writes the kit's devices with their real sizes, so the netlist that LVS compares carries every size. The layout is not drawn yet, so the sign-off holds the schematic to each row of the specification as the item ROW/schematic.
+
+| Port | Direction | Description |
+|---|---|---|
+| IN | input | rail-to-rail clock or LO edge |
+| OUT | output | delayed copy of IN, not inverted |
+| C3, C2, C1, C0 | input | delay code C[3:0], C3 first; static while the cell runs |
+| VDD | supply | 1.2 V nominal, 1.08 V at the low end of the specification |
+| VSS | supply | ground and substrate tie |
+
+IN drives three branches: V0 (one inverter), V1 (three inverters, the first two with 0.2 um channels) and V2 (one inverter, the same size as V0). Multiplexer 1 joins V0 through its fast gate and V1 through its slow gate at INT1. V3 inverts INT1 and V4 inverts V2. Multiplexer 2 joins V4 through its fast gate and V3 through its slow gate at INT2, and two inverters restore INT2 to OUT. The nets INT1, INT2 and V0 to V4 keep these names, so a bench reaches them as v(xdut.int2).
+
+The decode turns C[3:0] into the gate enables e3 to e0 and their complements, with nand2 gates and inverters:
+
+    e3 = C3 or (C0 and not C2)        e2 = C2
+    e0 = C0 or (not C1 and (C3 or C2)) e1 = C1
+    hold1 = not e3 and not e2         hold2 = not e1 and not e0
+
+Every non-zero code therefore drives INT1 or INT2 from a branch, and a minimum nMOS on each node holds it low when neither of its gates conducts. Code 0000 holds both nodes low, so OUT stays low. The measured code book bench/codebook.csv lists, for each of the sixteen codes, the enables, the class (blocked, coarse or fine), the rise and fall delay at tt, 1.2 V, 27 C and 1 GHz, and the rank. The coarse codes are 0111, 1001, 1101 and 0101, in that order, and the fine codes are 1011, 1010, 1110, 0110, 1111 and 0010. Aliased codes decode to the same enables and are the same circuit.
+
+### Benches
+
+The two benches are drawn in xschem (bench/delay.sch and bench/swing.sch) and netlisted by make into build/bench/, each a deck with a title line that `signoff` runs with the kit's models at every corner. IN is driven through two inverters sized like the cell's output stage, OUT is loaded by one copy of the cell's input stage (V0, the first V1 inverter and V2), and the cell has its own supply source (vdut) so that its power is measured alone. Each code is its own transient in one deck, with a 5 ps step. The deck writes IN, OUT and the supply current of each run into its run folder, and bench/measure.tcl, the post script, computes the figures from those files.
+
+| Bench | Conditions | Figures |
+|---|---|---|
+| delay | every corner, 1.2 V, 1 GHz and 2 GHz, codes 0001 to 1111 | rise_1g_CCCC and the other per-code delays; fastest_ps, span_ps, coarse_swaps, fine_swaps and stuck_codes for each edge and frequency; power_max_uw at 1 GHz; duty_distortion_pct |
+| swing | every corner, 2 GHz, at 1.08 V and 1.0 V, codes 0001 to 1111, then 1011 switched to 0000 | failing_codes, swing_min_pct, zero_pass, zero_int2_at_switch_pct, zero_out_max_pct |
+
+A delay pairs the k-th IN crossing of VDD/2 with the k-th OUT crossing of the same direction, counted from the reset state, so a delay longer than one period is read correctly. The first cycle is left out and the delay is the mean over the later cycles. An output that misses a cycle gives no delay for that code, counts in stuck_codes, sets span_ps to 0 and counts as a swap in every coarse or fine pair it belongs to, so the run fails its rows rather than giving no figure. coarse_swaps and fine_swaps count adjacent pairs whose delays are not in the code book's order.
+
+A code passes the swing test when OUT, in every period from two periods after the first IN edge to the end of the run, rises above 90% of VDD, falls below 10% of VDD and crosses VDD/2 exactly once each way. The last run of the swing bench holds code 1011, finds the middle of a high phase of INT2, switches the code to 0000 there while IN keeps toggling, and then requires OUT to stay below 10% of VDD from two periods after the switch to the end. A failure of this test counts as one more failing code, because no other bench drives the hold device on INT2. The test also fails when INT2 was not above 90% of VDD at the switch.
+
+The report Delay cell sizing gives the measured figures at each corner, each with the run that made it. `make codebook` runs the delay bench at tt on the schematic and rewrites bench/codebook.csv from its waveforms, and the delay bench reads the coarse and fine order from the committed file.
+
+### Hand-over views still to be written
+
+The behavioural Verilog model will be generated from the code book. It must use transport delay (a nonblocking assignment with an intra-assignment delay), because the slowest code is longer than the 250 ps half period at 2 GHz and an inertial continuous assignment would drop those pulses. Its Icarus test must drive every non-zero code at 2 GHz and check the edge count and both edge delays against the code book. The LEF and the datasheet follow the layout.
+
+## Primitive test cells
+
+The primitive test cells below pass the kit's DRC, LVS and extraction in the sign-off, and `signoff run` prints the area of each in its figures line and in build/signoff/delay_cell/report.json.
 
 | Test cell | Primitive | Sizes (um) |
 |---|---|---|
@@ -64,9 +107,11 @@ You run every command from the repository root. The kit must be in $PDK_ROOT/ihp
 
 | Command | What it does |
 |---|---|
-| `make` | draws every layout of layout/ into build/gds/, netlists every schematic of xschem/ into build/xschem/, and runs the sign-off |
+| `make` | draws every layout of layout/ into build/gds/, netlists every schematic of xschem/ into build/xschem/ and every bench of bench/ into build/bench/, and runs the sign-off |
 | `make check` | builds the same views, runs the project's own tests and the ring check, then runs `signoff run signoff/delay_cell.toml` whole and prints its wall time |
 | `make check-rings` | the closed guard ring check on every built cell |
+| `make test-measure` | the tests of the bench measurement on synthetic waveforms, and its two comparisons with ngspice |
+| `make codebook` | measures the code book at tt and rewrites bench/codebook.csv |
 | `make clean` | removes build/ |
 
 A layout script that fails exits Magic with status 1, so `make` stops at the first broken cell. Nothing in build/ is committed.
@@ -93,11 +138,11 @@ signoff/pending lists, one row each with its reason, what is not built or not me
 |---|---|
 | lib/ | primitive procedures and the SG13G2 rule values |
 | layout/ | one Magic Tcl script for each cell |
-| xschem/ | schematics, symbols and the netlist script |
-| bench/ | ngspice testbenches |
+| xschem/ | schematics, symbols, the primitive symbols in xschem/prim/ and the netlist script |
+| bench/ | testbench schematics, the measurement post script, the code book and its generator |
 | model/ | Tcl model of equation system (2) and its ideal ngspice netlist |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
-| doc/ | design review table and reports |
+| doc/ | design review table, sizing report and other reports |
 | tests/ | own tests, with inputs written here in tests/cases/, files from elsewhere in tests/fixtures/, and deliberate-bug patches in tests/faults/ |
 
 ## Tools
