@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work started, the plan of the delay cell went through a design review that worked concrete failing cases step by step. The table keeps each of the nine findings with the fix made to the plan and the test or run that covers it, and says which of those tests exist now and which are still to be written.
+Before design work started, the plan of the delay cell went through a design review that worked concrete failing cases step by step. A second reading of the plan against the specification added two cases, and a probe of the whole cell on plain transistors added two more. The tables keep each finding with the fix made to the plan and the test or run that covers it, and say which of those tests exist now and which are still to be written.
 
 Figures called probe figures were measured on plain transistors with the kit's models while the plan was fixed. Limits are those of the specification.
 
@@ -23,7 +23,7 @@ Findings
      - At tt, codes 0010 and 1011 pass four inverters and one fast gate. A first estimate, scaled from a slow-input inverter, gave 243 to 272 ps. A tapered path gave 171 ps rising and 164 ps falling as probe figures, and 205 ps and 196 ps with 2 to 3 fF added on each node.
      - high
      - The fast path is sized first, to at most 170 ps on the schematic and 190 ps extracted, with at most 8 fF of wiring. V2, V4, multiplexer 2 and the output stage are placed together, and the hold device is of minimum size. If the extracted figure stays over 200 ps after three recorded attempts, the row stays unmet with its best figure.
-     - To be written: the delay bench on the schematic at tt before layout, and the fastest_delay row of the sign-off on the extracted cell. Both need the delay cell, which is not built yet.
+     - Exists on the schematic: the delay bench of the sign-off run of 2026-12-20 gives 148.9 ps for the fastest code at tt (code 1011 rising), under the 170 ps target. To be written: the fastest_delay row on the extracted cell, which needs the layout.
    * - 2
      - Test cells without a device fail LVS
      - The sign-off LVS fails an analog cell whose schematic holds no device, so a bare ring, a bare tap strip or frame_array as four empty frames fails every run. The two outer VSS rails of a 2 by 2 frame array are also separate nets.
@@ -35,13 +35,13 @@ Findings
      - Code 0101 at ss, or in Monte Carlo at 1.08 V, takes 520 to 600 ps, which is longer than the 500 ps period. Pairing an IN crossing with the next OUT crossing reads about 50 ps, so coarse_swaps becomes 1 and every Monte Carlo sample fails.
      - high
      - The k-th IN crossing is paired with the k-th OUT crossing of the same direction, counted from the reset state.
-     - To be written: a bench test on a case delayed by 1.2 periods, and a run of code 0101 at ss_hot whose delays at 1 GHz and 2 GHz must agree. No bench is written yet.
+     - Exists: bench/measure.tcl pairs the k-th crossings of each direction from the reset state, and ``make test-measure`` reads a synthetic case delayed by 1.2 periods (600 ps at 2 GHz) correctly, keeps a delay just under two periods and counts one just over as stuck. In the sign-off run of 2026-12-20, code 0101 at ss_hot gives 441.2 ps rising at 1 GHz and 432.2 ps at 2 GHz, so the two frequencies agree within 9 ps with no mispairing.
    * - 4
      - Power and duty rows read no bench
      - The locked rows read power.max_uw and duty.worst_pct, which no bench printed, so the stretch rows were never measured.
      - medium
      - The rows read delay.power_max_uw and delay.duty_distortion_pct, and the delay bench gives the cell a supply source of its own.
-     - To be written: the delay bench, whose sign-off report must show figures for power_1g, power_corners and duty_cycle.
+     - Exists: the delay bench prints power_max_uw and duty_distortion_pct, and the sign-off run of 2026-12-20 reports power_1g at 95.6 uW (tt), power_corners from 91.8 to 103.5 uW and duty_cycle from 0.7 to 3.7% on the schematic. ``make test-measure`` compares the power with a hand calculation of a switched 1 pF load (1439.7 uW against C V^2 f = 1440 uW).
    * - 5
      - Model check blind to R and C, and a refit of rank 2
      - With the Table I values of the delay-cell paper, R0 C is 0.6 ps against 49 ps of delay. A model without R or C passes a 10% test on crossing times, and so does one with C up to 5.6 times too large. R and C enter only as products, so a fit of R0, R1 and C has rank 2.
@@ -53,13 +53,13 @@ Findings
      - 1,590 to 2,235 transients at 3 to 5.4 s each take 40 to 100 minutes on 2 cores, against 60 minutes for CI. As probe figures, a 1 ps step cost 4.7 s a transient and a 5 ps step 0.8 s, with delays within 0.1 ps of each other.
      - high
      - The benches use a 5 ps step. Monte Carlo runs the ten distinct paths and checks the decode of all fifteen codes with an operating point each. The sign-off run is budgeted at 30 minutes on 2 cores, and its time is printed on every CI run.
-     - Exists: ``make check`` prints the wall time of the sign-off run, and the CI script prints the time of ``make check``. To be written: the benches that take most of the budget, so the time printed now is that of the nine primitive test cells only.
+     - Exists: ``make check`` prints the wall time of the sign-off run, and the CI script prints the time of ``make check``. With the delay and swing benches on the schematic (about 680 transients), the CI run of 2026-12-20 on this machine's 8 cores took 215 s for the sign-off and 4 min 30 s for ``make check``. The whole CI run used 25.4 minutes of processor time, so on 2 cores it would take about 13 minutes if the corner runs keep both cores busy. To be written: the Monte Carlo, ring and extracted runs, which will add to this.
    * - 7
      - Coarse order on a knife edge
      - With the first targets, R1/R0 is pinned near 1.35, where the gap between codes 0111 and 1001 moves 52 ps per unit of the ratio. At ss_cold the ratio of slow to fast gate delay drops by 20% and the gap goes to about -10 ps. At tt and 1.08 V, a mismatch sigma of 4 ps gives about 2.8 swaps in 40 samples.
      - high
      - R1/R0 is about 2.4, the fast gate is about twice minimum width, both gates have the same length, and the gap d(1001) - d(0111) is at least 15 ps at every corner.
-     - To be written: the delay bench at ss_cold and ff_cold on the schematic, the 40-sample Monte Carlo, and a ratio sweep in the Tcl model. The test cells tg_fast and tg_slow share l = 0.13 um and their widths are in the ratio 2.4, but no bench has measured their on-resistance yet.
+     - Exists on the schematic: the delay bench at every corner of the sign-off run of 2026-12-20 finds the 0111 to 1001 gap at least 22.1 ps at 1 GHz (ff_cold) and every coarse pair at least 22.0 ps apart at 2 GHz, with coarse_swaps 0 everywhere. ``make gate-ron`` gives R1/R0 of 3.07 in multiplexer 2 and 2.48 in multiplexer 1, all gates at l = 0.13 um. To be written: the 40-sample Monte Carlo and the ratio sweep in the Tcl model.
    * - 8
      - Own checks pass on missing input
      - Magic creates an empty cell for a missing one and exits 0 after a missing GDS, and ngspice exits 0 after a failed measure. A ring check over zero primitives finds zero open rings.
@@ -71,7 +71,64 @@ Findings
      - A stuck OUT makes the delay measure fail. The sign-off voids a run whose failed measure feeds other lines, so the sample gives no figure and the yield row fails even at 39 good samples of 40.
      - medium
      - Pass and fail figures come from per-cycle maxima, minima and crossing counts, and the delay measures are listed in the bench's may_fail.
-     - To be written: a planted stuck-output copy of the cell that must print pass = 0 and failing_codes = 1 rather than a void run. The Monte Carlo bench and the delay cell are not built yet.
+     - Exists for the delay and swing benches: their figures come from crossing counts and per-period maxima and minima in bench/measure.tcl, and the stuck-high and stuck-low cases of ``make test-measure`` give stuck_codes 1, span_ps 0 and failing_codes 1 with exit status 0 rather than no figure. To be written: the Monte Carlo bench, its pass figure and a planted stuck-output copy of the cell run through it.
+
+Second reading and probe
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 24 6 26 27
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 10
+     - Code 0000 never tested on the transistor cell
+     - Every non-zero code drives INT2, so its hold device acts only at 0000. If its gate were tied to VSS in the schematic and the layout, LVS would pass and so would every bench of the fifteen non-zero codes, while OUT floated or sat at mid-rail with crowbar current at 0000.
+     - high
+     - The swing bench holds code 1011, switches it to 0000 in the middle of a high phase of INT2 while IN keeps toggling, and counts 0000 as a failing code unless OUT stays under 10% of VDD from two periods after the switch. The test also fails when INT2 was not above 90% of VDD at the switch.
+     - Exists on the schematic: the swing bench at every corner, at 1.08 V and 1.0 V, in every sign-off run. In the run of 2026-12-20 INT2 was at 97.9 to 99.3% of VDD at the switch and OUT stayed at or under 0.01% afterwards at every corner and both supplies. ``make test-measure`` fails the test on an OUT that stays high, on OUT at 10.1%, and on INT2 at 89.9% at the switch. To be written: the same bench on the extracted cell.
+   * - 11
+     - Verilog model swallows the 2 GHz clock
+     - The slowest code is longer than the 250 ps half period at 2 GHz (343 ps at tt on the schematic). An inertial continuous assignment with that delay drops the pulses, so OUT never toggles, while a test with well-spaced edges still passes.
+     - medium
+     - The model uses transport delay, a nonblocking assignment with an intra-assignment delay, and its Icarus test drives every non-zero code at 2 GHz and checks the edge count and both edge delays.
+     - To be written: the Verilog model and ``make check-verilog``. The rule stands in the README's description of the view, and the case in the pending list.
+   * - 12
+     - Slow node stops the 2 GHz swing at ss
+     - With 0.2 um slow gates and minimum V1 inverters, INT2 rose 10 to 90% in 258 ps at ss and 1.08 V, and codes 0101 and 1001 stopped swinging at 2 GHz.
+     - high
+     - The span comes from V1's channel length (0.2 um in its first two inverters), the slow gates are 0.3/0.5 um, and every node should settle within 200 ps at ss and 1.08 V.
+     - Exists on the schematic: in the sign-off run of 2026-12-20 every non-zero code passes rail to rail at 2 GHz and 1.08 V at every corner (failing_codes 0). Still open: INT2 of the codes that reach it only through the slow gate swings only from about 15% to 85% of VDD at ss_hot and 1.08 V (sizing decks), and at 1.0 V, the stretch row, 7 codes fail at ss_cold and 6 at ss_hot.
+   * - 13
+     - Coarse pair 1001 and 1101 on a knife edge
+     - The probe gave d(1101) 3.5 ps under d(1001) at tt on the rising edge, so corners or mismatch can swap them.
+     - high
+     - Every adjacent coarse pair at least 15 ps apart at tt and 10 ps at every corner.
+     - Exists on the schematic: the 1001 to 1101 gap is 28.2 ps rising and 34.6 ps falling at tt and at least 23.4 ps at every corner in the sign-off run of 2026-12-20. To be written: the 40-sample Monte Carlo.
+
+Work on the schematic found one more case, against the specification's fault list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 24 6 26 27
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 14
+     - The widened slow gate cannot drop the span
+     - The specification's fault widens the slow transmission gate until the span drops under 80 ps. The plan takes the span from V1's extra inverters (finding 12), and a wide slow gate only loads the small inverters that drive it. Both slow gates at 2.0/4.0 um raise the span at ff_cold from 147.9 to at least 183.9 ps, so no patch of this kind can fail the span row.
+     - medium
+     - None in the design, which must not be made weaker for a fault. The fault stays unbuilt in the pending list with this reason, until the specification's owner rules on it.
+     - The patched run at ff_cold and the sizing decks in the report Delay cell sizing, section Slow gate fault.
 
 Cases found sound
 -----------------
@@ -81,4 +138,4 @@ The review also worked these cases and found no fault in them: the area (about 8
 Faults of the specification
 ---------------------------
 
-Two faults are entries of the sign-off configuration now. The poly spacing cut is planted in a primitive and must fail DRC. The removed guard ring drops the n+ ring of the transmission gate and must fail ``make check-rings``. The widened slow gate, the INT1 to INT2 short and the open output drain come with the delay cell and its benches, and are still to be written.
+Two faults are entries of the sign-off configuration now. The poly spacing cut is planted in a primitive and must fail DRC. The removed guard ring drops the n+ ring of the transmission gate and must fail ``make check-rings``. The INT1 to INT2 short and the open output drain come with the layout of the delay cell. The widened slow gate is not built, because on this cell it raises the span (finding 14).
