@@ -14,7 +14,7 @@ SYMBOLS := $(wildcard xschem/*.sym xschem/prim/*.sym)
 BENCHES := $(patsubst bench/%.sch,%,$(wildcard bench/*.sch))
 LIBRARY := $(wildcard lib/*.tcl)
 
-.PHONY: all layouts netlists signoff check test-lib check-rings test-rings test-measure codebook gate-ron clean
+.PHONY: all layouts netlists signoff check test-lib check-rings test-rings test-measure codebook gate-ron check-model test-model refit clean wiring test-wiring
 
 all: layouts netlists signoff
 
@@ -57,6 +57,8 @@ check: layouts netlists
 	$(MAKE) check-rings
 	$(MAKE) test-rings
 	$(MAKE) test-measure
+	$(MAKE) test-wiring
+	$(MAKE) check-model
 	$(run_signoff)
 
 # Closed guard ring around every gate of every built cell
@@ -69,20 +71,46 @@ test-rings:
 test-measure:
 	tclsh tests/test_measure.tcl
 
-# Measure the code book at tt and rewrite bench/codebook.csv
+# Measure the code book on the extracted cell at tt and rewrite bench/codebook.csv
 # The delay bench's post reads the committed book, so a missing one makes
 # that sim end with an error; its waveforms are still written.
 CODEBOOK_RUN := build/signoff/delay_cell.sim.delay/spec/delay/tt
-codebook: netlists
+codebook: layouts netlists
 	rm -rf $(CODEBOOK_RUN)
-	-signoff sim $(CONFIG) delay --corner tt --schematic
+	-signoff sim $(CONFIG) delay --corner tt
 	tclsh bench/codebook.tcl $(CODEBOOK_RUN) bench/codebook.csv
 
 # Mean on-resistance of the fast and slow gates at tt
 gate-ron:
 	@mkdir -p build/gate_ron
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/gate_ron/
-	cd build/gate_ron && ngspice -b ../../bench/gate_ron.sp
+	cd build/gate_ron && OMP_NUM_THREADS=1 ngspice -b ../../bench/gate_ron.sp
+
+# Tcl model against the ideal ngspice deck, then the model's own tests
+# The tests run even when the check fails, so that both report.
+check-model: build/xschem/delay_cell.spice build/extracted/delay_cell.spice
+	@status=0; tclsh model/check_model.tcl || status=1; \
+	$(MAKE) --no-print-directory test-model || status=1; exit $$status
+
+test-model: build/xschem/delay_cell.spice build/extracted/delay_cell.spice
+	tclsh tests/test_model.tcl
+
+# Extracted delay cell with wiring R and C, which the refit reads
+build/extracted/delay_cell.spice: build/gds/delay_cell.gds build/xschem/delay_cell.spice
+	signoff extract $(CONFIG) delay_cell
+
+# Fit the model to the committed code book, with INT1 and INT2 of the
+# extracted cell, and print the residuals
+refit: build/extracted/delay_cell.spice
+	tclsh model/refit.tcl --netlist build/extracted/delay_cell.spice
+
+test-wiring:
+	tclsh tests/test_wiring.tcl
+
+# Wiring capacitance of the fast path in the extracted delay cell
+FAST_PATH := IN V2 V4 INT2 OB OUT
+wiring: build/extracted/delay_cell.spice
+	tclsh bench/wiring.tcl build/extracted/delay_cell.spice $(FAST_PATH)
 
 test-lib:
 	@mkdir -p build/tests
@@ -90,3 +118,7 @@ test-lib:
 
 clean:
 	rm -rf build
+
+# The pair places the built delay cell
+build/gds/delay_pair.gds: build/gds/delay_cell.gds
+build/xschem/delay_pair.spice: xschem/delay_cell.sch

@@ -23,7 +23,7 @@ Findings
      - At tt, codes 0010 and 1011 pass four inverters and one fast gate. A first estimate, scaled from a slow-input inverter, gave 243 to 272 ps. A tapered path gave 171 ps rising and 164 ps falling as probe figures, and 205 ps and 196 ps with 2 to 3 fF added on each node.
      - high
      - The fast path is sized first, to at most 170 ps on the schematic and 190 ps extracted, with at most 8 fF of wiring. V2, V4, multiplexer 2 and the output stage are placed together, and the hold device is of minimum size. If the extracted figure stays over 200 ps after three recorded attempts, the row stays unmet with its best figure.
-     - Exists on the schematic: the delay bench of the sign-off run of 2026-12-20 gives 148.9 ps for the fastest code at tt (code 1011 rising), under the 170 ps target. To be written: the fastest_delay row on the extracted cell, which needs the layout.
+     - Exists on the extracted cell: the delay bench of the sign-off run of 2026-12-20 gives 189.7 ps for the fastest code at tt (code 1010 rising), under the 200 ps row and the plan's 190 ps budget, with 16.7 fF of wiring on the fast path against the plan's 8 fF. The same sizes give 147.6 ps on the schematic. Five attempts of layout and sizing, from 238.2 ps down, are recorded in the report Delay cell sizing, section Fastest code.
    * - 2
      - Test cells without a device fail LVS
      - The sign-off LVS fails an analog cell whose schematic holds no device, so a bare ring, a bare tap strip or frame_array as four empty frames fails every run. The two outer VSS rails of a 2 by 2 frame array are also separate nets.
@@ -47,25 +47,25 @@ Findings
      - With the Table I values of the delay-cell paper, R0 C is 0.6 ps against 49 ps of delay. A model without R or C passes a 10% test on crossing times, and so does one with C up to 5.6 times too large. R and C enter only as products, so a fit of R0, R1 and C has rank 2.
      - high
      - The check also compares the RC part of each crossing, at the Table I values and at C = 20 fF. The refit fits tau0, 2 tau3 + tau5, R0 C and R1 C, and C is taken from extraction.
-     - To be written: ``make check-model`` with planted copies of the model that return the pure delay or double C, which must fail it, and a fit test on a synthetic code book. The model is not written yet.
+     - Exists: ``make check-model`` compares the model with the ideal ngspice deck model/ideal.sp on the crossing time and on its RC part in 96 cases, at the Table I values, at C = 20 fF and at unequal values, and the planted copies model_pure_delay and model_double_c each fail it in the sign-off run of 2026-12-20. ``make refit`` fits tau0, 2 tau3 + tau5 and the R of each gate with C of INT1 and INT2 from the extracted cell (10.97 and 10.53 fF), recovers every parameter of a synthetic code book within 1e-4 in its tests, and leaves an rms residual of 4.99 ps on the extracted code book (make refit of 2026-12-20).
    * - 6
      - CI time over budget
      - 1,590 to 2,235 transients at 3 to 5.4 s each take 40 to 100 minutes on 2 cores, against 60 minutes for CI. As probe figures, a 1 ps step cost 4.7 s a transient and a 5 ps step 0.8 s, with delays within 0.1 ps of each other.
      - high
      - The benches use a 5 ps step. Monte Carlo runs the ten distinct paths and checks the decode of all fifteen codes with an operating point each. The sign-off run is budgeted at 30 minutes on 2 cores, and its time is printed on every CI run.
-     - Exists: ``make check`` prints the wall time of the sign-off run, and the CI script prints the time of ``make check``. With the delay and swing benches on the schematic (about 680 transients), the CI run of 2026-12-20 on this machine's 8 cores took 215 s for the sign-off and 4 min 30 s for ``make check``. The whole CI run used 25.4 minutes of processor time, so on 2 cores it would take about 13 minutes if the corner runs keep both cores busy. To be written: the Monte Carlo, ring and extracted runs, which will add to this.
+     - Exists: ``make check`` prints the wall time of the sign-off run, and the CI script prints the time of ``make check``. With the delay and swing benches on the extracted cell (about 1,000 transients with wiring R and C), the sign-off run of 2026-12-20 took 801 s on this machine's 8 cores, against 215 s on the schematic. That is at most about 107 core-minutes, so on 2 cores it could take up to about 53 minutes, over the plan's 30 minutes. To be written: the Monte Carlo and ring runs, which will add to this.
    * - 7
      - Coarse order on a knife edge
      - With the first targets, R1/R0 is pinned near 1.35, where the gap between codes 0111 and 1001 moves 52 ps per unit of the ratio. At ss_cold the ratio of slow to fast gate delay drops by 20% and the gap goes to about -10 ps. At tt and 1.08 V, a mismatch sigma of 4 ps gives about 2.8 swaps in 40 samples.
      - high
      - R1/R0 is about 2.4, the fast gate is about twice minimum width, both gates have the same length, and the gap d(1001) - d(0111) is at least 15 ps at every corner.
-     - Exists on the schematic: the delay bench at every corner of the sign-off run of 2026-12-20 finds the 0111 to 1001 gap at least 22.1 ps at 1 GHz (ff_cold) and every coarse pair at least 22.0 ps apart at 2 GHz, with coarse_swaps 0 everywhere. ``make gate-ron`` gives R1/R0 of 3.07 in multiplexer 2 and 2.48 in multiplexer 1, all gates at l = 0.13 um. To be written: the 40-sample Monte Carlo and the ratio sweep in the Tcl model.
+     - Exists on the extracted cell: coarse_swaps is 0 at every corner and both frequencies in the sign-off run of 2026-12-20, and every adjacent coarse pair is at least 22.0 ps apart, 37.3 ps rising for 0111 to 1001 at tt. ``make gate-ron`` gives R1/R0 of 1.84 in multiplexer 2 and 1.10 in multiplexer 1 for the resized gates, all at l = 0.13 um, below the 2.4 of the fix, because the slow gates had to grow to swing the wired nodes. The gaps now come from the later arrival of V1 and V3. The ratio sweep of ``make refit`` puts the extracted cell at an effective R1/R0 of 1.10 in multiplexer 2, where the model's gap d(1001) - d(0111) of 43.4 ps moves 160 to 275 ps per unit of the ratio (make refit of 2026-12-20). To be written: the 40-sample Monte Carlo.
    * - 8
      - Own checks pass on missing input
      - Magic creates an empty cell for a missing one and exits 0 after a missing GDS, and ngspice exits 0 after a failed measure. A ring check over zero primitives finds zero open rings.
      - high
      - Every own check fails on missing, empty, truncated or garbled input. The ring check compares its instance count with the layout scripts and prints it, and the model check rejects empty numbers.
-     - Exists for the library: the library tests of tests/test_lib.tcl, run by ``make check``. They require every primitive to refuse unknown, garbled, empty and off-grid parameters without drawing a cell, refuse a missing cell, and require a layout script that raises an error or names an unknown cell to make Magic exit non-zero and write no GDS. Exists for the layout: ``make check-rings`` reads each built cell back from its GDS, fails on a missing, empty or truncated GDS, on a top cell that the GDS does not hold, and on a gate count that differs from the count its layout script declares, and prints the count it checked. Its tests in tests/test_rings.tcl, run by ``make check``, hold a case for each of these inputs, rings with a cut edge, a gap one grid step wide, the wrong implant and no contact, and three cases that must pass, a ring closed through a neighbour's edge, two abutting inverters, and a pMOS whose n-well is drawn in the ring's cell. To be written: the model check with a deck that holds an error, and the datasheet generator with a values.csv that lacks a corner.
+     - Exists for the library: the library tests of tests/test_lib.tcl, run by ``make check``. They require every primitive to refuse unknown, garbled, empty and off-grid parameters without drawing a cell, refuse a missing cell, and require a layout script that raises an error or names an unknown cell to make Magic exit non-zero and write no GDS. Exists for the layout: ``make check-rings`` reads each built cell back from its GDS, fails on a missing, empty or truncated GDS, on a top cell that the GDS does not hold, and on a gate count that differs from the count its layout script declares, and prints the count it checked. Its tests in tests/test_rings.tcl, run by ``make check``, hold a case for each of these inputs, rings with a cut edge, a gap one grid step wide, the wrong implant and no contact, and three cases that must pass, a ring closed through a neighbour's edge, two abutting inverters, and a pMOS whose n-well is drawn in the ring's cell. Exists for the model: the tests of ``make check-model`` fail it on a missing deck, a deck with a broken line, and empty, garbled or error lines in the ngspice output. Exists for the wiring report: tests/test_wiring.tcl fails bench/wiring.tcl on a missing netlist, a garbled or one-node capacitor line, a netlist with no capacitor and a net that is not in it. To be written: the datasheet generator with a values.csv that lacks a corner.
    * - 9
      - One failing Monte Carlo sample voids the run
      - A stuck OUT makes the delay measure fail. The sign-off voids a run whose failed measure feeds other lines, so the sample gives no figure and the yield row fails even at 39 good samples of 40.
@@ -91,7 +91,7 @@ Second reading and probe
      - Every non-zero code drives INT2, so its hold device acts only at 0000. If its gate were tied to VSS in the schematic and the layout, LVS would pass and so would every bench of the fifteen non-zero codes, while OUT floated or sat at mid-rail with crowbar current at 0000.
      - high
      - The swing bench holds code 1011, switches it to 0000 in the middle of a high phase of INT2 while IN keeps toggling, and counts 0000 as a failing code unless OUT stays under 10% of VDD from two periods after the switch. The test also fails when INT2 was not above 90% of VDD at the switch.
-     - Exists on the schematic: the swing bench at every corner, at 1.08 V and 1.0 V, in every sign-off run. In the run of 2026-12-20 INT2 was at 97.9 to 99.3% of VDD at the switch and OUT stayed at or under 0.01% afterwards at every corner and both supplies. ``make test-measure`` fails the test on an OUT that stays high, on OUT at 10.1%, and on INT2 at 89.9% at the switch. To be written: the same bench on the extracted cell.
+     - Exists on the extracted cell: the swing bench at every corner, at 1.08 V and 1.0 V, in every sign-off run. In the run of 2026-12-20 the zero test passes at 1.08 V at every corner but fs_hot, where OUT reaches 16.6% of VDD after the switch, because HOLD2 rises about 700 ps after the gates of multiplexer 2 open (finding 16). ``make test-measure`` fails the test on an OUT that stays high, on OUT at 10.1%, and on INT2 at 89.9% at the switch.
    * - 11
      - Verilog model swallows the 2 GHz clock
      - The slowest code is longer than the 250 ps half period at 2 GHz (343 ps at tt on the schematic). An inertial continuous assignment with that delay drops the pulses, so OUT never toggles, while a test with well-spaced edges still passes.
@@ -103,15 +103,15 @@ Second reading and probe
      - With 0.2 um slow gates and minimum V1 inverters, INT2 rose 10 to 90% in 258 ps at ss and 1.08 V, and codes 0101 and 1001 stopped swinging at 2 GHz.
      - high
      - The span comes from V1's channel length (0.2 um in its first two inverters), the slow gates are 0.3/0.5 um, and every node should settle within 200 ps at ss and 1.08 V.
-     - Exists on the schematic: in the sign-off run of 2026-12-20 every non-zero code passes rail to rail at 2 GHz and 1.08 V at every corner (failing_codes 0). Still open: INT2 of the codes that reach it only through the slow gate swings only from about 15% to 85% of VDD at ss_hot and 1.08 V (sizing decks), and at 1.0 V, the stretch row, 7 codes fail at ss_cold and 6 at ss_hot.
+     - Open on the extracted cell: in the sign-off run of 2026-12-20 the slow-gate and blending paths fail rail to rail at 2 GHz and 1.08 V at ss_cold and ss_hot (8 codes each), and codes 0100 and 0101 lose their first pulse at tt_hot and fs_cold. The row stays in the pending list, and the report Delay cell sizing, section Rail to rail at 1.08 V, gives the analysis (finding 15).
    * - 13
      - Coarse pair 1001 and 1101 on a knife edge
      - The probe gave d(1101) 3.5 ps under d(1001) at tt on the rising edge, so corners or mismatch can swap them.
      - high
      - Every adjacent coarse pair at least 15 ps apart at tt and 10 ps at every corner.
-     - Exists on the schematic: the 1001 to 1101 gap is 28.2 ps rising and 34.6 ps falling at tt and at least 23.4 ps at every corner in the sign-off run of 2026-12-20. To be written: the 40-sample Monte Carlo.
+     - Exists on the extracted cell: the 1001 to 1101 gap is 29.3 ps rising and 28.5 ps falling at tt and at least 22.0 ps at every corner in the sign-off run of 2026-12-20. To be written: the 40-sample Monte Carlo.
 
-Work on the schematic found one more case, against the specification's fault list.
+Work on the schematic found one more case, against the specification's fault list, and the extracted cell two more.
 
 .. list-table::
    :header-rows: 1
@@ -128,7 +128,19 @@ Work on the schematic found one more case, against the specification's fault lis
      - The specification's fault widens the slow transmission gate until the span drops under 80 ps. The plan takes the span from V1's extra inverters (finding 12), and a wide slow gate only loads the small inverters that drive it. Both slow gates at 2.0/4.0 um raise the span at ff_cold from 147.9 to at least 183.9 ps, so no patch of this kind can fail the span row.
      - medium
      - None in the design, which must not be made weaker for a fault. The fault stays unbuilt in the pending list with this reason, until the specification's owner rules on it.
-     - The patched run at ff_cold and the sizing decks in the report Delay cell sizing, section Slow gate fault.
+     - The patched runs at ff_cold on the schematic (slow gates 2.0/4.0 um) and on the extracted cell (1.2/2.4 um, span 162.4 ps down to 142.8 ps), in the report Delay cell sizing, sections Slow gate fault.
+   * - 15
+     - Wiring of the drawn cell stops the slow paths at ss and 1.08 V
+     - Every node of the drawn cell carries 1 to 5.5 fF of wiring, as much as its devices. With the schematic's sizes the fastest code rose from 149 to 238 ps and the slowest from 344 to 786 ps, and the slow codes stopped at 2 GHz even at tt. After resizing, the paths through the slow gate of multiplexer 2 and the blending codes still lose their swing at ss and 1.08 V. Code 1001 needs a strong slow gate there, and code 0111 a weak one.
+     - high
+     - The primitives put their nMOS and pMOS against the well boundary, every net of the delay path runs on its own Metal3 track with the tracks beside it free, and the cell was resized for its wiring. Still to do: less wiring on INT1, INT2 and V3.
+     - Exists: the delay and swing benches on the extracted cell in every sign-off run, and ``make wiring``. The row rail_to_rail stays pending with its figures.
+   * - 16
+     - Slow decode leaves INT2 floating after a code change
+     - After a switch to 0000 the gates of multiplexer 2 open before HOLD2 rises at the end of seven minimum gates on long tracks. At fs_hot and 1.08 V, INT2 floats near 0.5 V for about 700 ps and OUT rises to 16.6% of VDD.
+     - medium
+     - None yet. Larger gates on the HOLD2 chain, or the decode of multiplexer 2 placed beside it, would close it. The code is static while the cell runs, so only the zero test sees it.
+     - Exists: the zero test of the swing bench fails at fs_hot in the sign-off run of 2026-12-20, and counts in the pending row rail_to_rail.
 
 Cases found sound
 -----------------
@@ -138,4 +150,4 @@ The review also worked these cases and found no fault in them: the area (about 8
 Faults of the specification
 ---------------------------
 
-Two faults are entries of the sign-off configuration now. The poly spacing cut is planted in a primitive and must fail DRC. The removed guard ring drops the n+ ring of the transmission gate and must fail ``make check-rings``. The INT1 to INT2 short and the open output drain come with the layout of the delay cell. The widened slow gate is not built, because on this cell it raises the span (finding 14).
+Four faults of the specification are entries of the sign-off configuration, and all four were caught in the sign-off run of 2026-12-20. The poly spacing cut is planted in a primitive and must fail DRC. The removed guard ring drops the n+ ring of the transmission gate and must fail ``make check-rings``. The INT1 to INT2 short routes INT1 onto the input of the first output inverter, and the open output drain leaves out the Via2 between the output inverter's drain and the OUT pin, and both must fail LVS of the delay cell. The two model faults of the model check are caught there too. The widened slow gate is not built, because on this cell it does not bring the span under 80 ps (finding 14).

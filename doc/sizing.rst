@@ -1,7 +1,7 @@
 Delay cell sizing
 =================
 
-The delay cell is sized from equation system (2) of the delay-cell paper (section II.C). The paper treats every inverter as an ideal inverting delay and every conducting transmission gate as a resistor into the capacitance of INT1 or INT2. Each code then delays the edge by the pure delay of its inverters plus an RC part set by the gates that drive INT1 and INT2. The sizes below are those of xschem/delay_cell.sch, and the figures were measured on that schematic with the kit's models.
+The delay cell is sized from equation system (2) of the delay-cell paper (section II.C). The paper treats every inverter as an ideal inverting delay and every conducting transmission gate as a resistor into the capacitance of INT1 or INT2. Each code then delays the edge by the pure delay of its inverters plus an RC part set by the gates that drive INT1 and INT2. The cell was first sized on the schematic alone, and then resized once the layout existed, because the wiring of the drawn cell slowed every node. The sizes below are those of xschem/delay_cell.sch and layout/delay_cell.tcl now, and each figure names the run that measured it with the kit's models.
 
 Equations
 ---------
@@ -27,8 +27,8 @@ Each term maps onto a group of devices:
      - Devices
      - What it sets
    * - tau0
-     - V0 and V2, equal in size, and the three V1 inverters
-     - the grid. V1's first two inverters have 0.2 um channels, so V1 is slower than 3 tau0 and carries most of the span
+     - V0, V2 and the three V1 inverters
+     - the grid. V1's two extra inverters carry most of the span
    * - tau3
      - V3, V4 and the first output inverter
      - the middle of every path
@@ -45,7 +45,7 @@ Each term maps onto a group of devices:
      - the gates, drains and hold device on INT1 and INT2
      - every RC part
 
-``make gate-ron`` measures the mean on-resistance of each gate over a common-mode sweep from 0 to 1.2 V at tt, 27 C (bench/gate_ron.sp, run on 2026-12-20). R0 is 3.19 kohm in multiplexer 1 and 2.58 kohm in multiplexer 2, and R1 is 7.93 kohm in both, so R1/R0 is 2.48 in multiplexer 1 and 3.07 in multiplexer 2. Both gates of a multiplexer have 0.13 um channels, so the ratio tracks over the corners.
+``make gate-ron`` measures the mean on-resistance of each gate over a common-mode sweep from 0 to 1.2 V at tt, 27 C (bench/gate_ron.sp, run on 2026-12-20). For the present sizes, R0 is 3.19 kohm in multiplexer 1 and 2.58 kohm in multiplexer 2, and R1 is 3.51 kohm in multiplexer 1 and 4.76 kohm in multiplexer 2, so R1/R0 is 1.10 and 1.84. The first sizes had R1 of 7.93 kohm in both and ratios of 2.48 and 3.07. Both gates of a multiplexer have 0.13 um channels, so the ratio tracks over the corners. The ratio is now below the plan's 2.4, because the slow gates had to grow to swing the wired nodes at 2 GHz, and the coarse gaps come from the later arrival of V1 and V3 more than from the gate ratio.
 
 Sizes
 -----
@@ -61,52 +61,70 @@ Widths are totals over the fingers, in um. Every size can be drawn by the layout
      - wp
      - l
      - Fingers
-   * - xv0, xv2
-     - V0 and V2
+   * - xv0
+     - V0
      - 0.6
      - 1.25
      - 0.13
      - 2
-   * - xv1a, xv1b
-     - first two V1 inverters
+   * - xv1a
+     - first V1 inverter
      - 0.3
-     - 0.45
-     - 0.2
+     - 0.6
+     - 0.13
+     - 1
+   * - xv1b
+     - second V1 inverter
+     - 0.6
+     - 1.2
+     - 0.13
      - 1
    * - xv1c
      - third V1 inverter
-     - 0.45
-     - 0.9
+     - 0.8
+     - 1.6
      - 0.13
      - 1
+   * - xv2
+     - V2
+     - 0.8
+     - 1.6
+     - 0.13
+     - 2
    * - xt1f
      - multiplexer 1, fast gate
      - 0.72
      - 1.2
      - 0.13
      - 1
-   * - xt1s, xt2s
-     - slow gates
-     - 0.3
-     - 0.5
+   * - xt1s
+     - multiplexer 1, slow gate
+     - 0.6
+     - 1.2
      - 0.13
      - 1
    * - xv3
      - V3
-     - 0.45
-     - 0.9
+     - 0.8
+     - 1.6
      - 0.13
      - 1
    * - xv4
      - V4
-     - 0.8
-     - 1.6
+     - 1.0
+     - 2.0
      - 0.13
      - 2
    * - xt2f
      - multiplexer 2, fast gate
      - 0.8
      - 1.6
+     - 0.13
+     - 1
+   * - xt2s
+     - multiplexer 2, slow gate
+     - 0.45
+     - 0.9
      - 0.13
      - 1
    * - xo1
@@ -117,8 +135,8 @@ Widths are totals over the fingers, in um. Every size can be drawn by the layout
      - 2
    * - xo2
      - second output inverter
-     - 1.0
-     - 2.0
+     - 1.2
+     - 2.4
      - 0.13
      - 2
    * - xh1, xh2
@@ -142,8 +160,376 @@ Widths are totals over the fingers, in um. Every size can be drawn by the layout
 
 The bench driver is a copy of xo1 and xo2, and the bench load is a copy of xv0, xv1a and xv2.
 
+Extracted cell
+--------------
+
+The layout of layout/delay_cell.tcl is extracted by Magic with wiring resistance and capacitance, and every row of the specification is held on that netlist. The wiring nearly doubles the capacitance of the small nodes, so the sizes were changed once more after extraction. Each node of the delay path now carries between 1 and 5.5 fF of wiring.
+
+Wiring
+~~~~~~
+
+``make wiring`` extracts the cell and sums, for each net, every capacitor of the extracted netlist that touches one of its pieces (``signoff extract`` and bench/wiring.tcl, 2026-12-20). A capacitor between two nets of a group counts once in the group's total.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring (fF)
+   * - IN
+     - 4.60
+   * - V2
+     - 2.62
+   * - V4
+     - 2.92
+   * - INT2
+     - 5.50
+   * - OB
+     - 2.50
+   * - OUT
+     - 1.14
+   * - fast path together
+     - 16.68
+
+The fast path carries 16.7 fF of wiring against the plan's budget of 8 fF. About half of it lies inside the primitives: the Metal2 lines that join each nMOS to its pMOS across both rings are 2 to 3.3 um long, run 0.31 um from the line of the neighbouring terminal, and the kit's Metal2 and Metal3 are thick, so their sidewall coupling at that space is about 0.15 fF per um. The delay-path nets V0, V1A, V1B, V1, INT1 and V3 carry 3.6, 2.8, 2.6, 3.4, 5.4 and 5.1 fF.
+
+The OUT figure was compared with a calculation from the drawn shapes and the coefficients of the kit's Magic extraction rules (area and perimeter capacitance of each layer, and sidewall coupling as the coefficient over the spacing plus its offset).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of OUT
+     - Shape
+     - Capacitance (aF)
+   * - Metal3 to the right edge
+     - 1.45 by 0.2 um, 12.0 aF/um2 and 31.4 aF/um of edge
+     - 107
+   * - Metal2 drain line of xo2
+     - 3.27 by 0.2 um, 18.2 aF/um2 over the substrate, 67.2 aF/um2 over the two ring edges, 34.8 aF/um of edge
+     - 243
+   * - Metal2 beside the OB gate line
+     - 2.02 um at 0.31 um, 41.0 aF/um over (0.31 - 0.033) um
+     - 299
+   * - Metal1 drain strips over diffusion
+     - 0.21 by 0.43 and 0.21 by 0.94 um, 58.2 aF/um2 and 44.7 aF/um of edge
+     - 139
+   * - Metal1 drain strips beside the source strips
+     - 1.37 um on each side at 0.30 um, 28.7 aF/um over (0.30 - 0.057) um
+     - 324
+   * - Total
+     -
+     - 1112
+
+The calculation gives 1.11 fF against 1.14 fF extracted, close enough that a doubled or halved coefficient, or a lost layer, would show.
+
+Fastest code
+~~~~~~~~~~~~
+
+The fastest code met the specification's row only after the layout and the sizes changed together. Each attempt below was measured with the delay bench at tt on the extracted netlist (``signoff sim signoff/delay_cell.toml delay --corner tt``, 2026-12-20). Fastest is the slower edge of the fastest code, and wiring is that of the fast path.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Fastest (ps)
+     - Wiring (fF)
+     - Other figures
+   * - 1
+     - First layout in a 7.4 um frame with the first sizes, cores at the outer ring edges, tracks packed at minimum space
+     - 238.2
+     - about 23
+     - 0101 at 786 ps, the slow codes stuck at 2 GHz
+   * - 2
+     - Cores against the well boundary in the library, the fast-path nets keep the tracks beside them free
+     - 205.2
+     - 17.2
+     - 0101 at 622 ps, two codes stuck at 2 GHz
+   * - 3
+     - Frame 9.0 um, every delay-path net keeps the tracks beside it free
+     - 199.5
+     - 16.5
+     - meets the row; the swing bench counts 8 failing codes at ss_hot and 1.08 V
+   * - 4
+     - Resized for the wiring: V2 0.8/1.6, V4 1.0/2.0, second output inverter 1.2/2.4, V1 with 0.13 um channels, slow gates 0.45/0.9, V3 0.8/1.6
+     - 189.6
+     - 16.7
+     - 0101 loses its first output pulse at ss_hot, 1.2 V and 2 GHz, so the delay bench counts it stuck
+   * - 5
+     - Second and third V1 inverters 0.6/1.2 and 0.8/1.6, slow gate of multiplexer 1 0.6/1.2 (present sizes)
+     - 189.7
+     - 16.7
+     - every code passes at 1.2 V and 2 GHz at ss_hot, ss_cold and ff_cold
+
+The sizes of attempts 4 and 5 were chosen in throwaway ngspice decks of the signal path with ideal enables, in which the extracted wiring of each node was lumped to ground, scaled by 0.7 on the fast path and 0.9 elsewhere. With those factors the decks matched the extracted fastest code within 3 ps and code 0101 within 2% at tt and ss_hot.
+
+Delays at tt
+~~~~~~~~~~~~
+
+The table compares the present sizes on the schematic (``signoff sim signoff/delay_cell.toml delay --corner tt --schematic``, 2026-12-20) with the extracted cell (``make codebook``, the same day), at 1.2 V, 27 C and 1 GHz, in ps. The extracted figures are those of the code book bench/codebook.csv.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Class
+     - Schematic rise
+     - Schematic fall
+     - Extracted rise
+     - Extracted fall
+   * - 1010
+     - fine
+     - 147.64
+     - 145.83
+     - 189.66
+     - 186.55
+   * - 1110
+     - fine
+     - 147.54
+     - 145.77
+     - 192.11
+     - 189.08
+   * - 0010
+     - fine
+     - 148.62
+     - 146.75
+     - 194.16
+     - 190.47
+   * - 0110
+     - fine
+     - 148.63
+     - 146.75
+     - 194.33
+     - 190.57
+   * - 1011
+     - fine
+     - 154.47
+     - 154.06
+     - 205.95
+     - 202.17
+   * - 1111
+     - fine
+     - 170.26
+     - 167.76
+     - 224.33
+     - 219.08
+   * - 0111
+     - coarse
+     - 200.24
+     - 191.38
+     - 265.99
+     - 251.03
+   * - 1001
+     - coarse
+     - 213.23
+     - 213.47
+     - 303.34
+     - 299.58
+   * - 1101
+     - coarse
+     - 237.35
+     - 235.81
+     - 332.60
+     - 328.05
+   * - 0101
+     - coarse
+     - 283.14
+     - 283.12
+     - 400.60
+     - 396.27
+
+The wiring adds 42 ps to the fastest code and 117 ps to the slowest. The coarse order is the same on both, and the extracted gaps are 37, 29 and 68 ps on the rising edge. Code 1011 is now 16 ps slower than 1010, because V3 arrives late through the slow gate and holds INT2 back, so the fine codes have a new order in the code book.
+
+Corners
+~~~~~~~
+
+The figures below come from the sign-off run of 2026-12-20 (``signoff run signoff/delay_cell.toml``), delay bench at 1.2 V, on the extracted cell. Fastest is the slower edge of the fastest code at 1 GHz, span is the least over both edges and both frequencies, gaps are rising and falling at 1 GHz in ps, and power is the greatest over codes at 1 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fastest (ps)
+     - Span (ps)
+     - 0111 to 1001
+     - 1001 to 1101
+     - 1101 to 0101
+     - Least gap, 2 GHz
+     - Power (uW)
+   * - tt
+     - 189.7 (1010)
+     - 210.9
+     - 37.3 / 48.5
+     - 29.3 / 28.5
+     - 68.0 / 68.2
+     - 29.7
+     - 162.7
+   * - tt_cold
+     - 187.3 (1010)
+     - 209.4
+     - 38.0 / 47.7
+     - 28.8 / 27.7
+     - 67.4 / 67.7
+     - 28.5
+     - 162.5
+   * - tt_hot
+     - 193.1 (1010)
+     - 211.9
+     - 40.7 / 45.3
+     - 30.2 / 29.2
+     - 69.1 / 69.6
+     - 31.1
+     - 164.7
+   * - ff_cold
+     - 147.3 (1010)
+     - 162.3
+     - 31.2 / 33.0
+     - 23.3 / 22.0
+     - 53.6 / 53.2
+     - 22.4
+     - 164.1
+   * - ff_hot
+     - 153.1 (1010)
+     - 163.9
+     - 34.9 / 30.5
+     - 24.7 / 23.0
+     - 55.2 / 55.5
+     - 23.8
+     - 168.7
+   * - ss_cold
+     - 234.9 (1010)
+     - 261.6
+     - 48.3 / 63.8
+     - 35.5 / 34.5
+     - 83.6 / 83.9
+     - 44.1
+     - 161.7
+   * - ss_hot
+     - 244.2 (1010)
+     - 257.2
+     - 51.8 / 61.0
+     - 37.7 / 37.0
+     - 86.7 / 87.1
+     - 46.7
+     - 162.3
+   * - fs_cold
+     - 187.7 (1010)
+     - 208.3
+     - 33.0 / 54.0
+     - 27.9 / 28.1
+     - 68.6 / 68.1
+     - 29.3
+     - 162.4
+   * - fs_hot
+     - 194.8 (1010)
+     - 215.9
+     - 36.8 / 50.6
+     - 29.6 / 30.1
+     - 71.1 / 70.5
+     - 31.8
+     - 164.4
+   * - sf_cold
+     - 185.9 (1010)
+     - 204.7
+     - 43.0 / 39.2
+     - 29.8 / 27.5
+     - 65.8 / 66.5
+     - 28.0
+     - 163.0
+   * - sf_hot
+     - 191.8 (1010)
+     - 205.1
+     - 45.6 / 37.7
+     - 31.5 / 28.7
+     - 67.0 / 68.5
+     - 30.6
+     - 165.2
+
+Against the rows of the specification, on the extracted cell:
+
+* The fastest code at tt is 189.7 ps (code 1010, rising), under the 200 ps row and the plan's 190 ps budget.
+* The least span is 162.4 ps, at ff_cold, against at least 80 ps.
+* coarse_swaps is 0 at every corner and both frequencies, and every adjacent coarse pair is at least 22.0 ps apart.
+* The area is 560.0 um2 (62.2 by 9.0 um), against 2000 um2 in the specification and 1500 um2 in the plan.
+* fine_swaps is 0 at every corner, because the code book's fine order is now measured on the same cell.
+* Power at 1 GHz is at most 162.7 uW at tt and 168.7 uW at ff_hot, and duty distortion is at most 5.9% (ss_hot).
+
+
+Rail to rail at 1.08 V
+~~~~~~~~~~~~~~~~~~~~~~
+
+The specification's row rail_to_rail is not met. In the same sign-off run the swing bench counts, at 1.08 V and 2 GHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Failing codes
+     - What fails
+   * - ss_cold, ss_hot
+     - 8 each
+     - 0001, 0100, 0101, 0111, 1000, 1001, 1100 and 1101, the paths 1001, 1101, 0101 and 0111, in every window
+   * - tt_hot, fs_cold
+     - 2 each
+     - 0100 and 0101, whose first output pulse after the start is short of the rails
+   * - fs_hot
+     - 1
+     - the zero test: OUT reaches 16.6% of VDD after the switch to 0000
+   * - the other six corners
+     - 0
+     -
+
+The failing paths are those that reach INT2 through the slow gate of multiplexer 2 or blend two branches on one node. On the schematic, with the first sizes, every code passed at every corner. The extracted wiring of INT1, V3 and INT2 (5.4, 5.1 and 5.5 fF) slows these nodes until, at ss and 1.08 V, they no longer settle within the 250 ps half period. Two needs then pull the slow gate of multiplexer 2 in opposite directions. Code 1001 reaches INT2 only through that gate, so it needs a strong gate to swing INT2. Code 0111 drives INT2 from V4 and, nearly half a period later, from V3 through the same gate, so it needs a weak gate to keep INT2 on V4's side of the threshold while the two fight. In the throwaway decks of the attempts above, a random search over 40 size sets of V0, V1, V3, V4, V2, the gates and the first output inverter found none in which more than one of the four paths swings at ss_hot and 1.08 V. Of about ten sets tried one at a time, the best passed two of the four, with the fastest code at 202 ps in those decks. Meeting the row needs less wiring on INT1, INT2 and V3, which a transmission gate primitive with its enable lines further from its signal lines, and a shorter V3 route, would give.
+
+The zero test fails at fs_hot because the decode is slow with its wiring. After the switch from 1011 to 0000 the gates of multiplexer 2 open before HOLD2 rises, and HOLD2 comes at the end of seven minimum gates on long tracks (C3, C3B, N0A, N0B, E0, E0B, HN2, HOLD2), so INT2 floats near 0.5 V for about 700 ps and OUT rises to 16.6% of VDD. Larger decode gates on that chain, or placing the decode of multiplexer 2 beside it, would close this.
+
+Low supply and crossings
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+At 1.0 V, the stretch row low_supply, the sign-off run of 2026-12-20 counts failing codes at every corner but ff_cold and ff_hot, 12 at ss_cold. The delay bench was also run outside CI at the crossings of the specification's ranges on the extracted cell (``signoff sim signoff/delay_cell.toml delay --corner ss_cold --at vdd=1.08,1.0`` and the same at ff_hot, 2026-12-20).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and supply
+     - Fastest (ps)
+     - Least span (ps)
+     - Coarse swaps
+     - Stuck codes
+   * - ss_cold, 1.08 V
+     - 319.3
+     - 369.3 at 1 GHz, 0 at 2 GHz
+     - 3 at 2 GHz
+     - 8 at 2 GHz
+   * - ss_cold, 1.0 V
+     - 414.2
+     - 480.8 at 1 GHz, 0 at 2 GHz
+     - 3 at 2 GHz
+     - 11 at 2 GHz
+   * - ff_hot, 1.08 V
+     - 184.5
+     - 201.4
+     - 0
+     - 0
+   * - ff_hot, 1.0 V
+     - 214.3
+     - 230.4
+     - 0
+     - 0
+
+At ss_cold the cell works at 1 GHz at both supplies and loses the slow paths at 2 GHz, as in the swing bench. At ff_hot every figure holds at both supplies.
+
+Slow gate fault
+~~~~~~~~~~~~~~~
+
+On the extracted cell, too, a wider slow gate does not bring the span under 80 ps. With the slow gates of both multiplexers at 1.2/2.4 um, twice and two and a half times their present widths, the span at ff_cold fell from 162.4 ps to 142.8 ps (``signoff sim signoff/delay_cell.toml delay --corner ff_cold`` on a patched copy of the schematic and the layout, 2026-12-20). The span comes from V1's two extra inverters and from V3, which no gate width removes, and a wider gate adds its own junction to INT1 and INT2. The fault therefore stays in the pending list.
+
+First sizing on the schematic
+-----------------------------
+
+The first sizes were set on the schematic before the layout existed. They differed from the present ones in V1 (0.3/0.45 with 0.2 um channels in its first two inverters, and 0.45/0.9 in the third), V2 (0.6/1.25), V3 (0.45/0.9), V4 (0.8/1.6), both slow gates (0.3/0.5) and the second output inverter (1.0/2.0). The rest of this section records how they were found and what they measured on the schematic.
+
 Sizing steps
-------------
+~~~~~~~~~~~~
 
 The steps were run on 2026-12-20 with throwaway ngspice decks of the signal path, in which ideal sources stood in for the decode, at 1 GHz. The scripts are not kept in the repository. Fastest is the slower edge of the fastest code at tt, and a gap is the delay of a coarse code minus that of the coarse code before it in the code book's order.
 
@@ -177,9 +563,9 @@ Some levers were tried and rejected, because each cost more than it gave:
 * V1 channels of 0.25 um widened the span to 213 ps but narrowed the 0111 to 1001 gap to 7.9 ps.
 
 Delays at tt
-------------
+~~~~~~~~~~~~
 
-The code book bench/codebook.csv holds every code's delay at tt, 1.2 V, 27 C, 1 GHz, measured on the schematic by ``make codebook`` (``signoff sim signoff/delay_cell.toml delay --corner tt --schematic``, 2026-12-20). The distinct paths are listed below, in ps.
+With the first sizes, the code book was measured on the schematic (``signoff sim signoff/delay_cell.toml delay --corner tt --schematic``, 2026-12-20). The distinct paths were as below, in ps. The code book is now measured on the extracted cell.
 
 .. list-table::
    :header-rows: 1
@@ -228,7 +614,7 @@ The code book bench/codebook.csv holds every code's delay at tt, 1.2 V, 27 C, 1 
 Codes 0010, 0110, 1010 and 1110 all enable only the fast gate of multiplexer 2, so INT1 never reaches OUT and the four delays lie within 1 ps of each other. Their order in the code book is fixed by less than a picosecond, so the stretch row fine_order counts one or two swaps at every corner.
 
 Corners
--------
+~~~~~~~
 
 The figures below come from the sign-off run of 2026-12-20 (``signoff run signoff/delay_cell.toml``), delay bench at 1.2 V, on the schematic. Gaps are given as rising and falling, in ps, and power is the greatest over codes at 1 GHz.
 
@@ -344,7 +730,7 @@ Fastest is the slower of the two edges of the fastest code, and span is the smal
 Not met at the plan's level is the settling of the slow nodes at ss and 1.08 V. In the throwaway decks of step 5, INT2 of the codes that drive it only through the slow gate (0100, 0101, 1100, 1101) swung between about 15% and 85% of VDD at ss_hot, 1.08 V, 2 GHz, against the plan's full 10 to 90% within 200 ps. OUT is restored to the rails there at every corner. A stronger slow gate or V3 settles INT2 but closes the 0111 to 1001 gap, as the rejected levers above show.
 
 Low supply and slow corners
----------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At 1.0 V, the stretch row low_supply, codes that reach INT2 only through the slow gate stop swinging at 2 GHz at ss. The sign-off run of 2026-12-20 counts 7 failing codes at ss_cold and 6 at ss_hot, and none at the other nine corners.
 
@@ -382,6 +768,6 @@ The delay bench was also run once outside CI at the crossings of the specificati
 At ss_cold and 1.0 V the cell works at 1 GHz but loses the slow-gate codes at 2 GHz, which is the low_supply stretch row that every CI run prints.
 
 Slow gate fault
----------------
+~~~~~~~~~~~~~~~
 
 The specification's fault widens the slow transmission gate until the span drops under 80 ps. On this cell, widening the slow gates raises the span, because most of the span comes from the two extra V1 inverters with their 0.2 um channels, and a wide slow gate only loads the small inverters that drive it. With both slow gates at 2.0/4.0 um (``signoff sim signoff/delay_cell.toml delay --corner ff_cold --schematic`` on a patched copy, 2026-12-20), the span at ff_cold rose from between 147.9 and 151.6 ps to between 183.9 and 194.1 ps. In the throwaway decks of the sizing steps, slow gates of 0.72/1.2, 1.2/2.0 and 2.0/4.0 gave spans of 182, 199 and 250 ps at tt and 143, 156 and 196 ps at ff_cold. No widening drops the span under 80 ps, so the fault is not built, and it stays in the pending list with this reason.

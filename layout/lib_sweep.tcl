@@ -35,7 +35,7 @@ proc ringed {given x index} {
 }
 
 layout lib_sweep {
-    top::expect transistors 70
+    top::expect transistors 72
 
     # Space the instances wider than NW.b1, so that wells of separate supplies never interact
     set ::space 2500

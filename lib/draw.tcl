@@ -73,7 +73,7 @@ namespace eval draw {
 
     # Paint in layer order, so that poly over diffusion becomes a gate
     # and contacts are not covered by plain metal
-    variable order {nwell ndiff pdiff psd nsd poly ndiffc pdiffc psc nsc polycont m1 via1 m2}
+    variable order {nwell ndiff pdiff psd nsd poly ndiffc pdiffc psc nsc polycont m1 via1 m2 via2 m3}
 
     proc paint_shapes {shapes} {
         variable order
@@ -126,6 +126,15 @@ namespace eval draw {
         list $metal1 [rect via1 [expr {$x - $tile}] [expr {$y - $tile}] [expr {$x + $tile}] [expr {$y + $tile}]] $metal2
     }
 
+    # Via2 centred on x y, Metal2 pad along y and Metal3 pad along x
+    proc via2 {x y} {
+        set half [expr {[rules::nm V2.a] / 2}]
+        set metal2 [pad m2 $x $y y [expr {$half + [rules::nm V2.c]}] [expr {$half + [rules::nm V2.c1]}]]
+        set metal3 [pad m3 $x $y x [expr {$half + [rules::nm M3.c]}] [expr {$half + [rules::nm M3.c1]}]]
+        set tile [expr {$half + 5}]
+        list $metal2 [rect via2 [expr {$x - $tile}] [expr {$y - $tile}] [expr {$x + $tile}] [expr {$y + $tile}]] $metal3
+    }
+
     proc pad {layer x y axis side end} {
         if {$axis eq "x"} {
             return [rect $layer [expr {$x - $end}] [expr {$y - $side}] [expr {$x + $end}] [expr {$y + $side}]]
@@ -133,13 +142,18 @@ namespace eval draw {
         rect $layer [expr {$x - $side}] [expr {$y - $end}] [expr {$x + $side}] [expr {$y + $end}]
     }
 
-    # Port label on a metal layer at x y, with a patch of that metal under it
-    proc label_port {name layer x y index {direction inout}} {
+    # Net label on a metal layer at x y, with a patch of that metal under it
+    proc label_net {name layer x y} {
         set half 50
         box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] [um [expr {$x + $half}]] [um [expr {$y + $half}]]
         paint $layer
         box values [um $x] [um $y] [um $x] [um $y]
         label $name FreeSans 0.1um 0 0 0 c $layer
+    }
+
+    # Port label on a metal layer at x y
+    proc label_port {name layer x y index {direction inout}} {
+        label_net $name $layer $x $y
         port make $index
         port class $direction
         if {$name in {VDD VSS}} {

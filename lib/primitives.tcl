@@ -156,10 +156,12 @@ namespace eval lib {
         set n_inner [draw::grow $n_outer -$width]
         set p_inner [draw::grow $p_outer -$width]
 
-        # nMOS at the bottom of its ring, pMOS at the top of its own
+        # Put both cores against the well boundary, gate bars facing, so
+        # that the signal lines between them stay short in a tall frame.
+        # The sources then reach the outer ring edges on Metal1.
         set dx [expr {[lindex $n_inner 0] - $x0}]
-        set n_dy [expr {[lindex $n_inner 1] - $ny0}]
-        set p_dy [expr {[lindex $p_inner 3] - $py1}]
+        set n_dy [expr {[lindex $n_inner 3] - $ny1}]
+        set p_dy [expr {[lindex $p_inner 1] - $py0}]
         set shapes {}
         lappend shapes {*}[draw::move [dict get $ncore shapes] $dx $n_dy]
         lappend shapes {*}[draw::move [dict get $pcore shapes] $dx $p_dy]
@@ -352,6 +354,49 @@ namespace eval lib {
             B [list m2 [expr {$b_x + [dict get $pair dx]}] $middle input] \
             Y [list m2 $p_out $middle output]] [supply_ports $pair]]
         close_cell $name $shapes [pair_facts $pair $ports 4]
+    }
+
+    # nMOS pull-down with its source on the ring, under an empty n+ ring
+    # that ties the frame's n-well
+    proc pulldown {{given {}}} {
+        lassign [sizes pulldown {wn 0.3 l 0.13 height 0} $given [list \
+            wn length [rules::contacted_width] \
+            l length [rules::min_l] \
+            height length 0]] size normal
+        dict with size {}
+        set gate_x [mos::column_x $l 0]
+        set ncore [mos::core n $wn $l 1 [list [list 0 0 $gate_x]] {1}]
+        lassign [dict get $ncore keepout] x0 y0 x1 y1
+        set inner [ring::min_inner]
+        set empty [dict create shapes {} strips {} columns {} gate_y 0 \
+            keepout [list $x0 0 [expr {max($x1, $x0 + $inner)}] $inner]]
+        set pair [stacked_pair pulldown $ncore $empty $height]
+
+        set name [params::cell_name pulldown $normal]
+        if {![open_cell $name]} {
+            return $name
+        }
+        set middle [dict get $pair middle]
+        set shapes [dict get $pair shapes]
+        set reach [m2_reach]
+        set half [m2_half]
+
+        # source into the ring
+        lassign [lindex [dict get $pair ncore strips] 0] sx0 sy0 sx1 sy1
+        set bottom [expr {[lindex [dict get $pair n_outer] 1] + [dict get $pair ring] / 2}]
+        lappend shapes [draw::rect m1 [expr {$sx0 + [dict get $pair dx]}] $bottom \
+            [expr {$sx1 + [dict get $pair dx]}] [expr {$sy1 + [dict get $pair n_dy]}]]
+
+        # drain and gate up into the gap
+        set drain [column $pair n 1]
+        set gate [expr {$gate_x + [dict get $pair dx]}]
+        lappend shapes [m2_line $drain [expr {[column_via $pair n 1] - $reach}] [expr {$middle + $half}]]
+        lappend shapes [m2_line $gate [expr {[gate_via $pair n] - $reach}] [expr {$middle + $half}]]
+
+        set ports [dict merge [dict create \
+            G [list m2 $gate $middle input] \
+            D [list m2 $drain $middle inout]] [supply_ports $pair]]
+        close_cell $name $shapes [pair_facts $pair $ports 1]
     }
 
     # Matched pair: devices A and B interdigitated ABBA with a common

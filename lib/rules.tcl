@@ -12,6 +12,9 @@ namespace eval rules {
         M1.a    0.16  M1.b    0.18  M1.c1 0.05  M1.d  0.09  M1.e  0.22 \
         M2.b    0.21  M2.c    0.005 M2.c1 0.05 \
         V1.a    0.19  V1.c    0.01  V1.c1 0.05 \
+        M3.a    0.20  M3.b    0.21  M3.d  0.144 \
+        V2.a    0.19  V2.c    0.005 V2.c1 0.05 \
+        M3.c    0.005 M3.c1   0.05 \
     ]
 
     # Implant margin that Magic grows around a tap in its GDS output

@@ -43,6 +43,11 @@ foreach {primitive given} $sweep {
             lappend lines [device MP2$k Y$k B$k $vdd $vdd sg13_lv_pmos $wp $l 1]
             incr gates 4
         }
+        pulldown {
+            lappend ports G$k D$k $vdd
+            lappend lines [device MN$k D$k G$k VSS VSS sg13_lv_nmos $wn $l 1]
+            incr gates
+        }
         matched_pair {
             set body [expr {$type eq "n" ? "VSS" : "BODY$k"}]
             set model sg13_lv_${type}mos

@@ -116,6 +116,48 @@ length_limit nand2 $base l $length
 height_limit nand2 $base
 garbage nand2 $base wn
 
+# pull-down
+set base {wn 0.3 l 0.13 height 0}
+length_limit pulldown $base wn $contacted
+length_limit pulldown $base l $length
+height_limit pulldown $base
+garbage pulldown $base wn
+
+# Metal3 tracks
+puts "-- route tracks"
+set height 9000
+set middle 4500
+set pitch [route::pitch]
+set tracks [route::tracks $height]
+harness::holds route.middle_first [expr {[lindex $tracks 0] == $middle}] "first track at [lindex $tracks 0]"
+set edge [expr {[rules::nm M3.b] / 2 + [rules::nm M3.a] / 2}]
+harness::holds route.inside [expr {[tcl::mathfunc::min {*}$tracks] >= $edge && [tcl::mathfunc::max {*}$tracks] <= $height - $edge}] "tracks $tracks"
+set wide {{1000 0} {9000 0}}
+set narrow {{3000 0} {4000 0}}
+set apart {{20000 0} {21000 0}}
+set chosen [route::assign [list [list A $wide] [list B $narrow]] $height]
+harness::holds route.overlap_first [expr {[dict get $chosen A] == $middle && [dict get $chosen B] != $middle}] $chosen
+set chosen [route::assign [list [list B $narrow] [list A $wide]] $height]
+harness::holds route.overlap_second [expr {[dict get $chosen B] == $middle && [dict get $chosen A] != $middle}] $chosen
+set chosen [route::assign [list [list A $wide] [list C $apart]] $height]
+harness::holds route.share [expr {[dict get $chosen A] == $middle && [dict get $chosen C] == $middle}] $chosen
+set chosen [route::assign [list [list A $wide] [list B $narrow]] $height {A}]
+harness::holds route.alone [expr {abs([dict get $chosen B] - $middle) == 2 * $pitch}] $chosen
+set chosen [route::assign [list [list A $wide] [list B $narrow]] $height {B}]
+harness::holds route.alone_later [expr {abs([dict get $chosen B] - $middle) == 2 * $pitch}] $chosen
+set crowd {}
+foreach index [lsearch -all $tracks *] {
+    lappend crowd [list N$index $wide]
+}
+harness::accepts route.full [list route::assign $crowd $height]
+lappend crowd [list extra $narrow]
+harness::refuses route.no_track {no free Metal3 track for net extra} [list route::assign $crowd $height]
+harness::refuses route.no_pins {net E has no pins} [list route::assign {{E {}}} $height]
+harness::refuses route.twice {net A is listed twice} [list route::assign [list [list A $wide] [list A $apart]] $height]
+lassign [route::span {5000}] x0 x1
+set least [expr {int(ceil([rules::value M3.d] * 1e6 / [rules::nm M3.a] / 5.0)) * 5}]
+harness::holds route.least_area [expr {$x1 - $x0 >= $least}] "track from $x0 to $x1"
+
 # tap strip
 set base {length 2.0 kind p}
 length_limit tap_strip $base length $contacted
@@ -166,6 +208,15 @@ harness::refuses missing.fact "no cell nocell was drawn" {lib::fact nocell ports
 top::begin test_top
 harness::refuses missing.place "no cell nocell was drawn" {top::place nocell 0 0}
 harness::refuses missing.top_twice "top cell test_top exists already" {top::begin test_top}
+set facts [file join $root build tests import]
+file mkdir $facts
+harness::refuses import.missing {no .*nocell.gds} [list top::import $facts nocell]
+set channel [open [file join $facts garbled.gds] w]
+close $channel
+set channel [open [file join $facts garbled.facts] w]
+puts $channel "ports \{"
+close $channel
+harness::refuses import.garbled {holds no ports and outline} [list top::import $facts garbled]
 
 # layout scripts that fail must exit non-zero and write no GDS
 puts "-- layout scripts"

@@ -12,6 +12,8 @@ set sweep {
     nand2        {wn 0.3 wp 0.3 l 0.13}
     nand2        {wn 1.2 wp 1.2 l 0.2}
     nand2        {wn 0.6 wp 0.6 l 0.135 height 6.0}
+    pulldown     {wn 0.3 l 0.13}
+    pulldown     {wn 1.0 l 0.2 height 6.5}
     matched_pair {type n w 0.3 l 0.13 fingers 2 dummies 1}
     matched_pair {type n w 0.5 l 0.2 fingers 4 dummies 2}
     matched_pair {type p w 1.0 l 0.13 fingers 4 dummies 1}

@@ -1,0 +1,4 @@
+* a netlist with no capacitor
+.subckt none A VSS
+Rw0 A VSS 10
+.ends

@@ -10,7 +10,7 @@ The cell is built only from primitives of the library in lib/. Each primitive is
 
 ## Delay cell
 
-The schematic is xschem/delay_cell.sch and its symbol xschem/delay_cell.sym. Every part is an instance of a library primitive (inverter, transmission gate, nand2 or ringed nMOS) whose symbol in xschem/prim/ writes the kit's devices with their real sizes, so the netlist that LVS compares carries every size. The layout is not drawn yet, so the sign-off holds the schematic to each row of the specification as the item ROW/schematic.
+The schematic is xschem/delay_cell.sch and its symbol xschem/delay_cell.sym. Every part is an instance of a library primitive (inverter, transmission gate, nand2 or pull-down) whose symbol in xschem/prim/ writes the kit's devices with their real sizes, so the netlist that LVS compares carries every size. The layout is layout/delay_cell.tcl, and the sign-off holds the netlist that Magic extracts from it, with wiring resistance and capacitance, to each row of the specification.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -20,7 +20,7 @@ The schematic is xschem/delay_cell.sch and its symbol xschem/delay_cell.sym. Eve
 | VDD | supply | 1.2 V nominal, 1.08 V at the low end of the specification |
 | VSS | supply | ground and substrate tie |
 
-IN drives three branches: V0 (one inverter), V1 (three inverters, the first two with 0.2 um channels) and V2 (one inverter, the same size as V0). Multiplexer 1 joins V0 through its fast gate and V1 through its slow gate at INT1. V3 inverts INT1 and V4 inverts V2. Multiplexer 2 joins V4 through its fast gate and V3 through its slow gate at INT2, and two inverters restore INT2 to OUT. The nets INT1, INT2 and V0 to V4 keep these names, so a bench reaches them as v(xdut.int2).
+IN drives three branches: V0 (one inverter), V1 (three inverters) and V2 (one inverter). Multiplexer 1 joins V0 through its fast gate and V1 through its slow gate at INT1. V3 inverts INT1 and V4 inverts V2. Multiplexer 2 joins V4 through its fast gate and V3 through its slow gate at INT2, and two inverters restore INT2 to OUT. The nets INT1, INT2 and V0 to V4 keep these names, so a bench reaches them as v(xdut.int2).
 
 The decode turns C[3:0] into the gate enables e3 to e0 and their complements, with nand2 gates and inverters:
 
@@ -28,7 +28,22 @@ The decode turns C[3:0] into the gate enables e3 to e0 and their complements, wi
     e0 = C0 or (not C1 and (C3 or C2)) e1 = C1
     hold1 = not e3 and not e2         hold2 = not e1 and not e0
 
-Every non-zero code therefore drives INT1 or INT2 from a branch, and a minimum nMOS on each node holds it low when neither of its gates conducts. Code 0000 holds both nodes low, so OUT stays low. The measured code book bench/codebook.csv lists, for each of the sixteen codes, the enables, the class (blocked, coarse or fine), the rise and fall delay at tt, 1.2 V, 27 C and 1 GHz, and the rank. The coarse codes are 0111, 1001, 1101 and 0101, in that order, and the fine codes are 1011, 1010, 1110, 0110, 1111 and 0010. Aliased codes decode to the same enables and are the same circuit.
+Every non-zero code therefore drives INT1 or INT2 from a branch, and a minimum nMOS on each node holds it low when neither of its gates conducts. Code 0000 holds both nodes low, so OUT stays low. The measured code book bench/codebook.csv lists, for each of the sixteen codes, the enables, the class (blocked, coarse or fine), the rise and fall delay at tt, 1.2 V, 27 C and 1 GHz, and the rank. It is measured on the extracted cell. The coarse codes are 0111, 1001, 1101 and 0101, in that order, and the fine codes, fastest first, are 1010, 1110, 0010, 0110, 1011 and 1111. Aliased codes decode to the same enables and are the same circuit.
+
+### Layout
+
+The cell is one row of library primitives in a frame 9.0 um high, with the decode at the left and the delay path to its right. V2, V4, multiplexer 2 with its hold device, and the output stage sit together at the right end, so the fast path from IN to OUT runs only between neighbouring cells. Neighbouring primitives share their ring edges, and the frame's rails run over the rings.
+
+Each net between primitives runs on one horizontal Metal3 track, with a Via2 onto the Metal2 line of each pin. The primitives draw their own vertical lines on Metal2, so a horizontal run on Metal2 would cross them. The router in lib/route.tcl gives each net, in the order the script lists them, the free track nearest the middle of the frame, where the pins are. The fast-path nets come first and take the middle track with no Metal2 stub. They and the other nets of the delay path also keep the tracks beside them free along their length, because the sidewall coupling of the kit's thick metals at minimum space is about as large as a net's capacitance to ground.
+
+| Port | Layer | Place |
+|---|---|---|
+| IN | Metal2 | input line of V1's first inverter |
+| OUT | Metal3 | middle track, carried to the right edge |
+| C3, C2, C1, C0 | Metal2 | input lines of the decode inverters at the left |
+| VDD, VSS | Metal1 | frame rails, the full width of the cell |
+
+INT1 and INT2 are labelled on Metal2 at the output lines of the fast gates, without being ports, so a bench under a layout fault can still reach them. The test cell delay_pair places two delay cells side by side, the second mirrored about the shared edge, and passes DRC and LVS with one VDD and one VSS net. `make wiring` extracts the cell and prints the wiring capacitance of each fast-path net from the extracted netlist.
 
 ### Benches
 
@@ -43,11 +58,15 @@ A delay pairs the k-th IN crossing of VDD/2 with the k-th OUT crossing of the sa
 
 A code passes the swing test when OUT, in every period from two periods after the first IN edge to the end of the run, rises above 90% of VDD, falls below 10% of VDD and crosses VDD/2 exactly once each way. The last run of the swing bench holds code 1011, finds the middle of a high phase of INT2, switches the code to 0000 there while IN keeps toggling, and then requires OUT to stay below 10% of VDD from two periods after the switch to the end. A failure of this test counts as one more failing code, because no other bench drives the hold device on INT2. The test also fails when INT2 was not above 90% of VDD at the switch.
 
-The report Delay cell sizing gives the measured figures at each corner, each with the run that made it. `make codebook` runs the delay bench at tt on the schematic and rewrites bench/codebook.csv from its waveforms, and the delay bench reads the coarse and fine order from the committed file.
+The report Delay cell sizing gives the measured figures at each corner, each with the run that made it. `make codebook` runs the delay bench at tt on the extracted cell and rewrites bench/codebook.csv from its waveforms, and the delay bench reads the coarse and fine order from the committed file.
 
 ### Hand-over views still to be written
 
 The behavioural Verilog model will be generated from the code book. It must use transport delay (a nonblocking assignment with an intra-assignment delay), because the slowest code is longer than the 250 ps half period at 2 GHz and an inertial continuous assignment would drop those pulses. Its Icarus test must drive every non-zero code at 2 GHz and check the edge count and both edge delays against the code book. The LEF and the datasheet follow the layout.
+
+## Model
+
+model/delay_model.tcl solves equation system (2) of the delay-cell paper (section II.C) for any code, raw or decoded, and gives the unit-step response of OUT and its half crossing. `make check-model` holds it against the ideal ngspice deck model/ideal.sp and the closed forms of the paper's Table I, and runs the model's tests. `make refit` fits the model to the committed code book, with the capacitance of INT1 and INT2 taken from the extracted cell, and prints the fitted values, the residual of each code, a comparison with the gates' on-resistance from `make gate-ron`, and the gap between codes 1001 and 0111 against R1/R0. The report Delay model gives the figures.
 
 ## Primitive test cells
 
@@ -65,6 +84,8 @@ The primitive test cells below pass the kit's DRC, LVS and extraction in the sig
 | pair_p | the same pair in pMOS | w 1.0 per finger, 2 fingers per device |
 | nand2 | two-input NAND | wn 0.6, wp 0.6, l 0.13 |
 | row_pair | an inverter driving a transmission gate in one frame, the two sharing a ring edge | inverter wn 0.6, wp 1.2; gate wn 0.72, wp 1.2; frame height 6.6 |
+| pulldown | an inverter driving a pull-down, routed on Metal3 | inverter wn 0.3, wp 0.45; pull-down wn 0.3; frame height 6.6 |
+| delay_pair | two delay cells side by side, the second mirrored about the shared edge | the delay cell |
 | lib_sweep | every stacked primitive, pair and ringed transistor over a range of sizes, lengths, finger counts and frame heights | the table in tests/cases/sweep_table.tcl |
 
 lib_sweep holds the library to the kit's decks beyond the sizes of the named test cells. Its schematic is not drawn in xschem but written by tests/sweep_netlist.tcl from the same table, with the devices that each instance must hold.
@@ -85,8 +106,9 @@ A layout script sources lib/library.tcl and calls the primitive procedures insid
 | `lib::tap_strip` | length 1.0, kind p | VSS (kind p) or VDD (kind n) |
 | `lib::frame` | width 5.0, height 6.0, rail 0.48 | VSS, VDD |
 | `lib::transistor` | type n, w 0.6, l 0.13 | D, G, S, for use inside a guard_ring |
+| `lib::pulldown` | wn 0.3, l 0.13, height 0 | G, D, VDD, VSS (nMOS source on its ring, an empty n+ ring above) |
 
-With height 0 the stacked primitives (inverter, tgate, nand2) are as small as their devices allow. With a height they fill a frame of that height: the n-well boundary lies on the frame's middle, the rings keep the frame's margins, and the VSS and VDD rails of the frame overlap the ring edges. Primitives of one height placed side by side can share a ring edge, as in row_pair.
+With height 0 the stacked primitives (inverter, tgate, nand2, pulldown) are as small as their devices allow. With a height they fill a frame of that height: the n-well boundary lies on the frame's middle, the rings keep the frame's margins, and the VSS and VDD rails of the frame overlap the ring edges. The nMOS and pMOS sit against the well boundary with their gates facing, so that the Metal2 lines between them stay short however tall the frame is, and their sources reach the outer ring edges on Metal1. Primitives of one height placed side by side can share a ring edge, as in row_pair.
 
 ```tcl
 source [file join [file dirname [info script]] .. lib library.tcl]
@@ -101,6 +123,8 @@ layout my_cell {
 
 `top::place` takes positions in nm and an orientation (R0, MX, MY or R180), and `top::ports` labels the cell's ports on metal in the top cell, renamed where you give a map. A script that fails exits Magic with status 1 and writes no GDS.
 
+A larger cell is built as a row. `top::row` places primitives of one height left to right on shared ring edges over one frame, `top::route` joins named pins on Metal3 tracks (the pulldown test cell is the smallest example), and `top::pin_port` labels a pin as a port. Each script also writes a .facts file beside its GDS with the top cell's ports and outline, so that `top::import` can place a built cell in another one, as delay_pair does with the delay cell.
+
 ## Building
 
 You run every command from the repository root. The kit must be in $PDK_ROOT/ihp-sg13g2, and PDK_ROOT defaults to /opt/pdk. The Makefile sets PDK to ihp-sg13g2 for the tools it calls, because an environment that carries another kit's name (such as sky130A) makes the kit's xschem setup fail.
@@ -111,7 +135,12 @@ You run every command from the repository root. The kit must be in $PDK_ROOT/ihp
 | `make check` | builds the same views, runs the project's own tests and the ring check, then runs `signoff run signoff/delay_cell.toml` whole and prints its wall time |
 | `make check-rings` | the closed guard ring check on every built cell |
 | `make test-measure` | the tests of the bench measurement on synthetic waveforms, and its two comparisons with ngspice |
-| `make codebook` | measures the code book at tt and rewrites bench/codebook.csv |
+| `make codebook` | measures the code book on the extracted cell at tt and rewrites bench/codebook.csv |
+| `make check-model` | the model against the ideal ngspice deck and Table I, and the model's tests |
+| `make refit` | fits the model to the code book on the extracted cell |
+| `make gate-ron` | mean on-resistance of the fast and slow gates at tt |
+| `make wiring` | extracts the delay cell and prints the wiring capacitance of each fast-path net and of the path together |
+| `make test-wiring` | the tests of the wiring report on small netlists in tests/cases/ |
 | `make clean` | removes build/ |
 
 A layout script that fails exits Magic with status 1, so `make` stops at the first broken cell. Nothing in build/ is committed.
