@@ -194,19 +194,23 @@ namespace eval lib {
         expr {[dict get $pair ${side}core gate_y] + [dict get $pair ${side}_dy]}
     }
 
-    # Metal1 from source columns into the rings
-    proc sources_to_rings {pair columns} {
+    # Metal1 from source columns into the rings, on the sides given
+    proc sources_to_rings {pair columns {sides {n p}}} {
         set shapes {}
         set ring [dict get $pair ring]
         foreach c $columns {
-            lassign [lindex [dict get $pair ncore strips] $c] x0 y0 x1 y1
-            set bottom [expr {[lindex [dict get $pair n_outer] 1] + $ring / 2}]
-            lappend shapes [draw::rect m1 [expr {$x0 + [dict get $pair dx]}] $bottom \
-                [expr {$x1 + [dict get $pair dx]}] [expr {$y1 + [dict get $pair n_dy]}]]
-            lassign [lindex [dict get $pair pcore strips] $c] x0 y0 x1 y1
-            set top [expr {[lindex [dict get $pair p_outer] 3] - $ring / 2}]
-            lappend shapes [draw::rect m1 [expr {$x0 + [dict get $pair dx]}] [expr {$y0 + [dict get $pair p_dy]}] \
-                [expr {$x1 + [dict get $pair dx]}] $top]
+            if {"n" in $sides} {
+                lassign [lindex [dict get $pair ncore strips] $c] x0 y0 x1 y1
+                set bottom [expr {[lindex [dict get $pair n_outer] 1] + $ring / 2}]
+                lappend shapes [draw::rect m1 [expr {$x0 + [dict get $pair dx]}] $bottom \
+                    [expr {$x1 + [dict get $pair dx]}] [expr {$y1 + [dict get $pair n_dy]}]]
+            }
+            if {"p" in $sides} {
+                lassign [lindex [dict get $pair pcore strips] $c] x0 y0 x1 y1
+                set top [expr {[lindex [dict get $pair p_outer] 3] - $ring / 2}]
+                lappend shapes [draw::rect m1 [expr {$x0 + [dict get $pair dx]}] [expr {$y0 + [dict get $pair p_dy]}] \
+                    [expr {$x1 + [dict get $pair dx]}] $top]
+            }
         }
         return $shapes
     }
@@ -334,7 +338,7 @@ namespace eval lib {
         set reach [m2_reach]
         set half [m2_half]
         lappend shapes {*}[sources_to_rings $pair {0}]
-        lappend shapes {*}[lrange [sources_to_rings $pair {2}] 1 1]
+        lappend shapes {*}[sources_to_rings $pair {2} p]
 
         # output: nMOS column 2 and pMOS column 1 meet in the gap
         set n_out [column $pair n 2]
@@ -381,11 +385,7 @@ namespace eval lib {
         set reach [m2_reach]
         set half [m2_half]
 
-        # source into the ring
-        lassign [lindex [dict get $pair ncore strips] 0] sx0 sy0 sx1 sy1
-        set bottom [expr {[lindex [dict get $pair n_outer] 1] + [dict get $pair ring] / 2}]
-        lappend shapes [draw::rect m1 [expr {$sx0 + [dict get $pair dx]}] $bottom \
-            [expr {$sx1 + [dict get $pair dx]}] [expr {$sy1 + [dict get $pair n_dy]}]]
+        lappend shapes {*}[sources_to_rings $pair {0} n]
 
         # drain and gate up into the gap
         set drain [column $pair n 1]
