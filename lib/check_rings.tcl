@@ -249,13 +249,19 @@ namespace eval check_rings {
             }
 
             # Fill inside each piece of connected ring material that spans a
-            # gate, on a grid of that piece alone
+            # gate, on a grid of that piece alone. Visit the pieces from the
+            # smallest outline up, so that a gate in nested rings is credited
+            # to the innermost tied one, whatever the order of the file.
+            set pieces [lsort -integer -index 0 [lmap group [groups $material 1] {
+                lassign [lindex $group 0] ox0 oy0 ox1 oy1
+                list [expr {($ox1 - $ox0) * ($oy1 - $oy0)}] {*}$group
+            }]]
             set holes [lrepeat [llength $boxes] -1]
             set untied {}
             set piece 0
-            foreach group [groups $material 1] {
+            foreach entry $pieces {
                 incr piece
-                lassign $group outline members
+                lassign $entry area outline members
                 set tied 0
                 foreach box $members {
                     if {[dict exists $contacts $box]} {
@@ -278,12 +284,17 @@ namespace eval check_rings {
                 if {![llength $inside]} {
                     continue
                 }
+
+                # Leave a gate untied until some tied piece closes around it
                 foreach index $indexes hole [enclosed $inside $members] {
-                    if {$hole >= 0} {
+                    if {$hole < 0} {
+                        continue
+                    }
+                    if {$tied} {
                         lset holes $index $piece.$hole
-                        if {!$tied} {
-                            lappend untied $index
-                        }
+                        set untied [lsearch -all -inline -not -exact $untied $index]
+                    } else {
+                        lappend untied $index
                     }
                 }
             }
@@ -295,10 +306,10 @@ namespace eval check_rings {
                 lassign $box x0 y0
                 set place "$type gate at ([format %.3f [expr {$x0 * 0.005}]], [format %.3f [expr {$y0 * 0.005}]]) um"
                 set kind [dict get $ring_names $type]
-                if {$hole < 0} {
-                    lappend faults "$place has no closed $kind ring"
-                } elseif {$index in $untied} {
+                if {$index in $untied} {
                     lappend faults "$place is in a $kind ring with no contact"
+                } elseif {$hole < 0} {
+                    lappend faults "$place has no closed $kind ring"
                 } else {
                     incr closed
                     dict set rings $type,$hole 1

@@ -290,14 +290,10 @@ proc refit::ngspice {path} {
     return $text
 }
 
-# Capacitance of a node in fF: the devices' mean over the node's levels, and the wiring
-proc refit::node_capacitance {netlist node dir} {
-    variable levels
-    file mkdir $dir
-    set deck [file join $dir capacitance_[string tolower $node].sp]
-    set count [write_capacitance_deck $deck $netlist $node]
+# Read the values in fF of the capacitance lines that a capacitance deck prints
+proc refit::read_capacitance {text} {
     set values {}
-    foreach line [split [ngspice $deck] \n] {
+    foreach line [split $text \n] {
         if {![regexp {^capacitance} $line]} {
             continue
         }
@@ -306,6 +302,16 @@ proc refit::node_capacitance {netlist node dir} {
         }
         lappend values $value
     }
+    return $values
+}
+
+# Capacitance of a node in fF: the devices' mean over the node's levels, and the wiring
+proc refit::node_capacitance {netlist node dir} {
+    variable levels
+    file mkdir $dir
+    set deck [file join $dir capacitance_[string tolower $node].sp]
+    set count [write_capacitance_deck $deck $netlist $node]
+    set values [read_capacitance [ngspice $deck]]
     if {[llength $values] != [llength $levels]} {
         error "the capacitance run of $node gave [llength $values] values, not [llength $levels]"
     }

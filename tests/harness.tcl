@@ -5,6 +5,8 @@ namespace eval harness {
     variable failed {}
     variable missed {}
     variable listed {}
+    variable ran 0
+    variable expected {}
 
     # Read the tests:miss rows of the pending list
     proc read_misses {path} {
@@ -26,6 +28,8 @@ namespace eval harness {
         variable failed
         variable missed
         variable listed
+        variable ran
+        incr ran
         if {$ok} {
             incr passed
             puts "pass  $name"
@@ -81,15 +85,43 @@ namespace eval harness {
         return -1
     }
 
-    # Print the totals; exit 1 on any failure that is not a listed miss
+    # Set the least number of tests the file must run
+    proc expect {count} {
+        variable expected
+        set expected $count
+    }
+
+    # Print the totals; exit 1 on any failure that is not a listed miss,
+    # or when fewer tests ran than the file expects
     proc finish {} {
         variable passed
         variable failed
         variable missed
+        variable ran
+        variable expected
         if {[llength $missed]} {
             puts "listed misses: [llength $missed] ([join $missed {, }])"
         }
+        set short 0
+        if {$expected eq {}} {
+            puts "FAIL  the test file sets no count with harness::expect"
+            set short 1
+        } else {
+            puts "$ran tests ran, $expected expected"
+            if {$ran < $expected} {
+                puts "FAIL  [expr {$expected - $ran}] of $expected expected tests did not run"
+                set short 1
+            }
+        }
         puts "$passed passed, [llength $failed] failed"
-        exit [expr {[llength $failed] ? 1 : 0}]
+        system_exit [expr {[llength $failed] || $short ? 1 : 0}]
     }
+}
+
+# Refuse an exit before harness::finish. A sourced script that exits
+# would otherwise end the run with its own status, often 0.
+rename ::exit ::harness::system_exit
+proc ::exit {{status 0}} {
+    puts "FAIL  exit $status before harness::finish, after $::harness::ran tests"
+    ::harness::system_exit 1
 }

@@ -232,4 +232,5 @@ foreach {case expected} {layout_ok 0 layout_error 1 layout_unknown_cell 1} {
     harness::holds script.$case.gds [expr {$written == ($expected == 0)}] "GDS written: $written"
 }
 
+harness::expect 267
 harness::finish

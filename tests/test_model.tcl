@@ -137,6 +137,28 @@ set mux1_slow [delay_model::crossing 0010 [dict merge $table1 {r0_mux1 900 r0_mu
 harness::holds multiplexers.both_orders [expr {$mux2_slow > $mux1_slow && abs($mux1_slow - [delay_model::crossing 0010 $table1]) <= 1e-6}] \
     "0010 crosses at $mux2_slow ps with the slower gate in multiplexer 2, $mux1_slow ps in multiplexer 1"
 
+puts "-- pure delay and RC part"
+
+# Hand values in both modes. Code 0010 takes the fast gate of multiplexer 2
+# alone, 11 + 2 * 12 + 14 ps and then ln 2 R0 C. Code 0100 blocks raw and
+# decodes to 0101, the slow path through both multiplexers, 3 * 11 + 2 * 12
+# + 14 ps and then a double pole R1 C, where (1 + x) exp(-x) = 1/2 at
+# x = 1.678347.
+foreach {code mode pure part} [list \
+    0010 raw 49.0 [expr {log(2) * 0.6}] \
+    0010 decoded 49.0 [expr {log(2) * 0.6}] \
+    0100 raw {} {} \
+    0100 decoded 71.0 [expr {1.678347 * 0.7}]] {
+    foreach {name want} [list onset $pure rc_part $part] {
+        if {[catch {delay_model::$name $code $table1 $mode} found]} {
+            harness::holds $name.$mode.$code 0 "refused: $found"
+            continue
+        }
+        harness::holds $name.$mode.$code [expr {$want eq {} ? $found eq {} : $found ne {} && abs($found - $want) <= 1e-6}] \
+            "'$found' ps, expected '$want' ps"
+    }
+}
+
 puts "-- model inputs"
 foreach {case pattern script} {
     code_letter {not four bits} {delay_model::crossing 10a1 $table1}
@@ -514,6 +536,33 @@ foreach {case text pattern} [list \
     harness::refuses gate_ron.$case $pattern [list refit::read_gate_ron $text]
 }
 
+puts "-- capacitance output"
+set capacitance_text "Circuit: capacitance of INT1\ncapacitance 0.0 1.2345\nNote: no compatibility mode selected\ncapacitance 0.1 1.2512"
+set values [harness::accepts capacitance.good [list refit::read_capacitance $capacitance_text]]
+harness::holds capacitance.values [expr {$values eq {1.2345 1.2512}}] "values '$values'"
+foreach {case line} {
+    garbled {capacitance 0.6 1.2x}
+    short {capacitance 0.6}
+    negative {capacitance 0.6 -1.2}
+} {
+    harness::refuses capacitance.$case "unparsed capacitance line '$line'" \
+        [list refit::read_capacitance "$capacitance_text\n$line"]
+}
+
+puts "-- paths printed by the refit"
+set sibling [file join [file dirname $root] elsewhere bench codebook.csv]
+set same_prefix [file join ${root}_copy bench codebook.csv]
+foreach {case path want} [list \
+    inside [file join $root bench codebook.csv] [file join bench codebook.csv] \
+    outside $sibling $sibling \
+    same_prefix $same_prefix $same_prefix \
+    root $root $root] {
+    if {[catch {refit::relative $path} found]} {
+        set found "refused: $found"
+    }
+    harness::holds relative.$case [expr {$found eq $want}] "'$path' gave '$found', expected '$want'"
+}
+
 # The committed code book on the extracted cell, gates against make
 # gate-ron plus their drivers
 puts "-- refit of the committed code book"
@@ -527,4 +576,5 @@ if {[catch {refit::run [file join bench codebook.csv] $built [file join $out ref
     }
 }
 
+harness::expect 128
 harness::finish

@@ -21,6 +21,11 @@ set expected {
     ring_shared_neighbour pass {2 gates, 2 inside closed rings, 2 rings checked, 2 gates expected}
     ring_abutting         pass {4 gates, 4 inside closed rings, 4 rings checked, 4 gates expected}
     ring_split_cells      pass {1 gates, 1 inside closed rings, 1 rings checked, 1 gates expected}
+    ring_nested_inner_no_contacts pass {1 gates, 1 inside closed rings, 1 rings checked, 1 gates expected}
+    ring_nested_outer_no_contacts pass {1 gates, 1 inside closed rings, 1 rings checked, 1 gates expected}
+    ring_nested_outer_drawn_first pass {1 gates, 1 inside closed rings, 1 rings checked, 1 gates expected}
+    ring_nested_both_contacts pass {1 gates, 1 inside closed rings, 1 rings checked, 1 gates expected}
+    ring_nested_gate_between pass {2 gates, 2 inside closed rings, 2 rings checked, 2 gates expected}
     gds_missing           fail {no GDS}
     gds_empty             fail {empty GDS}
     gds_truncated         fail {truncated GDS}
@@ -68,4 +73,5 @@ set status [harness::status $failed $options]
 harness::holds rings.all.status [expr {$status == 1}] "exit status $status"
 harness::holds rings.all.no_count [regexp {declares no transistor count} $output] "a script without a count was not refused"
 
+harness::expect 40
 harness::finish

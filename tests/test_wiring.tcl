@@ -35,4 +35,5 @@ harness::holds script.garbled [expr {[harness::status $failed $options] == 1}] "
 set failed [catch {exec tclsh [file join $root bench wiring.tcl] [file join $cases wiring_known.spice] A B} message options]
 harness::holds script.known [expr {[harness::status $failed $options] == 0 && [string match "*together*3.75*" $message]}] $message
 
+harness::expect 12
 harness::finish
