@@ -14,7 +14,7 @@ SYMBOLS := $(wildcard xschem/*.sym xschem/prim/*.sym)
 BENCHES := $(patsubst bench/%.sch,%,$(wildcard bench/*.sch))
 LIBRARY := $(wildcard lib/*.tcl)
 
-.PHONY: all layouts netlists signoff check test-lib check-rings test-rings test-measure codebook gate-ron check-model test-model refit clean wiring test-wiring
+.PHONY: all layouts netlists signoff check test-lib check-rings test-rings test-measure test-compare codebook gate-ron check-model test-model refit clean wiring test-wiring solver-check
 
 all: layouts netlists signoff
 
@@ -42,6 +42,12 @@ define run_signoff
 	echo "signoff run wall time: $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
+# Run one own check and print its wall time
+define timed
+	@start=$$(date +%s); status=0; $(MAKE) --no-print-directory $(1) || status=$$?; \
+	echo "$(1) wall time: $$(( $$(date +%s) - start )) s"; exit $$status
+endef
+
 build/gds/lib_sweep.gds: tests/cases/sweep_table.tcl
 
 # The sweep's schematic is written from its parameter table
@@ -53,12 +59,13 @@ signoff: layouts netlists
 	$(run_signoff)
 
 check: layouts netlists
-	$(MAKE) test-lib
-	$(MAKE) check-rings
-	$(MAKE) test-rings
-	$(MAKE) test-measure
-	$(MAKE) test-wiring
-	$(MAKE) check-model
+	$(call timed,test-lib)
+	$(call timed,check-rings)
+	$(call timed,test-rings)
+	$(call timed,test-measure)
+	$(call timed,test-compare)
+	$(call timed,test-wiring)
+	$(call timed,check-model)
 	$(run_signoff)
 
 # Closed guard ring around every gate of every built cell
@@ -71,14 +78,41 @@ test-rings:
 test-measure:
 	tclsh tests/test_measure.tcl
 
-# Measure the code book on the extracted cell at tt and rewrite bench/codebook.csv
+test-compare:
+	tclsh tests/test_compare.tcl
+
+# Measure the code book on the extracted cell at tt and rewrite bench/codebook.csv,
+# with the delay deck run on every non-zero code in place of the ten paths.
 # The delay bench's post reads the committed book, so a missing one makes
 # that sim end with an error; its waveforms are still written.
-CODEBOOK_RUN := build/signoff/delay_cell.sim.delay/spec/delay/tt
-codebook: layouts netlists
-	rm -rf $(CODEBOOK_RUN)
-	-signoff sim $(CONFIG) delay --corner tt
-	tclsh bench/codebook.tcl $(CODEBOOK_RUN) bench/codebook.csv
+build/bench/delay_codebook.spice: build/bench/delay.spice bench/decode.csv bench/decode.tcl
+	codes=$$(echo 'source bench/decode.tcl; puts [decode::codes]' | tclsh) && \
+	sed "s/^foreach path .*/foreach path $$codes/" $< > $@
+	@grep -q "^foreach path 0001 " $@ || { echo "codebook: no path loop in $<"; rm -f $@; exit 1; }
+
+codebook: layouts netlists build/bench/delay_codebook.spice
+	rm -rf build/codebook
+	-signoff sim $(CONFIG) delay --corner tt -D delay_deck=delay_codebook --out build/codebook
+	tclsh bench/codebook.tcl build/codebook/spec/delay/tt bench/codebook.csv
+
+# Every figure of the last sign-off run at tt and ss_cold, against the same
+# benches run with ngspice's default solver (SPARSE) in place of KLU
+SOLVER_CORNERS := tt ss_cold
+solver-check: netlists
+	@mkdir -p build/solver
+	grep -v '^options = "klu"$$' $(CONFIG) > build/solver/sparse.toml
+	@! grep -q klu build/solver/sparse.toml || { echo "solver-check: KLU is still set"; exit 1; }
+	for corner in $(SOLVER_CORNERS); do \
+	  rm -rf build/solver/$$corner; \
+	  signoff sim build/solver/sparse.toml delay swing --corner $$corner --out build/solver/$$corner || exit 1; \
+	done
+	@status=0; for corner in $(SOLVER_CORNERS); do \
+	  for run in build/solver/$$corner/spec/*/$$corner build/solver/$$corner/spec/*/$${corner}_vdd_*; do \
+	    signed=build/signoff/delay_cell/spec/$${run#build/solver/$$corner/spec/}; \
+	    echo "== $$signed (KLU) against $$run (SPARSE)"; \
+	    tclsh bench/compare_figures.tcl $$signed/post.log $$run/post.log || status=1; \
+	  done; \
+	done; exit $$status
 
 # Mean on-resistance of the fast and slow gates at tt
 gate-ron:

@@ -30,19 +30,18 @@ proc codebook {arguments} {
     if {[info exists env(SIGNOFF_VDD)]} {
         set vdd [measure::supply SIGNOFF_VDD $env(SIGNOFF_VDD)]
     }
-    set period [dict get $measure::periods 1g]
 
     # Measure every code at 1 GHz
     set means {}
     foreach code [measure::codes] {
-        set wave [measure::read_wave [file join $dir delay_1g_$code] $measure::delay_columns \
-            [dict get $measure::tstops delay_1g]]
+        set wave [measure::read_wave [file join $dir delay_$code] $measure::delay_columns \
+            [dict get $measure::tstops delay]]
+        set cycles [dict get [measure::edge_delays $wave $vdd delay] 1g]
         foreach edge {rise fall} {
-            set delay [measure::edge_delay $wave $vdd $edge $period]
-            if {$delay eq {}} {
+            if {![llength [dict get $cycles $edge]]} {
                 error "code $code is stuck at 1 GHz ($edge) in $dir"
             }
-            dict set delays $code $edge $delay
+            dict set delays $code $edge [measure::mean [dict get $cycles $edge]]
         }
         lappend means [list $code [measure::mean [dict values [dict get $delays $code]]]]
     }

@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {delay bench, every non-zero code at 1 GHz and 2 GHz} -520 -420 0 0 0.5 0.5 {}
+T {delay bench, each decoded path at 1 GHz and then 2 GHz, and the decode of every non-zero code} -520 -420 0 0 0.5 0.5 {}
 T {Driver} -320 -180 0 0 0.4 0.4 {}
 T {Cell on its own supply} 260 -220 0 0 0.4 0.4 {}
 T {Load as the input stage of a next cell} 700 -340 0 0 0.4 0.4 {}
@@ -44,7 +44,9 @@ N -480 390 -480 410 {lab=0}
 N -360 330 -360 310 {lab=vdrv}
 N -360 390 -360 410 {lab=0}
 N -240 330 -240 310 {lab=src}
-N -240 390 -240 410 {lab=0}
+N -240 390 -240 410 {lab=src2g}
+N -240 510 -240 530 {lab=0}
+N -240 450 -240 430 {lab=src2g}
 N 200 330 200 310 {lab=c3}
 N 200 390 200 410 {lab=0}
 N 200 510 200 490 {lab=c2}
@@ -90,9 +92,12 @@ C {gnd.sym} -480 410 0 0 {name=l27 lab=0}
 C {vsource.sym} -360 360 0 0 {name=vdrv value="\{vdd\}" savecurrent=false}
 C {lab_pin.sym} -360 310 3 1 {name=l28 sig_type=std_logic lab=vdrv}
 C {gnd.sym} -360 410 0 0 {name=l29 lab=0}
-C {vsource.sym} -240 360 0 0 {name=vsrc value="pulse(0 \{vdd\} 100p 20p 20p \{per/2-20p\} \{per\})" savecurrent=false}
+C {vsource.sym} -240 360 0 0 {name=vsrc value="pulse(0 \{vdd\} 100p 20p 20p \{per1/2-20p\} \{per1\} \{cycles1\})" savecurrent=false}
 C {lab_pin.sym} -240 310 3 1 {name=l30 sig_type=std_logic lab=src}
-C {gnd.sym} -240 410 0 0 {name=l31 lab=0}
+C {lab_pin.sym} -240 410 3 0 {name=l31 sig_type=std_logic lab=src2g}
+C {vsource.sym} -240 480 0 0 {name=vsrc2 value="pulse(0 \{vdd\} \{100p+cycles1*per1\} 20p 20p \{per2/2-20p\} \{per2\})" savecurrent=false}
+C {lab_pin.sym} -240 430 3 1 {name=l40 sig_type=std_logic lab=src2g}
+C {gnd.sym} -240 530 0 0 {name=l41 lab=0}
 C {vsource.sym} 200 360 0 0 {name=vc3 value="pwl(0 \{vdd*b3\} \{tsw\} \{vdd*b3\} \{tsw+20p\} \{vdd*a3\})" savecurrent=false}
 C {lab_pin.sym} 200 310 3 1 {name=l32 sig_type=std_logic lab=c3}
 C {gnd.sym} 200 410 0 0 {name=l33 lab=0}
@@ -107,38 +112,25 @@ C {lab_pin.sym} 200 850 3 1 {name=l38 sig_type=std_logic lab=c0}
 C {gnd.sym} 200 950 0 0 {name=l39 lab=0}
 C {code_shown.sym} 1100 -260 0 0 {name=params only_toplevel=false value=".param b3=0 b2=0 b1=0 b0=1
 .param a3=0 a2=0 a1=0 a0=1
-.param tsw=1u per=1n"}
+.param tsw=1u per1=1n cycles1=3 per2=500p
+.include $ROOT/bench/decode_points.spice"}
 C {code_shown.sym} 1100 -120 0 0 {name=control only_toplevel=false value=".control
 set wr_singlescale
 set wr_vecnames
 
-* Run every non-zero code at 1 GHz and 2 GHz
-foreach b3v 0 1
- foreach b2v 0 1
-  foreach b1v 0 1
-   foreach b0v 0 1
-    if $b3v + $b2v + $b1v + $b0v > 0
-     alterparam b3=$b3v
-     alterparam b2=$b2v
-     alterparam b1=$b1v
-     alterparam b0=$b0v
-     alterparam a3=$b3v
-     alterparam a2=$b2v
-     alterparam a1=$b1v
-     alterparam a0=$b0v
-     alterparam per=1n
-     reset
-     tran 5p 4n
-     wrdata delay_1g_$b3v$b2v$b1v$b0v v(in) v(out) i(vdut)
-     destroy all
-     alterparam per=500p
-     reset
-     tran 5p 2.5n
-     wrdata delay_2g_$b3v$b2v$b1v$b0v v(in) v(out) i(vdut)
-     destroy all
-    end
-   end
-  end
- end
+* Run each decoded path at 1 GHz and then 2 GHz
+foreach path 0010 0101 0110 0111 1001 1010 1011 1101 1110 1111
+ strslice b3v $path 0 1
+ strslice b2v $path 1 1
+ strslice b1v $path 2 1
+ strslice b0v $path 3 1
+ alterparam b3=$b3v
+ alterparam b2=$b2v
+ alterparam b1=$b1v
+ alterparam b0=$b0v
+ reset
+ tran 5p 6n
+ wrdata delay_$path v(in) v(out) i(vdut)
+ destroy all
 end
 .endc"}

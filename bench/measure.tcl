@@ -1,64 +1,85 @@
 # Delay cell bench figures
 
+source [file join [file dirname [file normalize [info script]]] decode.tcl]
+
 namespace eval measure {
-    # Crossings and cycles
     variable level 0.5
+
+    # Input schedule in ps. A transient holds one segment of each named
+    # frequency, each starting with a rising edge at the time given.
     variable periods {1g 1000.0 2g 500.0}
-    variable first_cycle 2
+    variable schedules {
+        delay {1g 100.0 2g 3100.0}
+        swing {2g 100.0}
+    }
+    variable tstops {delay 6000.0 swing 3200.0 swing_zero 3500.0}
+    variable tstop_slack 1.0
+
+    # Cycles of a segment that settle before any is counted
+    variable settle_cycles {1g 1 2g 3}
     variable min_pairs 2
-    variable max_delay_periods 2.0
     variable no_delay 9999.0
 
-    # Files of a run, columns and tstop in ps
+    # Files of a run
     variable delay_columns {v(in) v(out) i(vdut)}
     variable swing_columns {v(in) v(out)}
     variable zero_columns {v(in) v(out) v(xdut.int2) v(c3) v(c2) v(c1) v(c0)}
     variable code_columns {v(c3) v(c2) v(c1) v(c0)}
-    variable tstops {delay_1g 4000.0 delay_2g 2500.0 swing_2g 3000.0 swing_2g_zero 3500.0}
-    variable tstop_slack 1.0
+
+    # Decode nets: each enable with its complement, then the holds
+    variable enable_nets {v(xdut.e3) v(xdut.e3b) v(xdut.e2) v(xdut.c2b) v(xdut.e1) v(xdut.c1b) v(xdut.e0) v(xdut.e0b)}
+    variable hold_nets {v(xdut.hold1) v(xdut.hold2)}
 
     # Power and swing
     variable min_power_periods 2
     variable high 0.9
     variable low 0.1
-    variable swing_settle_periods 2
-    variable min_windows 2
+    variable min_cycles 2
+    variable cycle_tolerance 0.2
     variable zero_wait_periods 2
     variable zero_hold_periods 2
 
-    # Code sets and code book
-    variable coarse_codes {0111 1001 1101 0101}
-    variable fine_codes {1011 1010 1110 0110 1111 0010}
-    variable coarse_enables {1001 0101 0111 1101}
+    # Code book
     variable codebook_columns {code enables class rise_ps fall_ps rank}
     variable codebook_vdd 1.2
 
     variable notes {}
 }
 
-# List the non-zero codes
 proc measure::codes {} {
-    set codes {}
-    for {set code 1} {$code < 16} {incr code} {
-        lappend codes [format %04b $code]
-    }
-    return $codes
+    decode::codes
 }
 
-# Decode a code into its enables e3e2e1e0
+proc measure::paths {} {
+    decode::paths
+}
+
 proc measure::decode {code} {
-    lassign [split $code {}] c3 c2 c1 c0
-    set e3 [expr {$c3 | ($c0 & !$c2)}]
-    set e0 [expr {$c0 | (!$c1 & ($c3 | $c2))}]
-    return $e3$c2$c1$e0
+    decode::enables $code
 }
 
 proc measure::class {code} {
-    variable coarse_enables
-    if {$code eq "0000"} {
-        return blocked
+    decode::class $code
+}
+
+# List the non-zero codes that decode onto a path
+proc measure::aliases {path} {
+    lmap code [codes] {
+        if {[decode $code] ne $path} {
+            continue
+        }
+        set code
     }
-    return [expr {[decode $code] in $coarse_enables ? "coarse" : "fine"}]
+}
+
+# List the paths of one class
+proc measure::class_paths {class} {
+    lmap path [paths] {
+        if {[decode::class $path] ne $class} {
+            continue
+        }
+        set path
+    }
 }
 
 proc measure::is_number {text} {
@@ -139,6 +160,36 @@ proc measure::read_wave {path columns {tstop {}}} {
     return $wave
 }
 
+# Read the one row of an operating point file into a dict by column
+proc measure::read_point {path columns} {
+    if {![file isfile $path]} {
+        error "no operating point file $path"
+    }
+    set channel [open $path]
+    set lines [lsearch -all -inline -not -regexp [split [read $channel] \n] {^\s*$}]
+    close $channel
+    if {[llength $lines] != 2} {
+        error "$path holds [llength $lines] lines, not a header and one row"
+    }
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    set values [regexp -all -inline {\S+} [lindex $lines 1]]
+    if {[llength $values] != [llength $header]} {
+        error "$path has [llength $values] values under [llength $header] names"
+    }
+    set point {}
+    foreach column $columns {
+        if {[set index [lsearch -exact $header $column]] < 0} {
+            error "$path has no column $column"
+        }
+        set value [lindex $values $index]
+        if {![is_number $value]} {
+            error "$path: '$value' is not a number"
+        }
+        dict set point $column [expr {double($value)}]
+    }
+    return $point
+}
+
 # Find the VDD/2 crossings of one column, as a dict of rise and fall times
 proc measure::crossings {wave column vdd} {
     variable level
@@ -177,39 +228,111 @@ proc measure::mean {values} {
     expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
 }
 
-# List the delays of one edge by cycle, cycle 1 first
-proc measure::cycle_delays {wave vdd edge} {
-    pairs [dict get [crossings $wave v(in) $vdd] $edge] [dict get [crossings $wave v(out) $vdd] $edge]
+# Give the segments of a bench's transient as frequency, period, start and end
+proc measure::segments {bench end} {
+    variable schedules
+    variable periods
+    set segments {}
+    set schedule [dict get $schedules $bench]
+    foreach {frequency start} $schedule next [lrange $schedule 3 end] {
+        lappend segments [list $frequency [dict get $periods $frequency] $start \
+            [expr {$next eq {} ? $end : $next}]]
+    }
+    return $segments
 }
 
-# Average the delay of one edge over cycles 2 on, giving {} when the code is stuck
-proc measure::edge_delay {wave vdd edge period} {
-    variable first_cycle
-    variable min_pairs
-    variable max_delay_periods
-    set in [dict get [crossings $wave v(in) $vdd] $edge]
-    set out [dict get [crossings $wave v(out) $vdd] $edge]
-    if {[llength $out] > [llength $in]} {
-        return {}
-    }
-    set delays [lrange [pairs $in $out] $first_cycle-1 end]
-    if {[llength $delays] < $min_pairs} {
+# List the times of one column's edges that fall in a segment
+proc measure::within {times start end} {
+    lmap t $times {expr {$t >= $start && $t < $end ? $t : [continue]}}
+}
+
+# Pair the IN and OUT edges of the first segment by their count from the
+# reset state, giving the delays of the settled cycles; {} when stuck. Each
+# delay must lie within one period, so that a lost first pulse, which pairs
+# every IN edge with the next cycle's OUT edge, reads as stuck.
+proc measure::counted_delays {in out period settle} {
+    set delays [lrange [pairs $in $out] $settle end]
+    if {[llength $delays] < [llength $in] - $settle} {
         return {}
     }
     foreach delay $delays {
-        if {$delay <= 0 || $delay >= $max_delay_periods * $period} {
+        if {$delay <= 0 || $delay >= $period} {
             return {}
         }
     }
-    return [mean $delays]
+    return $delays
 }
 
-# Find the greatest distance of the OUT duty cycle from 50 %, over cycles 2 on
-proc measure::duty_distortion {wave vdd period} {
-    variable first_cycle
+# Pair each settled IN edge of a later segment with the one OUT edge
+# within half a period of the earlier segment's delay after it. The whole
+# periods between an IN edge and its OUT edge come from that delay, so a
+# lost first pulse shifts nothing. An edge whose window the file cuts off
+# is left out; {} when a window holds no OUT edge or more than one.
+proc measure::windowed_delays {in out period settle reference end} {
+    set delays {}
+    foreach t [lrange $in $settle end] {
+        set from [expr {$t + $reference - $period / 2.0}]
+        set to [expr {$t + $reference + $period / 2.0}]
+        set found [lmap t_out $out {expr {$t_out >= $from && $t_out < $to ? $t_out : [continue]}}]
+        if {$to > $end && ![llength $found]} {
+            continue
+        }
+        if {[llength $found] != 1 || [lindex $found 0] <= $t} {
+            return {}
+        }
+        lappend delays [expr {[lindex $found 0] - $t}]
+    }
+    return $delays
+}
+
+# Measure the delays of both edges in every segment of a transient, as a
+# dict by frequency and edge of the settled cycles' delays, {} when stuck,
+# and the IN times of those cycles
+proc measure::edge_delays {wave vdd bench} {
+    variable settle_cycles
+    variable min_pairs
+    set end [lindex [dict get $wave time] end]
+    set in [crossings $wave v(in) $vdd]
     set out [crossings $wave v(out) $vdd]
+    set result {}
+    set reference {}
+    foreach segment [segments $bench $end] {
+        lassign $segment frequency period start stop
+        set settle [dict get $settle_cycles $frequency]
+        foreach edge {rise fall} {
+            set edges [within [dict get $in $edge] $start $stop]
+            if {![llength $reference]} {
+                set delays [counted_delays $edges [dict get $out $edge] $period $settle]
+            } elseif {[dict get $reference $edge] eq {}} {
+                set delays {}
+            } else {
+                set delays [windowed_delays $edges [dict get $out $edge] $period $settle \
+                    [dict get $reference $edge] $end]
+            }
+            if {[llength $delays] < $min_pairs} {
+                set delays {}
+            }
+            dict set result $frequency $edge $delays
+            dict set result $frequency ${edge}_in [lrange $edges $settle end]
+        }
+        foreach edge {rise fall} {
+            set delays [dict get $result $frequency $edge]
+            dict set reference $edge [expr {[llength $delays] ? [mean $delays] : {}}]
+        }
+    }
+    return $result
+}
+
+# Find the greatest distance of the OUT duty cycle from 50 % over the
+# settled cycles whose two edges were both measured
+proc measure::duty_distortion {delays period} {
     set worst 0.0
-    foreach width [lrange [pairs [dict get $out rise] [dict get $out fall]] $first_cycle-1 end] {
+    foreach t_rise [dict get $delays rise_in] rise [dict get $delays rise] \
+            t_fall [dict get $delays fall_in] fall [dict get $delays fall] {
+        if {$rise eq {} || $fall eq {}} {
+            break
+        }
+        set width [expr {$t_fall + $fall - $t_rise - $rise}]
         set worst [expr {max($worst, abs(100.0 * $width / $period - 50.0))}]
     }
     return $worst
@@ -233,16 +356,26 @@ proc measure::integral {wave column begin end} {
     return $sum
 }
 
-# Average the supply power in uW over whole periods from the 2nd rising IN crossing
-proc measure::power_uw {wave vdd period} {
+# Average the supply power in uW over the whole periods of the first
+# segment from its 2nd rising IN crossing
+proc measure::power_uw {wave vdd bench} {
     variable min_power_periods
     set path [dict get $wave path]
+    set end [lindex [dict get $wave time] end]
+    lassign [lindex [segments $bench $end] 0] frequency period start stop
     set starts [dict get [crossings $wave v(in) $vdd] rise]
-    if {[llength $starts] < 2} {
-        error "$path: IN rises fewer than 2 times"
+    set first [within $starts $start $stop]
+    if {[llength $first] < 2} {
+        error "$path: IN rises fewer than 2 times at $frequency"
     }
-    set begin [lindex $starts 1]
-    set count [expr {int(([lindex [dict get $wave time] end] - $begin) / $period)}]
+    set begin [lindex $first 1]
+
+    # End at the next segment's first rising crossing, which lies whole periods on
+    set limit [expr {$stop < $end ? [lindex [within $starts $stop $end] 0] : $end}]
+    if {$limit eq {}} {
+        error "$path: IN does not rise after $stop ps"
+    }
+    set count [expr {int(($limit - $begin) / $period + 1e-6)}]
     if {$count < $min_power_periods} {
         error "$path: only $count whole periods after the 2nd rising IN crossing"
     }
@@ -297,6 +430,9 @@ proc measure::read_codebook {path} {
         if {![dict exists $book $code]} {
             error "code book $path has no row for code $code"
         }
+        if {[dict get $book $code enables] ne [decode $code]} {
+            error "code book $path gives code $code the enables [dict get $book $code enables], the decode table [decode $code]"
+        }
     }
     return $book
 }
@@ -314,19 +450,59 @@ proc measure::fixed {value} {
     format %.2f $value
 }
 
-# Summarize one frequency and edge
+# Summarize one frequency and edge, counting each code of a stuck path
 proc measure::edge_figures {delays book} {
     variable no_delay
-    variable coarse_codes
-    variable fine_codes
     set known [lsearch -all -inline -not -exact [dict values $delays] {}]
-    set stuck [expr {[dict size $delays] - [llength $known]}]
+    set stuck 0
+    dict for {path delay} $delays {
+        if {$delay eq {}} {
+            incr stuck [llength [aliases $path]]
+        }
+    }
     set fastest [expr {[llength $known] ? [tcl::mathfunc::min {*}$known] : $no_delay}]
     set span [expr {$stuck ? 0.0 : [tcl::mathfunc::max {*}$known] - $fastest}]
     list fastest_ps [fixed $fastest] span_ps [fixed $span] \
-        coarse_swaps [swaps [ranked $book $coarse_codes] $delays] \
-        fine_swaps [swaps [ranked $book $fine_codes] $delays] \
+        coarse_swaps [swaps [ranked $book [class_paths coarse]] $delays] \
+        fine_swaps [swaps [ranked $book [class_paths fine]] $delays] \
         stuck_codes $stuck
+}
+
+# Check the decode of every non-zero code at its operating point
+proc measure::check_decode {dir vdd} {
+    variable enable_nets
+    variable hold_nets
+    variable high
+    variable low
+    foreach code [codes] {
+        set point [read_point [file join $dir decode_$code] [concat $enable_nets $hold_nets]]
+        set levels {}
+        foreach net [concat $enable_nets $hold_nets] {
+            set value [expr {[dict get $point $net] / $vdd}]
+            if {$value >= $high} {
+                lappend levels 1
+            } elseif {$value <= $low} {
+                lappend levels 0
+            } else {
+                error [format "code %s leaves %s at %.1f %% of VDD" $code $net [expr {100.0 * $value}]]
+            }
+        }
+
+        # Compare enables, complements and holds with the table
+        set enables {}
+        foreach {true complement} [lrange $levels 0 7] net [lmap {net -} $enable_nets {set net}] {
+            if {$true == $complement} {
+                error "code $code drives $net and its complement both to $true"
+            }
+            append enables $true
+        }
+        set want [dict get [decode::table] $code]
+        lassign [lrange $levels 8 9] hold1 hold2
+        if {$enables ne [dict get $want enables] || $hold1 != [dict get $want hold1] || $hold2 != [dict get $want hold2]} {
+            error "code $code decodes to enables $enables, holds $hold1$hold2; the decode table gives\
+                [dict get $want enables], [dict get $want hold1][dict get $want hold2]"
+        }
+    }
 }
 
 # Measure a delay run
@@ -334,94 +510,115 @@ proc measure::delay_figures {dir vdd book} {
     variable periods
     variable tstops
     variable delay_columns
+    check_decode $dir $vdd
     set figures {}
     set power_max {}
     set duty 0.0
-    foreach {frequency period} $periods {
-        foreach code [codes] {
-            set wave [read_wave [file join $dir delay_${frequency}_$code] $delay_columns \
-                [dict get $tstops delay_$frequency]]
+    foreach path [paths] {
+        set wave [read_wave [file join $dir delay_$path] $delay_columns [dict get $tstops delay]]
+        set measured [edge_delays $wave $vdd delay]
+        foreach {frequency period} $periods {
+            set cycles [dict get $measured $frequency]
             set stuck 0
             foreach edge {rise fall} {
-                set delay [edge_delay $wave $vdd $edge $period]
-                dict set delays $frequency $edge $code $delay
-                if {$delay eq {}} {
+                set delays [dict get $cycles $edge]
+                if {![llength $delays]} {
                     set stuck 1
-                    note "code $code is stuck at $frequency ($edge)"
+                    dict set means $frequency $edge $path {}
+                    note "path $path is stuck at $frequency ($edge)"
                 } else {
-                    lappend figures ${edge}_${frequency}_$code [fixed $delay]
+                    dict set means $frequency $edge $path [mean $delays]
+                    lappend figures ${edge}_${frequency}_$path [fixed [mean $delays]]
                 }
             }
             if {!$stuck} {
-                set duty [expr {max($duty, [duty_distortion $wave $vdd $period])}]
-            }
-            if {$frequency eq "1g"} {
-                set power [power_uw $wave $vdd $period]
-                lappend figures power_1g_$code [fixed $power]
-                set power_max [expr {$power_max eq {} ? $power : max($power_max, $power)}]
+                set duty [expr {max($duty, [duty_distortion $cycles $period])}]
             }
         }
+        set power [power_uw $wave $vdd delay]
+        lappend figures power_1g_$path [fixed $power]
+        set power_max [expr {$power_max eq {} ? $power : max($power_max, $power)}]
     }
 
     foreach frequency [dict keys $periods] {
         foreach edge {rise fall} {
-            lappend figures {*}[edge_figures [dict get $delays $frequency $edge] $book]
+            lappend figures {*}[edge_figures [dict get $means $frequency $edge] $book]
         }
     }
     lappend figures power_max_uw [fixed $power_max] duty_distortion_pct [fixed $duty]
     return $figures
 }
 
-# Test one code rail to rail, giving pass, the least swing in % and the reason of a failure
-proc measure::swing_check {wave vdd period} {
+# Find the extremes of a column between two times
+proc measure::extremes {wave column begin end} {
+    set top -Inf
+    set bottom Inf
+    foreach t [dict get $wave time] v [dict get $wave $column] {
+        if {$t >= $begin && $t <= $end} {
+            set top [expr {max($top, $v)}]
+            set bottom [expr {min($bottom, $v)}]
+        }
+    }
+    list $top $bottom
+}
+
+# Test one path rail to rail on OUT's own cycles after settling, giving
+# pass, the least swing in % and the reason of a failure. Each cycle runs
+# from one rising OUT crossing to the next, so a delay near a whole number
+# of periods splits no cycle.
+proc measure::swing_check {wave vdd} {
     variable high
     variable low
-    variable swing_settle_periods
-    variable min_windows
-    set starts [dict get [crossings $wave v(in) $vdd] rise]
+    variable settle_cycles
+    variable min_cycles
+    variable cycle_tolerance
     set end [lindex [dict get $wave time] end]
-    set count 0
-    if {[llength $starts]} {
-        set begin [expr {[lindex $starts 0] + $swing_settle_periods * $period}]
-        set count [expr {max(0, int(($end - $begin) / $period))}]
+    lassign [lindex [segments swing $end] 0] frequency period start
+    set starts [within [dict get [crossings $wave v(in) $vdd] rise] $start $end]
+    if {![llength $starts]} {
+        return [dict create pass 0 swing 0.0 reason "IN never rises"]
     }
-    if {$count < $min_windows} {
-        return [dict create pass 0 swing {} reason "only $count windows"]
-    }
-
-    # Collect extremes and crossings per window
-    for {set j 0} {$j < $count} {incr j} {
-        array set window [list top,$j -Inf bottom,$j Inf rise,$j 0 fall,$j 0]
-    }
-    foreach t [dict get $wave time] v [dict get $wave v(out)] {
-        set j [expr {int(floor(($t - $begin) / $period))}]
-        if {$j >= 0 && $j < $count} {
-            set window(top,$j) [expr {max($window(top,$j), $v)}]
-            set window(bottom,$j) [expr {min($window(bottom,$j), $v)}]
-        }
-    }
+    set begin [expr {[lindex $starts 0] + [dict get $settle_cycles $frequency] * $period}]
     set out [crossings $wave v(out) $vdd]
-    foreach edge {rise fall} {
-        foreach t [dict get $out $edge] {
-            set j [expr {int(floor(($t - $begin) / $period))}]
-            if {$j >= 0 && $j < $count} {
-                incr window($edge,$j)
-            }
+    set rises [within [dict get $out rise] $begin $end]
+    set falls [within [dict get $out fall] $begin $end]
+
+    # Judge an output with too few cycles on whole IN periods after settling
+    if {[llength $rises] < $min_cycles + 1} {
+        set swing Inf
+        for {set from $begin} {$from + $period <= $end} {set from [expr {$from + $period}]} {
+            lassign [extremes $wave v(out) $from [expr {$from + $period}]] top bottom
+            set swing [expr {min($swing, 100.0 * $top / $vdd, 100.0 - 100.0 * $bottom / $vdd)}]
         }
+        lassign [extremes $wave v(out) $begin $end] top bottom
+        return [dict create pass 0 swing [expr {$swing == Inf ? 0.0 : max(0.0, $swing)}] \
+            reason [format "OUT rises %d times after settling, from %.1f %% to %.1f %% of VDD" \
+            [llength $rises] [expr {100.0 * $bottom / $vdd}] [expr {100.0 * $top / $vdd}]]]
     }
 
-    # Judge each window
+    # Judge each cycle, and the spans before the first and after the last
     set pass 1
     set reason {}
     set swing Inf
-    for {set j 0} {$j < $count} {incr j} {
-        set top [expr {100.0 * $window(top,$j) / $vdd}]
-        set bottom [expr {100.0 * $window(bottom,$j) / $vdd}]
-        set swing [expr {min($swing, $top, 100.0 - $bottom)}]
-        if {$top < 100.0 * $high || $bottom > 100.0 * $low || $window(rise,$j) != 1 || $window(fall,$j) != 1} {
+    set longest [expr {(1.0 + $cycle_tolerance) * $period}]
+    set shortest [expr {(1.0 - $cycle_tolerance) * $period}]
+    foreach {from to} [list $begin [lindex $rises 0] [lindex $rises end] $end] side {first last} {
+        if {$to - $from > $longest} {
             set pass 0
-            set reason [format "window %d has OUT from %.1f %% to %.1f %% of VDD, %d rising and %d falling crossings" \
-                [expr {$j + 1}] $bottom $top $window(rise,$j) $window(fall,$j)]
+            set reason [format "OUT does not rise for %.1f ps at the %s cycle" [expr {$to - $from}] $side]
+        }
+    }
+    foreach from [lrange $rises 0 end-1] to [lrange $rises 1 end] {
+        lassign [extremes $wave v(out) $from $to] top bottom
+        set top [expr {100.0 * $top / $vdd}]
+        set bottom [expr {100.0 * $bottom / $vdd}]
+        set swing [expr {min($swing, $top, 100.0 - $bottom)}]
+        set count [llength [within $falls $from $to]]
+        if {$top < 100.0 * $high || $bottom > 100.0 * $low || $count != 1
+                || $to - $from > $longest || $to - $from < $shortest} {
+            set pass 0
+            set reason [format "the cycle at %.1f ps lasts %.1f ps, has OUT from %.1f %% to %.1f %% of VDD and %d falling crossings" \
+                $from [expr {$to - $from}] $bottom $top $count]
         }
     }
     return [dict create pass $pass swing $swing reason $reason]
@@ -516,26 +713,21 @@ proc measure::swing_figures {dir vdd} {
     variable tstops
     variable swing_columns
     variable zero_columns
-    set period [dict get $periods 2g]
+    check_decode $dir $vdd
     set failing 0
     set least Inf
-    foreach code [codes] {
-        set wave [read_wave [file join $dir swing_2g_$code] $swing_columns [dict get $tstops swing_2g]]
-        set result [swing_check $wave $vdd $period]
+    foreach path [paths] {
+        set wave [read_wave [file join $dir swing_$path] $swing_columns [dict get $tstops swing]]
+        set result [swing_check $wave $vdd]
         if {![dict get $result pass]} {
-            incr failing
-            note "code $code fails the swing test: [dict get $result reason]"
+            incr failing [llength [aliases $path]]
+            note "path $path fails the swing test: [dict get $result reason]"
         }
-        if {[dict get $result swing] ne {}} {
-            set least [expr {min($least, [dict get $result swing])}]
-        }
-    }
-    if {$least == Inf} {
-        set least 0.0
+        set least [expr {min($least, [dict get $result swing])}]
     }
 
-    set wave [read_wave [file join $dir swing_2g_zero] $zero_columns [dict get $tstops swing_2g_zero]]
-    set zero [zero_check $wave $vdd $period]
+    set wave [read_wave [file join $dir swing_zero] $zero_columns [dict get $tstops swing_zero]]
+    set zero [zero_check $wave $vdd [dict get $periods 2g]]
     if {![dict get $zero pass]} {
         incr failing
         note "the zero test fails: [dict get $zero reason]"

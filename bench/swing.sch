@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {swing bench, every non-zero code at 2 GHz, then a switch to code 0000} -520 -420 0 0 0.5 0.5 {}
+T {swing bench, each decoded path at 2 GHz, a switch to code 0000, and the decode of every non-zero code} -520 -420 0 0 0.5 0.5 {}
 T {Driver} -320 -180 0 0 0.4 0.4 {}
 T {Cell on its own supply} 260 -220 0 0 0.4 0.4 {}
 T {Load as the input stage of a next cell} 700 -340 0 0 0.4 0.4 {}
@@ -107,33 +107,26 @@ C {lab_pin.sym} 200 850 3 1 {name=l38 sig_type=std_logic lab=c0}
 C {gnd.sym} 200 950 0 0 {name=l39 lab=0}
 C {code_shown.sym} 1100 -260 0 0 {name=params only_toplevel=false value=".param b3=0 b2=0 b1=0 b0=1
 .param a3=0 a2=0 a1=0 a0=1
-.param tsw=1u per=500p"}
+.param tsw=1u per=500p
+.include $ROOT/bench/decode_points.spice"}
 C {code_shown.sym} 1100 -120 0 0 {name=control only_toplevel=false value=".control
 set wr_singlescale
 set wr_vecnames
 
-* Run every non-zero code at 2 GHz
-foreach b3v 0 1
- foreach b2v 0 1
-  foreach b1v 0 1
-   foreach b0v 0 1
-    if $b3v + $b2v + $b1v + $b0v > 0
-     alterparam b3=$b3v
-     alterparam b2=$b2v
-     alterparam b1=$b1v
-     alterparam b0=$b0v
-     alterparam a3=$b3v
-     alterparam a2=$b2v
-     alterparam a1=$b1v
-     alterparam a0=$b0v
-     reset
-     tran 5p 3n
-     wrdata swing_2g_$b3v$b2v$b1v$b0v v(in) v(out)
-     destroy all
-    end
-   end
-  end
- end
+* Run each decoded path at 2 GHz
+foreach path 0010 0101 0110 0111 1001 1010 1011 1101 1110 1111
+ strslice b3v $path 0 1
+ strslice b2v $path 1 1
+ strslice b1v $path 2 1
+ strslice b0v $path 3 1
+ alterparam b3=$b3v
+ alterparam b2=$b2v
+ alterparam b1=$b1v
+ alterparam b0=$b0v
+ reset
+ tran 5p 3.2n
+ wrdata swing_$path v(in) v(out)
+ destroy all
 end
 
 * Find the second high phase of INT2 under code 1011
@@ -160,5 +153,5 @@ alterparam a1=0
 alterparam a0=0
 reset
 tran 5p 3.5n
-wrdata swing_2g_zero v(in) v(out) v(xdut.int2) v(c3) v(c2) v(c1) v(c0)
+wrdata swing_zero v(in) v(out) v(xdut.int2) v(c3) v(c2) v(c1) v(c0)
 .endc"}

@@ -1,5 +1,7 @@
 # Delay cell model of equation system (2)
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] bench decode.tcl]
+
 namespace eval delay_model {
     # Times in ps, resistances in ohm, capacitances in fF
     variable required {tau0 tau3 tau5 r0 r1 c}
@@ -27,13 +29,10 @@ proc delay_model::check_code {code} {
     }
 }
 
-# Decode C[3:0] into the cell's gate enables e3e2e1e0
+# Decode C[3:0] into the cell's gate enables e3e2e1e0, from the decode table
 proc delay_model::decode {code} {
     check_code $code
-    lassign [split $code {}] c3 c2 c1 c0
-    set e3 [expr {$c3 | ($c0 & !$c2)}]
-    set e0 [expr {$c0 | (!$c1 & ($c3 | $c2))}]
-    return $e3$c2$c1$e0
+    decode::enables $code
 }
 
 # Give the enables of a code, raw as the paper's bits or decoded as the cell's

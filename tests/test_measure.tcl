@@ -10,7 +10,7 @@ cd $root
 set out [file join build tests measure]
 set ramp 20.0
 set step 5.0
-set first_edge 130.0
+set driver_delay 30.0
 set glitch_width 50.0
 set pulse_width 20.0
 file delete -force $out
@@ -56,51 +56,76 @@ proc option {spec key default} {
     return $default
 }
 
-# List the start times of the rising and falling IN ramps
-proc in_starts {spec period tstop} {
-    global first_edge
-    set rise {}
-    set fall {}
-    set cycles [option $spec in_cycles 1000]
-    for {set t [option $spec in_start $first_edge]} {$t < $tstop && [llength $rise] < $cycles} {set t [expr {$t + $period}]} {
-        lappend rise $t
-        lappend fall [expr {$t + $period / 2}]
+# List the IN cycles of a bench's schedule as {segment period start} each
+proc in_cycles {spec bench tstop} {
+    global driver_delay
+    set cycles {}
+    set limit [option $spec in_cycles 1000]
+    set segments [dict get $measure::schedules $bench]
+    foreach {segment start} $segments next [lrange $segments 3 end] {
+        set period [dict get $measure::periods $segment]
+        set stop [expr {$next eq {} ? $tstop : $next}]
+        set first [expr {$start + $driver_delay}]
+        if {$start == [lindex $segments 1]} {
+            set first [option $spec in_start $first]
+        }
+        for {set t $first} {$t < $stop && $t < $tstop && [llength $cycles] < $limit} {set t [expr {$t + $period}]} {
+            lappend cycles [list $segment $period $t]
+        }
     }
-    return [list $rise $fall]
+    return $cycles
 }
 
-# Delay the IN ramps by the given delays, at the given levels
-proc follow {starts rise fall low high} {
-    lassign $starts rises falls
+# List the IN ramps of some cycles
+proc in_edges {cycles} {
+    global vdd
     set edges {}
-    foreach t $rises {
-        lappend edges [list [expr {$t + $rise}] $high]
+    foreach cycle $cycles {
+        lassign $cycle segment period t
+        lappend edges [list $t $vdd] [list [expr {$t + $period / 2}] 0.0]
     }
-    foreach t $falls {
-        lappend edges [list [expr {$t + $fall}] $low]
+    return $edges
+}
+
+# List the OUT ramps that follow some cycles
+proc out_edges {spec cycles} {
+    global vdd
+    set high [expr {[dict get $spec high] * $vdd}]
+    set low [expr {[dict get $spec low] * $vdd}]
+    set edges {}
+    set count 0
+    foreach cycle $cycles {
+        lassign $cycle segment period t
+        incr count
+        if {$count > [option $spec cycles 1000]} {
+            break
+        }
+        if {[lsearch -exact -real [option $spec drop {}] $t] >= 0} {
+            continue
+        }
+        set rise [option $spec rise_$segment [dict get $spec rise]]
+        set fall [option $spec fall_$segment [dict get $spec fall]]
+        if {$count == 1} {
+            set rise [option $spec first $rise]
+            set fall [option $spec first $fall]
+        }
+        lappend edges [list [expr {$t + $rise}] $high] [list [expr {$t + $period / 2 + $fall}] $low]
     }
     return $edges
 }
 
 # Build the columns of one synthetic file
-proc synth {spec period tstop} {
+proc synth {spec bench tstop} {
     global vdd pulse_width glitch_width
-    set starts [in_starts $spec $period $tstop]
-    set high [expr {[dict get $spec high] * $vdd}]
-    set low [expr {[dict get $spec low] * $vdd}]
-    dict set columns v(in) [ramps 0.0 [follow $starts 0 0 0.0 $vdd]]
+    set cycles [in_cycles $spec $bench $tstop]
+    dict set columns v(in) [ramps 0.0 [in_edges $cycles]]
 
     # Shape OUT
+    set high [expr {[dict get $spec high] * $vdd}]
+    set low [expr {[dict get $spec low] * $vdd}]
     switch [dict get $spec out] {
-        toggle {
-            set rise [dict get $spec rise]
-            set fall [dict get $spec fall]
-            set last [expr {[option $spec cycles 1000] - 1}]
-            set edges [concat \
-                [follow [lmap list $starts {lrange $list 0 0}] [option $spec first $rise] [option $spec first $fall] $low $high] \
-                [follow [lmap list $starts {lrange $list 1 $last}] $rise $fall $low $high]]
-        }
-        high {set edges [list [list [expr {[lindex $starts 0 0] + [dict get $spec rise]}] $high]]}
+        toggle {set edges [out_edges $spec $cycles]}
+        high {set edges [list [list [expr {[lindex $cycles 0 2] + [dict get $spec rise]}] $high]]}
         low {set edges {}}
     }
     if {[dict exists $spec glitch]} {
@@ -113,7 +138,8 @@ proc synth {spec period tstop} {
     set steady [expr {-[dict get $spec current] * 1e-6}]
     set peak [expr {-2.0 * [dict get $spec charge] * 1e-15 / ($pulse_width * 1e-12)}]
     set points [list 0.0 $steady]
-    foreach t [lindex $starts 0] {
+    foreach cycle $cycles {
+        set t [lindex $cycle 2]
         lappend points $t $steady [expr {$t + $pulse_width / 2}] [expr {$steady + $peak}] \
             [expr {$t + $pulse_width}] $steady
     }
@@ -122,16 +148,16 @@ proc synth {spec period tstop} {
 }
 
 # Build the columns of the zero file
-proc synth_zero {spec zero period tstop} {
+proc synth_zero {spec zero tstop} {
     global vdd
     set spec [dict merge $spec $zero]
-    set columns [synth $spec $period $tstop]
-    set starts [in_starts $spec $period $tstop]
+    set columns [synth $spec swing $tstop]
+    set cycles [in_cycles $spec swing $tstop]
     set hold [dict get $zero hold]
 
     # Cut OUT at the hold and send it to the hold level
     set edges {}
-    foreach edge [follow $starts [dict get $spec rise] [dict get $spec fall] 0.0 $vdd] {
+    foreach edge [out_edges [dict replace $spec high 1.0 low 0.0] $cycles] {
         if {[lindex $edge 0] + $::ramp <= $hold} {
             lappend edges $edge
         }
@@ -140,7 +166,8 @@ proc synth_zero {spec zero period tstop} {
     dict set columns v(out) [ramps 0.0 $edges]
 
     set delay [dict get $zero int2_delay]
-    dict set columns v(xdut.int2) [ramps 0.0 [follow $starts $delay $delay 0.0 [expr {[dict get $zero int2] * $vdd}]]]
+    set int2 [dict create rise $delay fall $delay high [dict get $zero int2] low 0.0]
+    dict set columns v(xdut.int2) [ramps 0.0 [out_edges $int2 $cycles]]
 
     # Switch the code columns, each crossing VDD/2 at its switch time
     foreach bit [split [dict get $zero code] {}] name {v(c3) v(c2) v(c1) v(c0)} {
@@ -178,57 +205,80 @@ proc write_wave {path columns tstop} {
     close $channel
 }
 
-# Describe one file by the base, its code's delays and the changes
-proc file_spec {changes frequency code} {
+# Write the operating point of one code as wrdata does after op, from the decode table
+proc write_point {path code} {
+    global vdd
+    set row [dict get [decode::table] $code]
+    set values {}
+    foreach bit [split [dict get $row enables] {}] {
+        lappend values [expr {$bit * $vdd}] [expr {(1 - $bit) * $vdd}]
+    }
+    lappend values [expr {[dict get $row hold1] * $vdd}] [expr {[dict get $row hold2] * $vdd}]
+    set names [concat $measure::enable_nets $measure::hold_nets]
+    set channel [open $path w]
+    puts $channel [join [lmap name [list [lindex $names 0] {*}$names] {format " %-15s" $name}] {}]
+    puts $channel [join [lmap value [list [lindex $values 0] {*}$values] {format " %.9e" $value}] {}]
+    close $channel
+}
+
+proc write_points {dir} {
+    foreach code [measure::codes] {
+        write_point [file join $dir decode_$code] $code
+    }
+}
+
+# Describe one file by the base, its path's delays and the changes
+proc file_spec {changes code} {
     global base base_order
-    set rank [expr {[lsearch -exact $base_order $code] + 1}]
+    set rank [expr {[lsearch -exact $base_order [measure::decode $code]] + 1}]
     set spec [dict replace $base \
         rise [expr {[dict get $base rise] + $rank * [dict get $base step]}] \
         fall [expr {[dict get $base fall] + $rank * [dict get $base step]}]]
-    foreach key [list $code ${frequency}_$code] {
-        set spec [dict merge $spec [option $changes $key {}]]
-    }
-    return $spec
+    dict merge $spec [option $changes $code {}]
 }
 
-proc write_delay_run {dir changes {frequencies {1g 2g}}} {
+proc write_delay_run {dir changes {codes {}}} {
     file mkdir $dir
-    foreach frequency $frequencies {
-        set period [dict get $measure::periods $frequency]
-        set tstop [dict get $measure::tstops delay_$frequency]
-        foreach code [measure::codes] {
-            set columns [synth [file_spec $changes $frequency $code] $period $tstop]
-            write_wave [file join $dir delay_${frequency}_$code] $columns $tstop
-        }
+    if {![llength $codes]} {
+        set codes [measure::paths]
     }
+    set tstop [dict get $measure::tstops delay]
+    foreach code $codes {
+        write_wave [file join $dir delay_$code] [synth [file_spec $changes $code] delay $tstop] $tstop
+    }
+    write_points $dir
 }
 
 proc write_swing_run {dir changes} {
     file mkdir $dir
-    set period [dict get $measure::periods 2g]
-    set tstop [dict get $measure::tstops swing_2g]
-    foreach code [measure::codes] {
-        set columns [synth [file_spec $changes 2g $code] $period $tstop]
-        write_wave [file join $dir swing_2g_$code] [dict remove $columns i(vdut)] $tstop
+    set tstop [dict get $measure::tstops swing]
+    foreach path [measure::paths] {
+        set columns [synth [file_spec $changes $path] swing $tstop]
+        write_wave [file join $dir swing_$path] [dict remove $columns i(vdut)] $tstop
     }
     set zero [dict merge $::zero_base [option $changes zero {}]]
-    set tstop [dict get $measure::tstops swing_2g_zero]
-    set columns [synth_zero [file_spec $changes 2g [dict get $zero code]] $zero $period $tstop]
-    write_wave [file join $dir swing_2g_zero] [dict remove $columns i(vdut)] $tstop
+    set tstop [dict get $measure::tstops swing_zero]
+    set columns [synth_zero [file_spec $changes [dict get $zero code]] $zero $tstop]
+    write_wave [file join $dir swing_zero] [dict remove $columns i(vdut)] $tstop
+    write_points $dir
 }
 
-# Write the code book of the synthetic runs, in base_order
+# Write the code book of the synthetic runs, every code ranked as its path
 proc write_codebook {path} {
-    global code_table base base_order
-    set lines [list "# Code book of the synthetic measure runs" [join $measure::codebook_columns ,]]
-    foreach {code enables class} $code_table {
-        if {$code eq "0000"} {
-            lappend lines "0000,0000,blocked,,,"
-            continue
-        }
-        set spec [file_spec {} 1g $code]
-        lappend lines [join [list $code $enables $class [dict get $spec rise] [dict get $spec fall] \
-            [expr {[lsearch -exact $base_order $code] + 1}]] ,]
+    global base_order
+    set lines [list "# Code book of the synthetic measure runs" [join $measure::codebook_columns ,] "0000,0000,blocked,,,"]
+    set ranked {}
+    foreach code [measure::codes] {
+        lappend ranked [list $code [lsearch -exact $base_order [measure::decode $code]]]
+    }
+    set rank 0
+    foreach pair [lsort -integer -index 1 [lsort -index 0 $ranked]] {
+        dict set ranks [lindex $pair 0] [incr rank]
+    }
+    foreach code [measure::codes] {
+        set spec [file_spec {} $code]
+        lappend lines [join [list $code [measure::decode $code] [measure::class $code] \
+            [dict get $spec rise] [dict get $spec fall] [dict get $ranks $code]] ,]
     }
     set channel [open $path w]
     puts $channel [join $lines \n]
@@ -323,6 +373,26 @@ proc damage {dir codebook action} {
     lassign $action verb target argument
     set path [file join $dir $target]
     switch $verb {
+        garble_point {edit $path {lset lines 1 [regsub {^(\s*\S+\s+\S+\s+)\S+} [lindex $lines 1] {\11.2x}]}}
+        double_point {edit $path {linsert $lines end [lindex $lines 1]}}
+        point {
+            edit $path {
+                set names [regexp -all -inline {\S+} [lindex $lines 0]]
+                set values [regexp -all -inline {\S+} [lindex $lines 1]]
+                foreach {name value} $argument {
+                    foreach index [lsearch -all -exact $names $name] {
+                        lset values $index $value
+                    }
+                }
+                lset lines 1 [join $values]
+            } [lrange $action 2 end]
+        }
+        codebook_enables {
+            edit $codebook {
+                lassign $argument code enables
+                lmap line $lines {regsub "^($code,)\[01\]{4}," $line "\\1$enables,"}
+            } [list $target $argument]
+        }
         delete {file delete $path}
         empty {close [open $path w]}
         header {edit $path {lrange $lines 0 0}}
@@ -366,6 +436,50 @@ foreach {case bench action pattern} $failure_cases {
     harness::holds input.$case $ok "exit status [dict get $result status], stdout [llength [dict get $result stdout]] lines, stderr '[join $stderr { / }]'"
 }
 
+# Decode table reader
+puts "-- decode table"
+harness::holds decode.paths [expr {[measure::paths] eq {0010 0101 0110 0111 1001 1010 1011 1101 1110 1111}}] \
+    "paths '[measure::paths]'"
+harness::holds decode.codes [expr {[llength [measure::codes]] == 15 && [lindex [measure::codes] 0] eq "0001"}] \
+    "codes '[measure::codes]'"
+harness::holds decode.classes [expr {[measure::class_paths coarse] eq {0101 0111 1001 1101}
+    && [measure::class_paths fine] eq {0010 0110 1010 1011 1110 1111}}] \
+    "coarse '[measure::class_paths coarse]', fine '[measure::class_paths fine]'"
+
+# Check that every non-zero code drives both nodes it needs and holds the other
+set problems {}
+dict for {code row} [decode::table] {
+    lassign [split [dict get $row enables] {}] e3 e2 e1 e0
+    if {$code ne "0000" && (!($e1 || $e0) || ($e0 && !($e3 || $e2)))} {
+        lappend problems "$code leaves a node it uses undriven"
+    }
+    if {[dict get $row hold1] != !($e3 || $e2) || [dict get $row hold2] != !($e1 || $e0)} {
+        lappend problems "$code holds [dict get $row hold1][dict get $row hold2] with enables [dict get $row enables]"
+    }
+}
+harness::holds decode.driven [expr {![llength $problems]}] [join $problems {; }]
+harness::refuses decode.code_garbled {code '01x0' is not four bits} {decode::enables 01x0}
+
+# Refuse damaged copies of the table
+set channel [open $decode::default]
+set table_lines [split [string trimright [read $channel] \n] \n]
+close $channel
+foreach {case change pattern} $decode_table_cases {
+    set path [file join $out decode_$case.csv]
+    set lines $table_lines
+    lassign $change verb number text
+    switch $verb {
+        line {lset lines [expr {$number - 1}] $text}
+        delete_line {set lines [lreplace $lines [expr {$number - 1}] [expr {$number - 1}]]}
+    }
+    if {$verb ne "delete"} {
+        set channel [open $path w]
+        puts $channel [join $lines \n]
+        close $channel
+    }
+    harness::refuses decode.table.$case $pattern [list decode::read $path]
+}
+
 # Code book generator
 puts "-- code book"
 set run_dir [file join $out codebook_run]
@@ -373,7 +487,7 @@ set changes {}
 foreach {code delays} $codebook_delays {
     dict set changes $code [dict create rise [lindex $delays 0] fall [lindex $delays 1]]
 }
-write_delay_run $run_dir $changes 1g
+write_delay_run $run_dir $changes [measure::codes]
 set book [file join $out codebook_generated.csv]
 set result [run bench/codebook.tcl [list [file join $root $run_dir] $book] {}]
 harness::holds codebook.runs [expr {[dict get $result status] == 0}] "exit status [dict get $result status]: [join [dict get $result stderr] { / }]"
@@ -388,14 +502,15 @@ harness::holds codebook.title [expr {[lindex $lines 0] eq "# Generated by bench/
 harness::holds codebook.header [expr {[lindex $lines 1] eq "code,enables,class,rise_ps,fall_ps,rank"}] \
     "header '[lindex $lines 1]'"
 
-# Check every row against the code table
+# Check every row against the decode table
 set problems {}
-foreach {code enables class} $code_table {
+dict for {code row} [decode::table] {
     if {$code eq "0000"} {
         set want "0000,0000,blocked,,,"
     } else {
         lassign [dict get $codebook_delays $code] rise fall
-        set want [format "%s,%s,%s,%.2f,%.2f,%d" $code $enables $class $rise $fall [dict get $codebook_ranks $code]]
+        set want [format "%s,%s,%s,%.2f,%.2f,%d" $code [dict get $row enables] [dict get $row class] \
+            $rise $fall [dict get $codebook_ranks $code]]
     }
     if {[set line [lsearch -inline -glob [lrange $lines 2 end] $code,*]] ne $want} {
         lappend problems "row '$line', expected '$want'"
@@ -405,7 +520,7 @@ harness::holds codebook.rows [expr {![llength $problems] && [llength $lines] == 
     "[llength $lines] lines; [join $problems {; }]"
 if {[catch {
     set read [measure::read_codebook $book]
-    list [measure::ranked $read $measure::coarse_codes] [measure::ranked $read $measure::fine_codes]
+    list [measure::ranked $read [measure::class_paths coarse]] [measure::ranked $read [measure::class_paths fine]]
 } order]} {
     set order "refused: $order"
 }
@@ -414,8 +529,8 @@ harness::holds codebook.order [expr {$order eq {{0111 1001 1101 0101} {1011 1010
 
 # Refuse a missing or stuck code and write nothing
 foreach {case action pattern} {
-    missing_file {file delete [file join $dir delay_1g_1110]} {no waveform file \S*delay_1g_1110$}
-    stuck_code {write_delay_run $dir {0110 {out low}} 1g} {code 0110 is stuck at 1 GHz}
+    missing_file {file delete [file join $dir delay_1110]} {no waveform file \S*delay_1110$}
+    stuck_code {write_delay_run $dir {0100 {out low}} 0100} {code 0100 is stuck at 1 GHz}
 } {
     set dir [file join $out codebook_$case]
     file copy -force $run_dir $dir
@@ -460,7 +575,7 @@ set expected [expr {$capacitance * $supply * $supply * $frequency * 1e6}]
 if {[catch {
     set dir [ngspice measure_power.cir]
     set wave [measure::read_wave [file join $dir delay_1g_power] $measure::delay_columns]
-    measure::power_uw $wave $supply 1000.0
+    measure::power_uw $wave $supply delay
 } power]} {
     harness::holds ngspice.power 0 $power
 } else {
@@ -480,8 +595,9 @@ if {[catch {
         error "no meas results in $dir/ngspice.log"
     }
     set wave [measure::read_wave [file join $dir delay_1g_inverters] $measure::delay_columns]
-    set cycle_rise [lindex [measure::cycle_delays $wave $supply rise] 1]
-    set cycle_fall [lindex [measure::cycle_delays $wave $supply fall] 1]
+    set cycles [dict get [measure::edge_delays $wave $supply delay] 1g]
+    set cycle_rise [lindex [dict get $cycles rise] 0]
+    set cycle_fall [lindex [dict get $cycles fall] 0]
     if {$cycle_rise eq {} || $cycle_fall eq {}} {
         error "the inverters' OUT has no cycle 2"
     }
@@ -496,5 +612,5 @@ if {[catch {
     harness::holds ngspice.edges_differ [expr {abs($meas_rise - $meas_fall) >= 3.0}] "rise and fall differ by less than 3 ps"
 }
 
-harness::expect 67
+harness::expect 111
 harness::finish

@@ -80,9 +80,9 @@ harness::holds table1.code5.hand [expr {abs([delay_model::crossing 0010 $table1]
     "[delay_model::crossing 0010 $table1] ps against 49.4159 ps"
 
 puts "-- codes and enables"
-set code_table {
-    0000 0000 0001 1001 0010 0010 0011 1011 0100 0101 0101 0101 0110 0110 0111 0111
-    1000 1001 1001 1001 1010 1010 1011 1011 1100 1101 1101 1101 1110 1110 1111 1111
+set code_table {}
+dict for {code row} [decode::table] {
+    lappend code_table $code [dict get $row enables]
 }
 set problems {}
 foreach {code enables} $code_table {
@@ -90,7 +90,7 @@ foreach {code enables} $code_table {
         lappend problems "$code decodes to [delay_model::decode $code], not $enables"
     }
 }
-harness::holds decode.table [expr {![llength $problems]}] [join $problems {; }]
+harness::holds decode.table [expr {[llength $code_table] == 32 && ![llength $problems]}] [join $problems {; }]
 
 # Decode against the committed code book
 set problems {}

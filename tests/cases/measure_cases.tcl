@@ -3,36 +3,19 @@
 # Supply of the synthetic runs in V
 set vdd 1.2
 
-# Enables and class of every code, from the architecture's code table
-set code_table {
-    0000 0000 blocked
-    0001 1001 coarse
-    0010 0010 fine
-    0011 1011 fine
-    0100 0101 coarse
-    0101 0101 coarse
-    0110 0110 fine
-    0111 0111 coarse
-    1000 1001 coarse
-    1001 1001 coarse
-    1010 1010 fine
-    1011 1011 fine
-    1100 1101 coarse
-    1101 1101 coarse
-    1110 1110 fine
-    1111 1111 fine
-}
-
-# Code book order of the synthetic runs, fastest first
-set base_order {1011 0011 1010 1110 0110 1111 0010 0111 0001 1001 1000 1101 1100 0100 0101}
+# Code book order of the synthetic paths, fastest first
+set base_order {1011 1010 1110 0110 1111 0010 0111 1001 1101 0101}
 
 # Waveform of every file unless a case changes it. Delays in ps, where rise
-# and fall grow by step for each place in base_order. OUT levels are fractions
-# of VDD, current is the steady supply current in uA and charge the charge
-# drawn at each rising IN edge in fC. A case may also give cycle 1 its own
-# delay (first), stop OUT after some cycles (cycles), add a 50 ps pulse on
-# OUT (glitch, its start in ps), or start IN late (in_start, ps) and stop it
-# after some cycles (in_cycles).
+# and fall grow by step for each place in base_order, and rise_2g and fall_2g
+# give the 2 GHz segment delays of its own. OUT levels are fractions of VDD,
+# current is the steady supply current in uA and charge the charge drawn at
+# each rising IN edge in fC. A case may also give the first cycle its own
+# delay (first), lose the OUT pulses of some IN cycles (drop, the start times
+# of those cycles in ps), stop OUT after some cycles (cycles), add a 50 ps
+# pulse on OUT (glitch, its start in ps), or start IN late (in_start, ps) and
+# stop it after some cycles (in_cycles). IN starts 30 ps after each segment
+# of the bench's schedule, as it does behind the driver.
 set base {rise 100 fall 104 step 10 high 1.0 low 0.0 out toggle current 100 charge 500}
 
 # The zero file switches code 1011 to 0000 at switch ps, or later for the
@@ -40,40 +23,65 @@ set base {rise 100 fall 104 step 10 high 1.0 low 0.0 out toggle current 100 char
 # goes to hold_level of VDD at hold ps and stays there.
 set zero_base {code 1011 switch 1370 late {} int2_delay 50 int2 1.0 hold 1500 hold_level 0.0}
 
-# Each delay run has a name, its changes by code or by frequency_code, and
-# the figures expected. A figure expected as absent must not be printed.
+# Each delay run has a name, its changes by path, and the figures expected,
+# where a stuck path counts once for each code that decodes onto it,
+# in the order 1 GHz rise, 1 GHz fall, 2 GHz rise, 2 GHz fall where a figure
+# is printed for each. A figure expected as absent must not be printed.
 set delay_cases {
     base {} {
-        fastest_ps {110.00 114.00 110.00 114.00} span_ps {140.00 140.00 140.00 140.00}
+        fastest_ps {110.00 114.00 110.00 114.00} span_ps {90.00 90.00 90.00 90.00}
         coarse_swaps {0 0 0 0} fine_swaps {0 0 0 0} stuck_codes {0 0 0 0}
-        rise_1g_1011 110.00 fall_2g_0101 254.00 power_1g_1011 720.00
+        rise_1g_1011 110.00 fall_2g_0101 204.00 power_1g_1011 720.00
         power_max_uw 720.00 duty_distortion_pct 0.80
     }
-    delay_1p2_periods {2g_0110 {rise 600 fall 600}} {
-        rise_2g_0110 600.00 fall_2g_0110 600.00 rise_1g_0110 150.00
-        span_ps {140.00 140.00 490.00 486.00} fine_swaps {0 0 1 1}
+    two_ghz_own_delay {0110 {rise_2g 160 fall_2g 170}} {
+        rise_1g_0110 140.00 fall_1g_0110 144.00 rise_2g_0110 160.00 fall_2g_0110 170.00
+        duty_distortion_pct 2.00
     }
-    delay_just_under_2T {2g_0110 {rise 990 fall 990}} {
-        rise_2g_0110 990.00 fall_2g_0110 990.00 stuck_codes {0 0 0 0}
+    two_ghz_1.05_periods {0110 {rise 520 fall 520 rise_2g 525 fall_2g 525}} {
+        rise_1g_0110 520.00 rise_2g_0110 525.00 fall_2g_0110 525.00 stuck_codes {0 0 0 0}
+        span_ps {410.00 406.00 415.00 411.00} fine_swaps {1 1 1 1}
     }
-    delay_just_over_2T {2g_0110 {rise 1010 fall 1010}} {
-        rise_2g_0110 absent fall_2g_0110 absent stuck_codes {0 0 1 1} span_ps {140.00 140.00 0.00 0.00}
+    two_ghz_first_pulse_lost {0110 {rise 520 fall 520 rise_2g 525 fall_2g 525 drop 3130}} {
+        rise_2g_0110 525.00 fall_2g_0110 525.00 stuck_codes {0 0 0 0}
     }
-    cycle_one_skipped {1011 {first 300}} {
+    two_ghz_settled_pulse_lost {0110 {rise 520 fall 520 rise_2g 525 fall_2g 525 drop 4630}} {
+        rise_1g_0110 520.00 rise_2g_0110 absent fall_2g_0110 absent stuck_codes {0 0 1 1}
+        span_ps {410.00 406.00 0.00 0.00}
+    }
+    two_ghz_window_inside {0110 {rise 200 fall 200 rise_2g 449 fall_2g 449}} {
+        rise_2g_0110 449.00 fall_2g_0110 449.00 stuck_codes {0 0 0 0}
+    }
+    two_ghz_window_outside {0110 {rise 200 fall 200 rise_2g 451 fall_2g 451}} {
+        rise_1g_0110 200.00 rise_2g_0110 absent fall_2g_0110 absent stuck_codes {0 0 1 1}
+    }
+    one_ghz_under_a_period {0110 {rise 990 fall 990}} {
+        rise_1g_0110 990.00 fall_1g_0110 990.00 rise_2g_0110 absent stuck_codes {0 0 1 1}
+    }
+    one_ghz_over_a_period {0110 {rise 1010 fall 1010}} {
+        rise_1g_0110 absent fall_1g_0110 absent rise_2g_0110 absent stuck_codes {1 1 1 1}
+    }
+    one_ghz_first_pulse_lost {0110 {drop 130}} {
+        rise_1g_0110 absent rise_2g_0110 absent stuck_codes {1 1 1 1}
+    }
+    one_ghz_first_cycle_skipped {1011 {first 300}} {
         rise_1g_1011 110.00 fall_1g_1011 114.00 rise_2g_1011 110.00 fall_2g_1011 114.00
     }
-    out_three_cycles {2g_0110 {cycles 3}} {rise_2g_0110 150.00 fall_2g_0110 154.00 stuck_codes {0 0 0 0}}
-    out_two_cycles {2g_0110 {cycles 2}} {rise_2g_0110 absent fall_2g_0110 absent stuck_codes {0 0 1 1}}
-    out_glitch {1g_0111 {glitch 1050}} {
-        rise_1g_0111 absent fall_1g_0111 absent rise_2g_0111 180.00 stuck_codes {1 1 0 0}
-        duty_distortion_pct 0.80
+    out_stops_in_two_ghz_settling {0110 {cycles 5}} {rise_1g_0110 140.00 rise_2g_0110 absent stuck_codes {0 0 1 1}}
+    out_stops_after_one_ghz {0110 {cycles 3}} {rise_1g_0110 140.00 rise_2g_0110 absent stuck_codes {0 0 1 1}}
+    out_stops_in_one_ghz {0110 {cycles 2}} {rise_1g_0110 absent fall_1g_0110 absent stuck_codes {1 1 1 1}}
+    glitch_in_one_ghz {0111 {glitch 1050}} {
+        rise_1g_0111 absent fall_1g_0111 absent rise_2g_0111 absent stuck_codes {1 1 1 1}
     }
-    out_extra_edge_at_end {1g_0111 {glitch 3900}} {
-        rise_1g_0111 absent fall_1g_0111 absent stuck_codes {1 1 0 0}
+    glitch_in_two_ghz_settling {0111 {glitch 3600}} {
+        rise_1g_0111 170.00 rise_2g_0111 170.00 fall_2g_0111 174.00 stuck_codes {0 0 0 0}
+    }
+    glitch_in_two_ghz_count {0111 {glitch 5150}} {
+        rise_1g_0111 170.00 rise_2g_0111 absent fall_2g_0111 absent stuck_codes {0 0 1 1}
     }
     stuck_high {1001 {out high}} {
         rise_1g_1001 absent fall_1g_1001 absent rise_2g_1001 absent fall_2g_1001 absent
-        stuck_codes {1 1 1 1} span_ps {0.00 0.00 0.00 0.00} fastest_ps {110.00 114.00 110.00 114.00}
+        stuck_codes {3 3 3 3} span_ps {0.00 0.00 0.00 0.00} fastest_ps {110.00 114.00 110.00 114.00}
         coarse_swaps {2 2 2 2} fine_swaps {0 0 0 0} duty_distortion_pct 0.80
     }
     stuck_low {0010 {out low}} {
@@ -89,18 +97,18 @@ set delay_cases {
         fastest_ps {60.00 95.00 60.00 95.00} span_ps {360.00 335.00 360.00 335.00}
         power_max_uw 1200.00 duty_distortion_pct 7.00
     }
-    coarse_pair_swapped {1001 {rise 220 fall 224} 1101 {rise 200 fall 204}} {
-        coarse_swaps {1 1 1 1} fine_swaps {0 0 0 0} span_ps {140.00 140.00 140.00 140.00}
+    coarse_pair_swapped {1001 {rise 200 fall 204} 1101 {rise 180 fall 184}} {
+        coarse_swaps {1 1 1 1} fine_swaps {0 0 0 0} span_ps {90.00 90.00 90.00 90.00}
     }
-    coarse_pair_equal {1001 {rise 210 fall 214} 1101 {rise 210 fall 214}} {
+    coarse_pair_equal {1001 {rise 190 fall 194} 1101 {rise 190 fall 194}} {
         coarse_swaps {1 1 1 1} fine_swaps {0 0 0 0}
     }
-    fine_pair_swapped {1110 {rise 150 fall 154} 0110 {rise 140 fall 144}} {
+    fine_pair_swapped {1110 {rise 140 fall 144} 0110 {rise 130 fall 134}} {
         coarse_swaps {0 0 0 0} fine_swaps {1 1 1 1}
     }
 }
 
-# Each swing run has a name, its changes by code or for the zero file, and the figures expected
+# Each swing run has a name, its changes by path or for the zero file, and the figures expected
 set swing_cases {
     swing_base {} {
         failing_codes 0 swing_min_pct 100.00 zero_pass 1
@@ -110,11 +118,18 @@ set swing_cases {
     swing_high_90.1 {0110 {high 0.901}} {failing_codes 0 swing_min_pct 90.10}
     swing_low_10.1 {0110 {low 0.101}} {failing_codes 1 swing_min_pct 89.90}
     swing_low_9.9 {0110 {low 0.099}} {failing_codes 0 swing_min_pct 90.10}
-    swing_stuck_high {1001 {out high}} {failing_codes 1 swing_min_pct 0.00 zero_pass 1}
+    swing_stuck_high {1001 {out high}} {failing_codes 3 swing_min_pct 0.00 zero_pass 1}
     swing_stuck_low {0010 {out low}} {failing_codes 1 swing_min_pct 0.00 zero_pass 1}
-    swing_glitch {0111 {glitch 1150}} {failing_codes 1 swing_min_pct 100.00}
-    swing_two_windows {0110 {in_start 800}} {failing_codes 0}
-    swing_one_window {0110 {in_start 1300}} {failing_codes 1}
+    swing_glitch {0111 {glitch 2150}} {failing_codes 1 swing_min_pct 100.00}
+    swing_glitch_settling {0111 {glitch 1150}} {failing_codes 0 swing_min_pct 100.00}
+    swing_1.05_periods {0110 {rise 525 fall 525}} {failing_codes 0 swing_min_pct 100.00}
+    swing_1.05_periods_low_top {0110 {rise 525 fall 525 high 0.899}} {failing_codes 1 swing_min_pct 89.90}
+    swing_1.00_periods {0110 {rise 500 fall 500}} {failing_codes 0 swing_min_pct 100.00}
+    swing_first_pulse_lost {0101 {rise 525 fall 525 drop 130}} {failing_codes 0}
+    swing_settled_pulse_lost {0101 {rise 525 fall 525 drop 2130}} {failing_codes 2}
+    swing_every_other_pulse {0101 {drop {1130 2130}}} {failing_codes 2}
+    swing_three_rises {0110 {in_start 400}} {failing_codes 0}
+    swing_two_rises {0110 {in_start 600}} {failing_codes 1}
     zero_stays_high {zero {hold 1600 hold_level 1.0}} {
         zero_pass 0 failing_codes 1 zero_out_max_pct 100.00
     }
@@ -135,24 +150,54 @@ set swing_cases {
 
 # Each input failure has a name, a bench, the damage to a good run and the pattern of its message
 set failure_cases {
-    file_missing       delay {delete delay_2g_0110}           {no waveform file \S*delay_2g_0110$}
-    file_empty         delay {empty delay_2g_0110}            {empty waveform file \S*delay_2g_0110$}
-    file_header_only   delay {header delay_1g_0101}           {delay_1g_0101 has fewer than 2 data rows}
-    file_garbled       delay {garble delay_1g_1001}           {delay_1g_1001 line 10: '0.6x' is not a number}
-    file_cut_in_row    delay {chop delay_1g_1001}             {delay_1g_1001 line \d+ has 2 values, expected 4}
-    file_short         delay {halve delay_2g_1110}            {delay_2g_1110 ends at .* before its tstop}
-    time_backwards     delay {backwards delay_1g_0011}        {delay_1g_0011 line \d+: time does not increase}
-    header_missing     delay {unheader delay_1g_0011}         {delay_1g_0011 does not start with a header}
-    column_missing     swing {drop_column swing_2g_zero 3}    {swing_2g_zero has no column v\(xdut.int2\)}
-    current_missing    delay {drop_column delay_1g_0111 3}    {delay_1g_0111 has no column i\(vdut\)}
+    file_missing       delay {delete delay_0110}              {no waveform file \S*delay_0110$}
+    file_empty         delay {empty delay_0110}               {empty waveform file \S*delay_0110$}
+    file_header_only   delay {header delay_0101}              {delay_0101 has fewer than 2 data rows}
+    file_garbled       delay {garble delay_1001}              {delay_1001 line 10: '0.6x' is not a number}
+    file_cut_in_row    delay {chop delay_1001}                {delay_1001 line \d+ has 2 values, expected 4}
+    file_short         delay {halve delay_1110}               {delay_1110 ends at .* before its tstop}
+    time_backwards     delay {backwards delay_1011}           {delay_1011 line \d+: time does not increase}
+    header_missing     delay {unheader delay_1011}            {delay_1011 does not start with a header}
+    swing_file_missing swing {delete swing_0111}              {no waveform file \S*swing_0111$}
+    swing_file_short   swing {halve swing_1101}               {swing_1101 ends at .* before its tstop}
+    column_missing     swing {drop_column swing_zero 3}       {swing_zero has no column v\(xdut.int2\)}
+    current_missing    delay {drop_column delay_0111 3}       {delay_0111 has no column i\(vdut\)}
+    point_missing      delay {delete decode_0100}             {no operating point file \S*decode_0100$}
+    point_missing_swing swing {delete decode_1100}            {no operating point file \S*decode_1100$}
+    point_garbled      swing {garble_point decode_0011}       {decode_0011: '1.2x' is not a number}
+    point_two_rows     delay {double_point decode_0011}       {decode_0011 holds 3 lines}
+    point_no_column    delay {drop_column decode_1000 4}      {decode_1000 has no column v\(xdut.c2b\)}
+    decode_wrong_enable  delay {point decode_0100 v(xdut.e0) 0.0 v(xdut.e0b) 1.2} \
+        {^code 0100 decodes to enables 0100, holds 00; the decode table gives 0101, 00$}
+    decode_wrong_hold  swing {point decode_0010 v(xdut.hold1) 0.0} \
+        {^code 0010 decodes to enables 0010, holds 00; the decode table gives 0010, 10$}
+    decode_enable_89.9 delay {point decode_1111 v(xdut.e2) 1.0788} {^code 1111 leaves v\(xdut.e2\) at 89.9 % of VDD$}
+    decode_enable_10.1 swing {point decode_0001 v(xdut.e2) 0.1212} {^code 0001 leaves v\(xdut.e2\) at 10.1 % of VDD$}
+    decode_complement  delay {point decode_0110 v(xdut.c1b) 1.2}  {^code 0110 drives v\(xdut.e1\) and its complement both to 1$}
     vdd_missing        delay {unset SIGNOFF_VDD}              {^SIGNOFF_VDD is not set$}
     vdd_garbled        swing {set SIGNOFF_VDD 1.2V}           {^SIGNOFF_VDD '1.2V' is not a supply voltage$}
     dir_missing        swing {unset SIGNOFF_DIR}              {^SIGNOFF_DIR is not set$}
     codebook_no_code   delay {codebook_drop 1101}             {has no row for code 1101$}
-    codebook_no_fine   delay {codebook_drop 0010}             {has no row for code 0010$}
+    codebook_no_alias  delay {codebook_drop 0100}             {has no row for code 0100$}
     codebook_no_file   delay {codebook_delete}                {^no code book }
     codebook_bad_rank  delay {codebook_rank 0111 x}           {gives code 0111 the rank 'x'}
+    codebook_enables   delay {codebook_enables 1000 1000}     {gives code 1000 the enables 1000, the decode table 1001$}
     bench_unknown      power {}                               {^usage: }
+}
+
+# Each decode table case has a name, a change to a good table and the pattern of its message
+set decode_table_cases {
+    no_file      {delete}                       {^no decode table }
+    no_header    {line 3 {code,enables,hold}}   {does not start with the header code,enables,hold1,hold2,class$}
+    garbled_bits {line 7 0011,10x1,0,0,fine}    {has a garbled row '0011,10x1,0,0,fine'$}
+    garbled_hold {line 7 0011,1011,2,0,fine}    {has a garbled row '0011,1011,2,0,fine'$}
+    bad_class    {line 7 0011,1011,0,0,slow}    {has a garbled row '0011,1011,0,0,slow'$}
+    extra_field  {line 7 0011,1011,0,0,fine,1}  {has a garbled row '0011,1011,0,0,fine,1'$}
+    two_rows     {line 7 0010,0010,1,0,fine}    {has two rows for code 0010$}
+    no_row       {delete_line 19}               {has no row for code 1111$}
+    blocking     {line 8 0100,0101,0,0,blocked} {gives code 0100 the class blocked$}
+    zero_passes  {line 4 0000,0000,1,1,fine}    {gives code 0000 the class fine$}
+    no_own_path  {line 7 0011,0100,0,0,fine}    {decodes 0011 to 0100, which is no path of its own$}
 }
 
 # The code book run gives rise and fall in ps of each code at 1 GHz, with

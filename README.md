@@ -28,7 +28,9 @@ The decode turns C[3:0] into the gate enables e3 to e0 and their complements, wi
     e0 = C0 or (not C1 and (C3 or C2)) e1 = C1
     hold1 = not e3 and not e2         hold2 = not e1 and not e0
 
-Every non-zero code therefore drives INT1 or INT2 from a branch, and a minimum nMOS on each node holds it low when neither of its gates conducts. Code 0000 holds both nodes low, so OUT stays low. The measured code book bench/codebook.csv lists, for each of the sixteen codes, the enables, the class (blocked, coarse or fine), the rise and fall delay at tt, 1.2 V, 27 C and 1 GHz, and the rank. It is measured on the extracted cell. The coarse codes are 0111, 1001, 1101 and 0101, in that order, and the fine codes, fastest first, are 1010, 1110, 0010, 0110, 1011 and 1111. Aliased codes decode to the same enables and are the same circuit.
+Every non-zero code therefore drives INT1 or INT2 from a branch, and a minimum nMOS on each node holds it low when neither of its gates conducts. Code 0000 holds both nodes low, so OUT stays low. The decode table bench/decode.csv gives, for each of the sixteen codes, the enables, the two holds and the class (blocked, coarse or fine). It is the only copy of the decode in the project: the model, the bench measurement and the benches' decode check all read it through bench/decode.tcl. Aliased codes decode to the same enables and drive the same devices, so the fifteen non-zero codes form ten distinct paths, each named by its enables (0010, 0101, 0110, 0111, 1001, 1010, 1011, 1101, 1110 and 1111).
+
+The measured code book bench/codebook.csv lists, for each of the sixteen codes, the enables, the class, the rise and fall delay at tt, 1.2 V, 27 C and 1 GHz, and the rank. It is measured on the extracted cell. The coarse codes are 0111, 1001, 1101 and 0101, in that order, and the fine codes, fastest first, are 1010, 1110, 0010, 0110, 1011 and 1111. In the code book an aliased code differs from its path by up to 1.6 ps (0100 against 0101, falling edge), for a reason not yet traced, so the ten paths of the sign-off can miss that much of the span.
 
 ### Layout
 
@@ -47,18 +49,20 @@ INT1 and INT2 are labelled on Metal2 at the output lines of the fast gates, with
 
 ### Benches
 
-The two benches are drawn in xschem (bench/delay.sch and bench/swing.sch) and netlisted by make into build/bench/, each a deck with a title line that `signoff` runs with the kit's models at every corner. IN is driven through two inverters sized like the cell's output stage, OUT is loaded by one copy of the cell's input stage (V0, the first V1 inverter and V2), and the cell has its own supply source (vdut) so that its power is measured alone. Each code is its own transient in one deck, with a 5 ps step. The deck writes IN, OUT and the supply current of each run into its run folder, and bench/measure.tcl, the post script, computes the figures from those files.
+The two benches are drawn in xschem (bench/delay.sch and bench/swing.sch) and netlisted by make into build/bench/, each a deck with a title line that `signoff` runs with the kit's models at every corner, with ngspice's KLU solver set in signoff/delay_cell.toml. IN is driven through two inverters sized like the cell's output stage, OUT is loaded by one copy of the cell's input stage (V0, the first V1 inverter and V2), and the cell has its own supply source (vdut) so that its power is measured alone. Each of the ten paths is its own transient in one deck, with a 5 ps step. The deck writes IN, OUT and the supply current of each run into its run folder, and bench/measure.tcl, the post script, computes the figures from those files.
 
-| Bench | Conditions | Figures |
-|---|---|---|
-| delay | every corner, 1.2 V, 1 GHz and 2 GHz, codes 0001 to 1111 | rise_1g_CCCC and the other per-code delays; fastest_ps, span_ps, coarse_swaps, fine_swaps and stuck_codes for each edge and frequency; power_max_uw at 1 GHz; duty_distortion_pct |
-| swing | every corner, 2 GHz, at 1.08 V and 1.0 V, codes 0001 to 1111, then 1011 switched to 0000 | failing_codes, swing_min_pct, zero_pass, zero_int2_at_switch_pct, zero_out_max_pct |
+Both decks first include bench/decode_points.spice, which finds the operating point of each of the fifteen non-zero codes and writes the enables, their complements and the two holds. The post script compares each code with the decode table, a level above 90% of VDD reading 1 and one below 10% reading 0, and exits with an error that names the code when any net is between the two or differs from the table. A wrong decode therefore voids the run and fails every row that the bench feeds, because the ten paths stand for the fifteen codes only while the decode is right.
 
-A delay pairs the k-th IN crossing of VDD/2 with the k-th OUT crossing of the same direction, counted from the reset state, so a delay longer than one period is read correctly. The first cycle is left out and the delay is the mean over the later cycles. An output that misses a cycle gives no delay for that code, counts in stuck_codes, sets span_ps to 0 and counts as a swap in every coarse or fine pair it belongs to, so the run fails its rows rather than giving no figure. coarse_swaps and fine_swaps count adjacent pairs whose delays are not in the code book's order.
+| Bench | Conditions | Transient per path | Figures |
+|---|---|---|---|
+| delay | every corner, 1.2 V | 3 cycles at 1 GHz from 100 ps, then 2 GHz from 3.1 ns to 6 ns | rise_1g_PPPP and the other per-path delays; fastest_ps, span_ps, coarse_swaps, fine_swaps and stuck_codes for each edge and frequency; power_1g_PPPP and power_max_uw at 1 GHz; duty_distortion_pct |
+| swing | every corner, 2 GHz, at 1.08 V and 1.0 V, then 1011 switched to 0000 | 2 GHz from 100 ps to 3.2 ns | failing_codes, swing_min_pct, zero_pass, zero_int2_at_switch_pct, zero_out_max_pct |
 
-A code passes the swing test when OUT, in every period from two periods after the first IN edge to the end of the run, rises above 90% of VDD, falls below 10% of VDD and crosses VDD/2 exactly once each way. The last run of the swing bench holds code 1011, finds the middle of a high phase of INT2, switches the code to 0000 there while IN keeps toggling, and then requires OUT to stay below 10% of VDD from two periods after the switch to the end. A failure of this test counts as one more failing code, because no other bench drives the hold device on INT2. The test also fails when INT2 was not above 90% of VDD at the switch.
+At 1 GHz a delay pairs the k-th IN crossing of VDD/2 with the k-th OUT crossing of the same direction, counted from the reset state. The first cycle is left out, every delay must be shorter than one period, and the delay is the mean over the later cycles. At 2 GHz the first three periods settle, and each later IN edge is paired with the one OUT edge of the same direction that lies within half a period of the path's 1 GHz delay after it. The whole periods between an IN edge and its OUT edge therefore come from the 1 GHz delay, so a delay longer than the 500 ps period is read correctly even when the first output pulse after the change of frequency is short or lost. An edge whose window the run cuts off is left out. An output that loses a pulse after settling, or has two edges in one window, gives no delay for that path, counts in stuck_codes once for each code that decodes onto it, sets span_ps to 0 and counts as a swap in every coarse or fine pair it belongs to, so the run fails its rows rather than giving no figure. coarse_swaps and fine_swaps count adjacent pairs whose delays are not in the code book's order. power_1g_PPPP is the mean supply power over the whole 1 GHz periods from the second rising IN crossing, and duty_distortion_pct is the greatest distance of OUT's duty cycle from 50% over the settled cycles of both frequencies.
 
-The report Delay cell sizing gives the measured figures at each corner, each with the run that made it. `make codebook` runs the delay bench at tt on the extracted cell and rewrites bench/codebook.csv from its waveforms, and the delay bench reads the coarse and fine order from the committed file.
+A path passes the swing test when OUT, after three periods of settling, swings on its own cycles. Each cycle runs from one rising OUT crossing to the next, must last the period within 20%, must rise above 90% of VDD, fall below 10% of VDD and cross VDD/2 falling exactly once, and at least two whole cycles must lie in the settled span, with no more than 1.2 periods before the first and after the last. A cycle is thus never split by a delay near a whole number of periods. A failing path counts in failing_codes once for each code that decodes onto it. The last run of the swing bench holds code 1011, finds the middle of a high phase of INT2, switches the code to 0000 there while IN keeps toggling, and then requires OUT to stay below 10% of VDD from two periods after the switch to the end. A failure of this test counts as one more failing code, because no other bench drives the hold device on INT2. The test also fails when INT2 was not above 90% of VDD at the switch.
+
+The report Delay cell sizing gives the measured figures at each corner, each with the run that made it. `make codebook` runs the delay deck at tt on the extracted cell with every non-zero code in place of the ten paths, and rewrites bench/codebook.csv from its waveforms. The delay bench reads the coarse and fine order from the committed file. The code book is not measured in CI.
 
 ### Hand-over views still to be written
 
@@ -132,10 +136,12 @@ You run every command from the repository root. The kit must be in $PDK_ROOT/ihp
 | Command | What it does |
 |---|---|
 | `make` | draws every layout of layout/ into build/gds/, netlists every schematic of xschem/ into build/xschem/ and every bench of bench/ into build/bench/, and runs the sign-off |
-| `make check` | builds the same views, runs the project's own tests and the ring check, then runs `signoff run signoff/delay_cell.toml` whole and prints its wall time |
+| `make check` | builds the same views, runs the project's own tests and the ring check, then runs `signoff run signoff/delay_cell.toml` whole, and prints the wall time of each own test target and of the sign-off run |
 | `make check-rings` | the closed guard ring check on every built cell |
-| `make test-measure` | the tests of the bench measurement on synthetic waveforms, and its two comparisons with ngspice |
-| `make codebook` | measures the code book on the extracted cell at tt and rewrites bench/codebook.csv |
+| `make test-measure` | the tests of the bench measurement and of the decode table on synthetic waveforms, and its two comparisons with ngspice |
+| `make test-compare` | the tests of bench/compare_figures.tcl, which compares the figures that two bench runs printed |
+| `make solver-check` | runs the delay and swing benches at tt and ss_cold with ngspice's default solver and compares every figure with the last sign-off run, which used KLU |
+| `make codebook` | measures the code book of all fifteen codes on the extracted cell at tt and rewrites bench/codebook.csv |
 | `make check-model` | the model against the ideal ngspice deck and Table I, and the model's tests |
 | `make refit` | fits the model to the code book on the extracted cell |
 | `make gate-ron` | mean on-resistance of the fast and slow gates at tt |
@@ -168,7 +174,7 @@ signoff/pending lists, one row each with its reason, what is not built or not me
 | lib/ | primitive procedures and the SG13G2 rule values |
 | layout/ | one Magic Tcl script for each cell |
 | xschem/ | schematics, symbols, the primitive symbols in xschem/prim/ and the netlist script |
-| bench/ | testbench schematics, the measurement post script, the code book and its generator |
+| bench/ | testbench schematics, the decode table and its operating-point check, the measurement post script, the code book and its generator, and the figure comparison |
 | model/ | Tcl model of equation system (2) and its ideal ngspice netlist |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
 | doc/ | design review table, sizing report and other reports |
