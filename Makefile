@@ -96,7 +96,9 @@ codebook: layouts netlists build/bench/delay_codebook.spice
 	tclsh bench/codebook.tcl build/codebook/spec/delay/tt bench/codebook.csv
 
 # Every figure of the last sign-off run at tt and ss_cold, against the same
-# benches run with ngspice's default solver (SPARSE) in place of KLU
+# benches run with ngspice's default solver (SPARSE) in place of KLU. signoff
+# sim exits non-zero when a row is missed, so only the comparison decides,
+# and a run that printed nothing fails it for want of a post log.
 SOLVER_CORNERS := tt ss_cold
 solver-check: netlists
 	@mkdir -p build/solver
@@ -104,7 +106,7 @@ solver-check: netlists
 	@! grep -q klu build/solver/sparse.toml || { echo "solver-check: KLU is still set"; exit 1; }
 	for corner in $(SOLVER_CORNERS); do \
 	  rm -rf build/solver/$$corner; \
-	  signoff sim build/solver/sparse.toml delay swing --corner $$corner --out build/solver/$$corner || exit 1; \
+	  signoff sim build/solver/sparse.toml delay swing --corner $$corner --out build/solver/$$corner; \
 	done
 	@status=0; for corner in $(SOLVER_CORNERS); do \
 	  for run in build/solver/$$corner/spec/*/$$corner build/solver/$$corner/spec/*/$${corner}_vdd_*; do \

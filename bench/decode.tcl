@@ -7,23 +7,28 @@ namespace eval decode {
     variable tables {}
 }
 
-# Read a decode table into a dict of rows by code
-proc decode::read {path} {
-    variable columns
-    variable classes
+# Read the rows of a table with a header line, leaving out comments and blank lines
+proc decode::csv_rows {path columns what} {
     if {![file isfile $path]} {
-        error "no decode table $path"
+        error "no $what $path"
     }
     set channel [open $path]
     set lines [lsearch -all -inline -not -regexp [split [::read $channel] \n] {^\s*(#|$)}]
     close $channel
     if {[lindex $lines 0] ne [join $columns ,]} {
-        error "decode table $path does not start with the header [join $columns ,]"
+        error "$what $path does not start with the header [join $columns ,]"
     }
+    lrange $lines 1 end
+}
+
+# Read a decode table into a dict of rows by code
+proc decode::read {path} {
+    variable columns
+    variable classes
 
     # Check each row
     set table {}
-    foreach line [lrange $lines 1 end] {
+    foreach line [csv_rows $path $columns "decode table"] {
         set fields [split $line ,]
         lassign $fields code enables hold1 hold2 class
         if {[llength $fields] != [llength $columns] || ![regexp {^[01]{4}$} $code]

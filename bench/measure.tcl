@@ -399,17 +399,8 @@ proc measure::swaps {order delays} {
 # Read the code book into a dict of rows by code
 proc measure::read_codebook {path} {
     variable codebook_columns
-    if {![file isfile $path]} {
-        error "no code book $path"
-    }
-    set channel [open $path]
-    set lines [lsearch -all -inline -not -regexp [split [read $channel] \n] {^\s*(#|$)}]
-    close $channel
-    if {[lindex $lines 0] ne [join $codebook_columns ,]} {
-        error "code book $path does not start with the header [join $codebook_columns ,]"
-    }
     set book {}
-    foreach line [lrange $lines 1 end] {
+    foreach line [decode::csv_rows $path $codebook_columns "code book"] {
         set fields [split $line ,]
         set code [lindex $fields 0]
         if {[llength $fields] != [llength $codebook_columns] || ![regexp {^[01]{4}$} $code]} {

@@ -35,13 +35,13 @@ Findings
      - Code 0101 at ss, or in Monte Carlo at 1.08 V, takes 520 to 600 ps, which is longer than the 500 ps period. Pairing an IN crossing with the next OUT crossing reads about 50 ps, so coarse_swaps becomes 1 and every Monte Carlo sample fails.
      - high
      - The k-th IN crossing is paired with the k-th OUT crossing of the same direction, counted from the reset state.
-     - Exists: bench/measure.tcl pairs the k-th crossings of each direction from the reset state, and ``make test-measure`` reads a synthetic case delayed by 1.2 periods (600 ps at 2 GHz) correctly, keeps a delay just under two periods and counts one just over as stuck. In the sign-off run of 2026-12-20, code 0101 at ss_hot gives 441.2 ps rising at 1 GHz and 432.2 ps at 2 GHz, so the two frequencies agree within 9 ps with no mispairing.
+     - Exists: at 1 GHz bench/measure.tcl pairs the k-th IN and OUT crossings of each direction from the reset state, and every delay must be under one period. At 2 GHz it pairs each IN edge after three settling periods with the one OUT edge within half a period of the same path's 1 GHz delay after it (finding 19). ``make test-measure`` reads a 2 GHz delay of 1.05 periods (525 ps) correctly, with and without its first pulse, counts as stuck a pulse lost after settling and a 1 GHz delay of 1010 ps, and keeps one of 990 ps. In the sign-off run of 2026-12-21 (``make check``), path 0101 at ss_hot gives 517.9 ps rising at 1 GHz and 512.6 ps at 2 GHz.
    * - 4
      - Power and duty rows read no bench
      - The locked rows read power.max_uw and duty.worst_pct, which no bench printed, so the stretch rows were never measured.
      - medium
      - The rows read delay.power_max_uw and delay.duty_distortion_pct, and the delay bench gives the cell a supply source of its own.
-     - Exists: the delay bench prints power_max_uw and duty_distortion_pct, and the sign-off run of 2026-12-20 reports power_1g at 95.6 uW (tt), power_corners from 91.8 to 103.5 uW and duty_cycle from 0.7 to 3.7% on the schematic. ``make test-measure`` compares the power with a hand calculation of a switched 1 pF load (1439.7 uW against C V^2 f = 1440 uW).
+     - Exists: the delay bench prints power_max_uw and duty_distortion_pct, and the sign-off run of 2026-12-21 reports power_1g at 162.7 uW (tt), power_corners from 161.7 to 168.7 uW and duty_cycle from 0.43 to 5.68% on the extracted cell. ``make test-measure`` compares the power with a hand calculation of a switched 1 pF load (1439.7 uW against C V^2 f = 1440 uW).
    * - 5
      - Model check blind to R and C, and a refit of rank 2
      - With the Table I values of the delay-cell paper, R0 C is 0.6 ps against 49 ps of delay. A model without R or C passes a 10% test on crossing times, and so does one with C up to 5.6 times too large. R and C enter only as products, so a fit of R0, R1 and C has rank 2.
@@ -53,7 +53,7 @@ Findings
      - 1,590 to 2,235 transients at 3 to 5.4 s each take 40 to 100 minutes on 2 cores, against 60 minutes for CI. As probe figures, a 1 ps step cost 4.7 s a transient and a 5 ps step 0.8 s, with delays within 0.1 ps of each other.
      - high
      - The benches use a 5 ps step. Monte Carlo runs the ten distinct paths and checks the decode of all fifteen codes with an operating point each. The sign-off run is budgeted at 30 minutes on 2 cores, and its time is printed on every CI run.
-     - Exists: ``make check`` prints the wall time of the sign-off run, and the CI script prints the time of ``make check``. With the delay and swing benches on the extracted cell (about 1,000 transients with wiring R and C), the sign-off run of 2026-12-20 took 801 s on this machine's 8 cores, against 215 s on the schematic. That is at most about 107 core-minutes, so on 2 cores it could take up to about 53 minutes, over the plan's 30 minutes. To be written: the Monte Carlo and ring runs, which will add to this.
+     - Exists: ``make check`` prints the wall time of each own test target and of the sign-off run, ``signoff run`` prints the time of each check, and the CI script prints the time of ``make check``. The benches run the ten decoded paths, 1 GHz and 2 GHz in one transient, with the KLU solver, and check the decode of all fifteen codes at an operating point each. A clean clone pinned to two cores ran .ci/run in 20 min 23 s on 2026-12-21, of which the sign-off run took 1117 s and its spec check 1031 s. The delay bench used 12.8 processor minutes and the swing bench 21.1. The report Sign-off run time gives the budget table. To be written: the Monte Carlo, the span fault and the ring bench, which the same rate puts at about 43 minutes on two cores before the ring bench.
    * - 7
      - Coarse order on a knife edge
      - With the first targets, R1/R0 is pinned near 1.35, where the gap between codes 0111 and 1001 moves 52 ps per unit of the ratio. At ss_cold the ratio of slow to fast gate delay drops by 20% and the gap goes to about -10 ps. At tt and 1.08 V, a mismatch sigma of 4 ps gives about 2.8 swaps in 40 samples.
@@ -65,7 +65,7 @@ Findings
      - Magic creates an empty cell for a missing one and exits 0 after a missing GDS, and ngspice exits 0 after a failed measure. A ring check over zero primitives finds zero open rings.
      - high
      - Every own check fails on missing, empty, truncated or garbled input. The ring check compares its instance count with the layout scripts and prints it, and the model check rejects empty numbers.
-     - Exists for the library: the library tests of tests/test_lib.tcl, run by ``make check``. They require every primitive to refuse unknown, garbled, empty and off-grid parameters without drawing a cell, refuse a missing cell, and require a layout script that raises an error or names an unknown cell to make Magic exit non-zero and write no GDS. Exists for the layout: ``make check-rings`` reads each built cell back from its GDS, fails on a missing, empty or truncated GDS, on a top cell that the GDS does not hold, and on a gate count that differs from the count its layout script declares, and prints the count it checked. Its tests in tests/test_rings.tcl, run by ``make check``, hold a case for each of these inputs, rings with a cut edge, a gap one grid step wide, the wrong implant and no contact, and three cases that must pass, a ring closed through a neighbour's edge, two abutting inverters, and a pMOS whose n-well is drawn in the ring's cell. Exists for the model: the tests of ``make check-model`` fail it on a missing deck, a deck with a broken line, and empty, garbled or error lines in the ngspice output. Exists for the wiring report: tests/test_wiring.tcl fails bench/wiring.tcl on a missing netlist, a garbled or one-node capacitor line, a netlist with no capacitor and a net that is not in it. To be written: the datasheet generator with a values.csv that lacks a corner.
+     - Exists for the library: the library tests of tests/test_lib.tcl, run by ``make check``. They require every primitive to refuse unknown, garbled, empty and off-grid parameters without drawing a cell, refuse a missing cell, and require a layout script that raises an error or names an unknown cell to make Magic exit non-zero and write no GDS. Exists for the layout: ``make check-rings`` reads each built cell back from its GDS, fails on a missing, empty or truncated GDS, on a top cell that the GDS does not hold, and on a gate count that differs from the count its layout script declares, and prints the count it checked. Its tests in tests/test_rings.tcl, run by ``make check``, hold a case for each of these inputs, rings with a cut edge, a gap one grid step wide, the wrong implant and no contact, and three cases that must pass, a ring closed through a neighbour's edge, two abutting inverters, and a pMOS whose n-well is drawn in the ring's cell. Exists for the model: the tests of ``make check-model`` fail it on a missing deck, a deck with a broken line, and empty, garbled or error lines in the ngspice output. Exists for the wiring report: tests/test_wiring.tcl fails bench/wiring.tcl on a missing netlist, a garbled or one-node capacitor line, a netlist with no capacitor and a net that is not in it. Exists for the benches: ``make test-measure`` fails the measurement on a missing, empty, garbled or short waveform, on a missing, garbled or doubled operating point, and the decode table reader on a missing file, a garbled row, a missing or doubled code and a code that decodes onto no path of its own, and ``make test-compare`` fails the figure comparison on a missing, empty or garbled figure file. Every test file counts the tests it ran and fails when fewer ran than it expects, or when something exits before the count. To be written: the datasheet generator with a values.csv that lacks a corner.
    * - 9
      - One failing Monte Carlo sample voids the run
      - A stuck OUT makes the delay measure fail. The sign-off voids a run whose failed measure feeds other lines, so the sample gives no figure and the yield row fails even at 39 good samples of 40.
@@ -103,7 +103,7 @@ Second reading and probe
      - With 0.2 um slow gates and minimum V1 inverters, INT2 rose 10 to 90% in 258 ps at ss and 1.08 V, and codes 0101 and 1001 stopped swinging at 2 GHz.
      - high
      - The span comes from V1's channel length (0.2 um in its first two inverters), the slow gates are 0.3/0.5 um, and every node should settle within 200 ps at ss and 1.08 V.
-     - Open on the extracted cell: in the sign-off run of 2026-12-20 the slow-gate and blending paths fail rail to rail at 2 GHz and 1.08 V at ss_cold and ss_hot (8 codes each), and codes 0100 and 0101 lose their first pulse at tt_hot and fs_cold. The row stays in the pending list, and the report Delay cell sizing, section Rail to rail at 1.08 V, gives the analysis (finding 15).
+     - Open on the extracted cell: in the sign-off run of 2026-12-21 the slow-gate and blending paths fail rail to rail at 2 GHz and 1.08 V at ss_cold and ss_hot (8 codes each). The row stays in the pending list, and the report Delay cell sizing, section Rail to rail at 1.08 V, gives the analysis (finding 15).
    * - 13
      - Coarse pair 1001 and 1101 on a knife edge
      - The probe gave d(1101) 3.5 ps under d(1001) at tt on the rising edge, so corners or mismatch can swap them.
@@ -141,6 +141,34 @@ Work on the schematic found one more case, against the specification's fault lis
      - medium
      - None yet. Larger gates on the HOLD2 chain, or the decode of multiplexer 2 placed beside it, would close it. The code is static while the cell runs, so only the zero test sees it.
      - Exists: the zero test of the swing bench fails at fs_hot in the sign-off run of 2026-12-20, and counts in the pending row rail_to_rail.
+
+Review of the revised plan
+--------------------------
+
+A second design review, of the revised plan, found the cases below, numbered from 17 after the project's own. Findings 18, 20 and 21 belong to the redesign of the cell and are still to be covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 24 6 26 27
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 17
+     - CI over budget once every bench is in
+     - 1,082 transients (delay 220, swing 242, Monte Carlo 400, span fault 220) at 6.9 s each take 62 minutes on two cores before the builds and the ring bench, and the revised cell holds more devices than the 86 that were timed.
+     - high
+     - Both frequencies in one transient, ten paths with an operating-point decode check of all fifteen codes, and KLU. The budget is the count of transients times the time of one, timed again on each new netlist, with short forms in CI until it fits 50 minutes.
+     - Exists for the delay and swing benches: 374 transients, 5.0 to 6.6 s each for the delay bench and 3.9 to 6.3 s for the swing bench on one thread, and 20 min 23 s for .ci/run on two cores (report Sign-off run time, run of 2026-12-21). ``make solver-check`` finds every figure of both benches at tt and ss_cold equal with KLU and SPARSE. To be timed: the Monte Carlo, the span fault and the ring bench, and the revised cell.
+   * - 19
+     - Long paths break the cycle bookkeeping
+     - At ss_cold, 1.08 V and 2 GHz path 0101 takes 501 to 525 ps, over the period. A short first pulse fails a swinging path, and a lost first pulse shifts the pairing so that 0101 reads about 930 ps and the span row passes.
+     - high
+     - Three periods settle before counting, each swing cycle is judged on OUT's own crossings, and the whole periods of each 2 GHz pairing come from the same path's 1 GHz delay.
+     - Exists: ``make test-measure`` passes a path delayed by 1.05 periods that swings, with its first pulse short or lost, and fails the same path with a top at 89.9% of VDD or a pulse lost after settling; at 2 GHz it reads the true 525 ps delay of a path that lost its first pulse, and counts as stuck one that loses a later pulse. In the sign-off run of 2026-12-21, codes 0100 and 0101 at tt_hot and fs_cold, which failed on their first pulse after the start in the run of 2026-12-20, pass.
 
 Cases found sound
 -----------------

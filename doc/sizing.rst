@@ -457,7 +457,7 @@ Against the rows of the specification, on the extracted cell:
 Rail to rail at 1.08 V
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The specification's row rail_to_rail is not met. In the same sign-off run the swing bench counts, at 1.08 V and 2 GHz:
+The specification's row rail_to_rail is not met. The sign-off run of 2026-12-21 (``make check``, ten paths, three settling periods) counts, at 1.08 V and 2 GHz, each failing path once for every code that decodes onto it:
 
 .. list-table::
    :header-rows: 1
@@ -467,16 +467,15 @@ The specification's row rail_to_rail is not met. In the same sign-off run the sw
      - What fails
    * - ss_cold, ss_hot
      - 8 each
-     - 0001, 0100, 0101, 0111, 1000, 1001, 1100 and 1101, the paths 1001, 1101, 0101 and 0111, in every window
-   * - tt_hot, fs_cold
-     - 2 each
-     - 0100 and 0101, whose first output pulse after the start is short of the rails
+     - the paths 1001, 1101, 0101 and 0111 (codes 0001, 0100, 0101, 0111, 1000, 1001, 1100 and 1101), in every settled cycle
    * - fs_hot
      - 1
      - the zero test: OUT reaches 16.6% of VDD after the switch to 0000
-   * - the other six corners
+   * - the other eight corners
      - 0
      -
+
+In the sign-off run of 2026-12-20, codes 0100 and 0101 also failed at tt_hot and fs_cold, because their first output pulse after the start was short of the rails. The swing test now lets the first three periods settle, as the plan asks, and both corners pass.
 
 The failing paths are those that reach INT2 through the slow gate of multiplexer 2 or blend two branches on one node. On the schematic, with the first sizes, every code passed at every corner. The extracted wiring of INT1, V3 and INT2 (5.4, 5.1 and 5.5 fF) slows these nodes until, at ss and 1.08 V, they no longer settle within the 250 ps half period. Two needs then pull the slow gate of multiplexer 2 in opposite directions. Code 1001 reaches INT2 only through that gate, so it needs a strong gate to swing INT2. Code 0111 drives INT2 from V4 and, nearly half a period later, from V3 through the same gate, so it needs a weak gate to keep INT2 on V4's side of the threshold while the two fight. In the throwaway decks of the attempts above, a random search over 40 size sets of V0, V1, V3, V4, V2, the gates and the first output inverter found none in which more than one of the four paths swings at ss_hot and 1.08 V. Of about ten sets tried one at a time, the best passed two of the four, with the fastest code at 202 ps in those decks. Meeting the row needs less wiring on INT1, INT2 and V3, which a transmission gate primitive with its enable lines further from its signal lines, and a shorter V3 route, would give.
 
@@ -485,7 +484,7 @@ The zero test fails at fs_hot because the decode is slow with its wiring. After 
 Low supply and crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-At 1.0 V, the stretch row low_supply, the sign-off run of 2026-12-20 counts failing codes at every corner but ff_cold and ff_hot, 12 at ss_cold. The delay bench was also run outside CI at the crossings of the specification's ranges on the extracted cell (``signoff sim signoff/delay_cell.toml delay --corner ss_cold --at vdd=1.08,1.0`` and the same at ff_hot, 2026-12-20).
+At 1.0 V, the stretch row low_supply, the sign-off run of 2026-12-21 counts failing codes at every corner but ff_cold and ff_hot: 12 at ss_cold, 9 at ss_hot and sf_hot, 8 at tt_cold, fs_cold and sf_cold, 7 at fs_hot, 5 at tt and 2 at tt_hot. At this supply aliased codes part ways in the run of 2026-12-20, which still ran all fifteen: at tt, codes 0001 and 1000 failed in the fourth period after the first edge, while 1001 failed only in the third, which the present test leaves to settle, and at fs_hot 0001 and 1000 passed while 1001 failed. The ten paths of the present benches stand for their aliases, so such a split is not seen in CI. The delay bench was also run outside CI at the crossings of the specification's ranges on the extracted cell (``signoff sim signoff/delay_cell.toml delay --corner ss_cold --at vdd=1.08,1.0`` and the same at ff_hot, 2026-12-20).
 
 .. list-table::
    :header-rows: 1

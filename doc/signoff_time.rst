@@ -1,0 +1,102 @@
+Sign-off run time
+=================
+
+CI runs ``make check``, which ends in the whole sign-off run, and it must finish within 60 minutes on a machine that may have only two cores. Nearly all of that time goes into the delay and swing benches on the extracted cell. Three choices keep the run short without moving a figure: ngspice's KLU solver, the ten distinct decoded paths in place of the fifteen codes, and short transients that hold only the cycles that the figures need.
+
+Bench forms
+-----------
+
+The fifteen non-zero codes decode onto ten distinct paths (bench/decode.csv), and an aliased code drives the same devices as its path. Each bench therefore runs one transient for each path, named by its enables, and checks at an operating point of each of the fifteen codes that the cell decodes it onto the enables and holds of the decode table. The full fifteen-code code book is measured by ``make codebook`` outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Transient of one path
+     - What the figures use
+   * - delay
+     - 3 cycles at 1 GHz from 100 ps, then 2 GHz from 3.1 ns to 6 ns
+     - 1 GHz cycles 2 and 3; power over the two whole 1 GHz periods from the second rising IN edge; 2 GHz edges after three settling periods, whose OUT edges arrive before 6 ns
+   * - swing
+     - 2 GHz from 100 ps to 3.2 ns
+     - OUT's own cycles after three settling periods, at least two of them
+   * - swing, zero test
+     - 1.2 ns at 2 GHz to find a high phase of INT2, then 3.5 ns with the switch to 0000
+     - OUT from two periods after the switch
+
+The longest 1.2 V delay at any corner, 517.9 ps (0101 rising at ss_hot, 1 GHz, sign-off run of 2026-12-20), puts the last counted 2 GHz falling edge's OUT edge at about 5.94 ns, inside the 6 ns transient.
+
+Solver
+------
+
+Every simulation of the sign-off uses KLU, set once as ``options = "klu"`` in signoff/delay_cell.toml. ``make solver-check`` runs the delay and swing benches at tt and ss_cold with that option removed, so with ngspice's default solver (SPARSE 1.3), and compares every figure they print with the last whole sign-off run, delays within 0.05 ps and other figures within 0.1%. It was run after the sign-off run of ``make check`` of 2026-12-21 (commit "Benches run the ten decoded paths with KLU, ..."): all 164 figures of the six runs (delay at 1.2 V, swing at 1.08 V and 1.0 V, at each corner) were equal as printed, to 0.01 ps and 0.01 uW. No bench misbehaved with KLU, so none keeps SPARSE.
+
+On one thread, a 6 ns delay transient of the extracted cell at tt took 5.0 to 6.6 s with KLU and 10.6 to 11.9 s with SPARSE, and a 3.2 ns swing transient at 1.08 V took 3.9 to 6.3 s with KLU (ngspice ``rusage`` on copies of the sign-off decks, 2026-12-21).
+
+Short forms against the long forms
+----------------------------------
+
+The long forms ran each of the fifteen codes in two transients, 4 ns at 1 GHz and 2.5 ns at 2 GHz, and took the mean from the second cycle on. The sign-off run of 2026-12-21 on main before this change (commit "Pull-down and nand2 reach their rings ...", SPARSE) was measured again with the old bench/measure.tcl and compared with the short forms at tt and ss_cold (``tclsh bench/compare_figures.tcl --ps 0.5 --pct 0.5 --common``).
+
+* Every 1 GHz delay moved by at most 0.02 ps, and every power figure, fastest_ps, coarse_swaps, fine_swaps and stuck_codes not at all. At tt every 2 GHz delay moved by at most 0.05 ps, and duty_distortion_pct stayed at 2.40%.
+* At ss_cold five 2 GHz delays moved by 0.08 to 0.85 ps, most for 0101 rising (498.00 to 497.15 ps) and 1001 rising (368.79 to 368.10 ps), and duty_distortion_pct moved from 4.84 to 4.79%. The long form's mean included the second and third cycles after the start from DC, which had not settled. A second simulation of 12 ns at 2 GHz from DC at ss_cold gives, cycle by cycle, 517.78, 499.47, 497.36, 497.16 and then 497.14 ps for 0101 rising, and 368.09 ps settled for 1001 rising, so the short form reads the settled delay within 0.01 ps.
+* span_ps moved by up to 2.58 ps (1 GHz falling at ss_cold, 264.68 to 262.10 ps) and 1.59 ps at tt, because the slowest falling code of the long form was the alias 0100, which is 1.6 to 2.6 ps slower than its path 0101. The ten paths cannot see that difference between aliases.
+* swing_min_pct of a stuck output at ss_cold, 1.08 V moved from 0.14 to 0.65%, because it is now the least swing over whole periods after three settling periods rather than two. failing_codes and every zero-test figure were equal at both supplies.
+
+Budget
+------
+
+A CI budget is the count of transients times the measured time of one. The table gives the benches as they now stand. The time of one transient was measured on one thread at tt (above), and the processor time of each bench is the sum of its runs' times in the two-core CI run below, where signoff ran two runs at a time. The operating points of the decode check take 0.2 to 0.5 s each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Transients in one CI run
+     - Time of one (s)
+     - Processor time in CI (min)
+   * - delay bench: ten paths, both frequencies in one transient, 11 corners
+     - 110, and 165 operating points
+     - 5.0 to 6.6
+     - 12.8 (59 to 83 s a corner)
+   * - swing bench: ten paths and the zero test (two transients), 11 corners, 1.08 V and 1.0 V
+     - 264, and 330 operating points
+     - 3.9 to 6.3, zero test 2.0 and 4.5
+     - 21.1 (43 to 97 s a corner and supply)
+   * - Monte Carlo, widened-slow-gate fault, ring bench
+     - not built
+     -
+     -
+
+At the same rate, the plan's 400 Monte Carlo transients add about 35 processor minutes and the span fault's 110 about 11, so on two cores they would take the run to about 43 minutes before the ring bench, inside the plan's 50 minutes only if the ring bench stays under about 7.
+
+Measured runs
+-------------
+
+Each ``make check`` prints the wall time of every own test target and of the sign-off run, and ``signoff run`` prints the time of each of its checks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (2026-12-21)
+     - make check
+     - signoff run
+     - spec
+     - faults
+   * - main before this change, all eight cores, ``signoff run`` alone with SPARSE
+     -
+     - 906 s
+     - 854 s
+     - 51 s
+   * - main, six cores (``taskset -c 2-7 make check``)
+     - 9 min 3 s
+     - 447 s
+     - 383 s
+     - 62 s
+   * - clean clone, two cores (``taskset -c 0,1 bash .ci/run``)
+     - 20 min 23 s
+     - 1117 s
+     - 1031 s
+     - 84 s
+
+In the two-core run the own test targets took 95 s together (test-rings 26 s, test-measure 28 s, check-model 27 s, check-rings 10 s, test-lib 3 s, test-compare 1 s), and DRC, LVS and extraction 69 s. The whole CI used 38.0 processor minutes.

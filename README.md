@@ -62,7 +62,7 @@ At 1 GHz a delay pairs the k-th IN crossing of VDD/2 with the k-th OUT crossing 
 
 A path passes the swing test when OUT, after three periods of settling, swings on its own cycles. Each cycle runs from one rising OUT crossing to the next, must last the period within 20%, must rise above 90% of VDD, fall below 10% of VDD and cross VDD/2 falling exactly once, and at least two whole cycles must lie in the settled span, with no more than 1.2 periods before the first and after the last. A cycle is thus never split by a delay near a whole number of periods. A failing path counts in failing_codes once for each code that decodes onto it. The last run of the swing bench holds code 1011, finds the middle of a high phase of INT2, switches the code to 0000 there while IN keeps toggling, and then requires OUT to stay below 10% of VDD from two periods after the switch to the end. A failure of this test counts as one more failing code, because no other bench drives the hold device on INT2. The test also fails when INT2 was not above 90% of VDD at the switch.
 
-The report Delay cell sizing gives the measured figures at each corner, each with the run that made it. `make codebook` runs the delay deck at tt on the extracted cell with every non-zero code in place of the ten paths, and rewrites bench/codebook.csv from its waveforms. The delay bench reads the coarse and fine order from the committed file. The code book is not measured in CI.
+The report Delay cell sizing gives the measured figures at each corner, each with the run that made it, and the report Sign-off run time gives the time of each bench in CI and the runs that showed the short forms and the KLU solver to give the figures of the long forms and of ngspice's default solver. `make codebook` runs the delay deck at tt on the extracted cell with every non-zero code in place of the ten paths, and rewrites bench/codebook.csv from its waveforms. The delay bench reads the coarse and fine order from the committed file. The code book is not measured in CI.
 
 ### Hand-over views still to be written
 
