@@ -145,7 +145,7 @@ Work on the schematic found one more case, against the specification's fault lis
 Review of the revised plan
 --------------------------
 
-A second design review, of the revised plan, found the cases below, numbered from 17 after the project's own. Findings 18, 20 and 21 belong to the redesign of the cell and are still to be covered.
+The revised plan was reviewed again, and its findings are numbered from 17 after the project's own. Findings 18, 20 and 21 belong to the redesign of the cell and are still to be covered.
 
 .. list-table::
    :header-rows: 1

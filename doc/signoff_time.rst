@@ -98,5 +98,10 @@ Each ``make check`` prints the wall time of every own test target and of the sig
      - 1117 s
      - 1031 s
      - 84 s
+   * - clean clone, all eight cores (``bash .ci/run``)
+     - 7 min 17 s
+     - 334 s
+     - 285 s
+     - 47 s
 
 In the two-core run the own test targets took 95 s together (test-rings 26 s, test-measure 28 s, check-model 27 s, check-rings 10 s, test-lib 3 s, test-compare 1 s), and DRC, LVS and extraction 69 s. The whole CI used 38.0 processor minutes.
