@@ -46,6 +46,26 @@ proc codebook {arguments} {
         lappend means [list $code [measure::mean [dict values [dict get $delays $code]]]]
     }
 
+    # Refuse an alias off its path
+    set problems {}
+    foreach code [measure::codes] {
+        set path [measure::decode $code]
+        if {$path eq $code} {
+            continue
+        }
+        foreach edge {rise fall} {
+            set own [dict get $delays $code $edge]
+            set reference [dict get $delays $path $edge]
+            if {abs($own - $reference) > $measure::alias_tolerance} {
+                lappend problems [format "code %s gives %s %.2f ps at 1 GHz, its path %s %.2f ps" \
+                    $code $edge $own $path $reference]
+            }
+        }
+    }
+    if {[llength $problems]} {
+        error "aliases differ from their paths by more than $measure::alias_tolerance ps in $dir: [join $problems {; }]"
+    }
+
     # Rank by mean delay, ties by code
     set rank 0
     foreach pair [lsort -real -index 1 [lsort -index 0 $means]] {

@@ -118,8 +118,8 @@ C {code_shown.sym} 1100 -120 0 0 {name=control only_toplevel=false value=".contr
 set wr_singlescale
 set wr_vecnames
 
-* Run each decoded path at 1 GHz and then 2 GHz
-foreach path 0010 0101 0110 0111 1001 1010 1011 1101 1110 1111
+* Run each decoded path and the alias 0100 at 1 GHz and then 2 GHz
+foreach path 0010 0100 0101 0110 0111 1001 1010 1011 1101 1110 1111
  strslice b3v $path 0 1
  strslice b2v $path 1 1
  strslice b1v $path 2 1

@@ -20,6 +20,11 @@ namespace eval measure {
     variable min_pairs 2
     variable no_delay 9999.0
 
+    # Alias runs of the delay bench, each beside the path it decodes onto,
+    # and the greatest difference in ps allowed between the two
+    variable alias_codes {0100}
+    variable alias_tolerance 0.1
+
     # Files of a run
     variable delay_columns {v(in) v(out) i(vdut)}
     variable swing_columns {v(in) v(out)}
@@ -496,6 +501,64 @@ proc measure::check_decode {dir vdd} {
     }
 }
 
+# Compare each alias run with its path's means, giving the alias's own
+# delays and the greatest difference over aliases, edges and frequencies.
+# An edge stuck in both runs agrees, because the path already counts in
+# stuck_codes and the run must still give its figures. An edge stuck in
+# only one of the two fails the run, as does a difference over the tolerance.
+proc measure::alias_figures {dir vdd means} {
+    variable alias_codes
+    variable alias_tolerance
+    variable periods
+    variable tstops
+    variable delay_columns
+    set figures {}
+    set spread 0.0
+    set worst {}
+    foreach alias $alias_codes {
+        set path [decode $alias]
+        if {$path eq $alias} {
+            error "code $alias is run as an alias but is a path of its own"
+        }
+        set wave [read_wave [file join $dir delay_$alias] $delay_columns [dict get $tstops delay]]
+        set measured [edge_delays $wave $vdd delay]
+        foreach frequency [dict keys $periods] {
+            foreach edge {rise fall} {
+                set delays [dict get $measured $frequency $edge]
+                set own [expr {[llength $delays] ? [mean $delays] : {}}]
+                set reference [dict get $means $frequency $edge $path]
+
+                # Pass an edge stuck in both
+                if {$own eq {} && $reference eq {}} {
+                    continue
+                }
+                if {$own eq {}} {
+                    error "alias $alias is stuck at $frequency ($edge) while its path $path gives [fixed $reference] ps"
+                }
+                if {$reference eq {}} {
+                    error "path $path is stuck at $frequency ($edge) while its alias $alias gives [fixed $own] ps"
+                }
+
+                # Keep the greatest difference
+                lappend figures alias_${edge}_${frequency}_$alias [fixed $own]
+                set difference [expr {abs($own - $reference)}]
+                if {$difference > $spread} {
+                    set spread $difference
+                    set worst [list $alias $path $frequency $edge $own $reference]
+                }
+            }
+        }
+    }
+
+    if {$spread > $alias_tolerance} {
+        lassign $worst alias path frequency edge own reference
+        error [format "alias %s differs from its path %s by %.3f ps at %s (%s), %.2f ps against %.2f ps, over the %s ps allowed" \
+            $alias $path $spread $frequency $edge $own $reference $alias_tolerance]
+    }
+    lappend figures alias_spread_ps [fixed $spread]
+    return $figures
+}
+
 # Measure a delay run
 proc measure::delay_figures {dir vdd book} {
     variable periods
@@ -537,6 +600,7 @@ proc measure::delay_figures {dir vdd book} {
         }
     }
     lappend figures power_max_uw [fixed $power_max] duty_distortion_pct [fixed $duty]
+    lappend figures {*}[alias_figures $dir $vdd $means]
     return $figures
 }
 

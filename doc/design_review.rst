@@ -139,13 +139,13 @@ Work on the schematic found one more case, against the specification's fault lis
      - Slow decode leaves INT2 floating after a code change
      - After a switch to 0000 the gates of multiplexer 2 open before HOLD2 rises at the end of seven minimum gates on long tracks. At fs_hot and 1.08 V, INT2 floats near 0.5 V for about 700 ps and OUT rises to 16.6% of VDD.
      - medium
-     - None yet. Larger gates on the HOLD2 chain, or the decode of multiplexer 2 placed beside it, would close it. The code is static while the cell runs, so only the zero test sees it.
-     - Exists: the zero test of the swing bench fails at fs_hot in the sign-off run of 2026-12-20, and counts in the pending row rail_to_rail.
+     - hold2 is built as not (C3 or C2) and not (C1 or C0), five gate levels from the pins in place of eight, and every other decode gate is enlarged. Still to do: the decode of multiplexer 2 beside it, and the zero test from a code with C1 clear.
+     - Exists: the zero test of the swing bench from 1011, which failed at fs_hot in the sign-off run of 2026-12-20, passes at every corner at 1.08 V in the sign-off run of ``make check`` of 2026-12-21 on the present decode. HOLD2 rises 270 to 437 ps after the switch, against 711 to 1230 ps before (report Delay cell sizing, section Decode).
 
 Review of the revised plan
 --------------------------
 
-The revised plan was reviewed again, and its findings are numbered from 17 after the project's own. Findings 18, 20 and 21 belong to the redesign of the cell and are still to be covered.
+The revised plan was reviewed again, and its findings are numbered from 17 after the project's own. Findings 18 and 20 belong to the redesign of the cell and are still to be covered, and finding 21 is covered in part.
 
 .. list-table::
    :header-rows: 1
@@ -169,11 +169,39 @@ The revised plan was reviewed again, and its findings are numbered from 17 after
      - high
      - Three periods settle before counting, each swing cycle is judged on OUT's own crossings, and the whole periods of each 2 GHz pairing come from the same path's 1 GHz delay.
      - Exists: ``make test-measure`` passes a path delayed by 1.05 periods that swings, with its first pulse short or lost, and fails the same path with a top at 89.9% of VDD or a pulse lost after settling; at 2 GHz it reads the true 525 ps delay of a path that lost its first pulse, and counts as stuck one that loses a later pulse. In the sign-off run of 2026-12-21, codes 0100 and 0101 at tt_hot and fs_cold, which failed on their first pulse after the start in the run of 2026-12-20, pass.
+   * - 21
+     - Three gate delays cannot hold INT2 at 0000
+     - hold2 is true only at 0000 and needs about five gate levels from the pins, while the fast gate of multiplexer 2 is enabled by C1 itself. From 1011 INT2 floats four levels before hold2 rises, from 0101 one level, and the bench switched from one code only.
+     - medium
+     - The hold of INT2 asserts within one 2 GHz period of the gates opening at every corner, the enables of multiplexer 2 may be delayed to hold2's depth, and the zero test switches from 1011 and from 0101.
+     - In part: hold2 is now five gate levels from the pins, and from 1011 it rises 270 to 437 ps after the switch at 1.08 V, before the slow gate of multiplexer 2 opens (report Delay cell sizing, section Decode). The zero test from 1011 passes at every corner at 1.08 V in the sign-off run of ``make check`` of 2026-12-21. To be written: the zero test from 0101.
 
 Cases found sound
 -----------------
 
-The review also worked these cases and found no fault in them: the area (about 800 to 1,200 um2 with rings), the power (about 125 uW at tt, 1 GHz, code 1111), the span at ff (about 100 to 117 ps), the settling of the slow node at ss and 1.08 V, the start-up of the ring oscillator with EN low, the hold on code 0000, and the decode of aliased codes. The figures are estimates of the review, and the benches that will measure them are still to be written.
+The review also worked these cases and found no fault in them: the area (about 800 to 1,200 um2 with rings), the power (about 125 uW at tt, 1 GHz, code 1111), the span at ff (about 100 to 117 ps), the settling of the slow node at ss and 1.08 V, the start-up of the ring oscillator with EN low, the hold on code 0000, and the decode of aliased codes. The figures are estimates of the review, and the benches that will measure them are still to be written. The aliased codes later proved not to be the same circuit on the extracted cell (finding 22).
+
+Aliased codes
+-------------
+
+A second simulation of the extracted cell, with every enable net held stiff, traced why aliased codes differed in the code book.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 24 6 26 27
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 22
+     - Aliases are not the same circuit
+     - E3 and E0 came straight from nand2 gates, whose pull-up is one or two 0.45 um pMOS depending on the code, and the transmission gates' channels move the enables while an edge passes. Code 0100 differed from 0101 by 1.6 ps at tt, 0001 from 1001 by 0.9 ps, and at 1.0 V aliases split between pass and fail. With the enables held stiff every alias agreed within 0.01 ps, and 0101 rising was 6 ps faster. The ten-path sign-off could pass a path while an alias failed.
+     - medium
+     - Every enable and complement that reaches a transmission gate is driven by an inverter of 1.6/3.2 um in two fingers. The delay bench runs the alias 0100 beside 0101 at every corner and fails the run above 0.1 ps apart, and ``make codebook`` refuses a code book whose aliases differ from their paths by more than 0.1 ps.
+     - Exists: the enable bounce costs at most 0.69 ps against every enable net held by 10 pF at tt (0101 rising at 2 GHz, ``make codebook`` run of 2026-12-21 and its held copy). Every alias in bench/codebook.csv equals its path within 0.001 ps, and the sign-off run of ``make check`` of 2026-12-21 prints alias_spread_ps = 0.00 at every corner. ``make test-measure`` passes an alias 0.09 ps off its path and fails one 0.11 ps off, slower and faster, and fails a missing or stuck alias run (report Delay cell sizing, section Decode).
 
 Faults of the specification
 ---------------------------

@@ -145,16 +145,22 @@ Widths are totals over the fingers, in um. Every size can be drawn by the layout
      -
      - 0.13
      - 1
+   * - enable drivers
+     - C2B, E2, C1B, E1, E3B, E3, E0B, E0
+     - 1.6
+     - 3.2
+     - 0.13
+     - 2
    * - decode inverters
-     - C3B to C0B, E2, E1, E3B, E0B, HOLD1, HOLD2
-     - 0.3
-     - 0.45
+     - C3B, C0B, ZA, ZB, HOLD1, HOLD2
+     - 0.6
+     - 1.2
      - 0.13
      - 1
    * - decode nand2
-     - N3, E3, N0A, N0B, E0, HN1, HN2
-     - 0.45
-     - 0.45
+     - N3, E3N, N0A, N0B, E0N, NLO, HN1, HN2
+     - 0.9
+     - 0.9
      - 0.13
      - 1
 
@@ -168,7 +174,7 @@ The layout of layout/delay_cell.tcl is extracted by Magic with wiring resistance
 Wiring
 ~~~~~~
 
-``make wiring`` extracts the cell and sums, for each net, every capacitor of the extracted netlist that touches one of its pieces (``signoff extract`` and bench/wiring.tcl, 2026-12-20). A capacitor between two nets of a group counts once in the group's total.
+``make wiring`` extracts the cell and sums, for each net, every capacitor of the extracted netlist that touches one of its pieces (``signoff extract`` and bench/wiring.tcl, 2026-12-20). A capacitor between two nets of a group counts once in the group's total. The figures were the same to 0.01 fF after the decode of 2026-12-21 (``make wiring``, 2026-12-21).
 
 .. list-table::
    :header-rows: 1
@@ -265,7 +271,7 @@ The sizes of attempts 4 and 5 were chosen in throwaway ngspice decks of the sign
 Delays at tt
 ~~~~~~~~~~~~
 
-The table compares the present sizes on the schematic (``signoff sim signoff/delay_cell.toml delay --corner tt --schematic``, 2026-12-20) with the extracted cell (``make codebook``, the same day), at 1.2 V, 27 C and 1 GHz, in ps. The extracted figures are those of the code book bench/codebook.csv.
+The table compares the present sizes on the schematic (``signoff sim signoff/delay_cell.toml delay --corner tt --schematic``, 2026-12-21) with the extracted cell (``make codebook``, the same day), at 1.2 V, 27 C and 1 GHz, in ps. The extracted figures are those of the code book bench/codebook.csv.
 
 .. list-table::
    :header-rows: 1
@@ -278,71 +284,227 @@ The table compares the present sizes on the schematic (``signoff sim signoff/del
      - Extracted fall
    * - 1010
      - fine
-     - 147.64
-     - 145.83
-     - 189.66
-     - 186.55
+     - 146.77
+     - 144.55
+     - 189.01
+     - 184.87
    * - 1110
      - fine
-     - 147.54
-     - 145.77
-     - 192.11
-     - 189.08
+     - 146.70
+     - 144.48
+     - 191.51
+     - 187.00
    * - 0010
      - fine
-     - 148.62
-     - 146.75
-     - 194.16
-     - 190.47
+     - 147.59
+     - 145.32
+     - 193.27
+     - 188.13
    * - 0110
      - fine
-     - 148.63
-     - 146.75
-     - 194.33
-     - 190.57
+     - 147.59
+     - 145.32
+     - 193.37
+     - 188.22
    * - 1011
      - fine
-     - 154.47
-     - 154.06
-     - 205.95
-     - 202.17
+     - 153.92
+     - 152.70
+     - 205.23
+     - 200.41
    * - 1111
      - fine
-     - 170.26
-     - 167.76
-     - 224.33
-     - 219.08
+     - 168.78
+     - 166.45
+     - 222.89
+     - 217.30
    * - 0111
      - coarse
-     - 200.24
-     - 191.38
-     - 265.99
-     - 251.03
+     - 198.73
+     - 189.96
+     - 263.74
+     - 248.31
    * - 1001
      - coarse
-     - 213.23
-     - 213.47
-     - 303.34
-     - 299.58
+     - 212.14
+     - 212.44
+     - 301.40
+     - 298.07
    * - 1101
      - coarse
-     - 237.35
-     - 235.81
-     - 332.60
-     - 328.05
+     - 234.93
+     - 235.28
+     - 329.08
+     - 327.16
    * - 0101
      - coarse
-     - 283.14
-     - 283.12
-     - 400.60
-     - 396.27
+     - 280.82
+     - 282.42
+     - 395.66
+     - 395.73
 
-The wiring adds 42 ps to the fastest code and 117 ps to the slowest. The coarse order is the same on both, and the extracted gaps are 37, 29 and 68 ps on the rising edge. Code 1011 is now 16 ps slower than 1010, because V3 arrives late through the slow gate and holds INT2 back, so the fine codes have a new order in the code book.
+The wiring adds 42 ps to the fastest code and 114 ps to the slowest. The coarse order is the same on both, and the extracted gaps are 37.7, 27.7 and 66.6 ps on the rising edge. Code 1011 is 16 ps slower than 1010 on the extracted cell, because V3 arrives late through the slow gate and holds INT2 back, so the fine codes have a new order in the code book. On the schematic 1110 and 1010 lie within 0.1 ps of each other, and the code book's order is that of the extracted cell.
+
+Decode
+~~~~~~
+
+The decode was redrawn on 2026-12-21 after two faults were found on the extracted cell. Aliased codes were not the same circuit (design review finding 22), and the hold of INT2 came late after a switch to 0000 (finding 16).
+
+Every enable and complement that reaches a transmission gate is now the output of an inverter of 1.6/3.2 um in two fingers (C2B, E2, C1B, E1, E3B, E3, E0B and E0). E3 and E0 used to be nand2 outputs with 0.45 um pMOS, whose pull-up is one or two devices depending on the code, and the other six came from 0.3/0.45 um inverters. The channel of a conducting gate couples every edge onto its enables, so the old code book had each alias 0.3 to 1.6 ps off its path (1100 against 1101 by 1.62 ps falling, 0100 against 0101 by 1.59 ps falling). The driver size was chosen against a scratch copy of the extracted netlist in which each piece of the eight enable nets was held by 10 pF, with the delay deck at tt, 1.2 V. The table gives the greatest difference over every path, edge and frequency between the netlist as drawn and the held copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Enable drivers
+     - Greatest cost against held enables (ps)
+     - Run (2026-12-21)
+   * - nand2 and 0.3/0.45 um inverters (commit "Eight-core CI time ...")
+     - 6.4 on 0101 rising at 1 GHz, from finding 22
+     - second simulation recorded in the design review
+   * - 0.6/1.2 um inverters, one finger
+     - 2.12 on 0101 rising at 2 GHz
+     - ``signoff sim ... delay --corner tt`` and its held copy
+   * - 1.2/2.4 and 1.8/3.6 um, widths scaled in the extracted netlist
+     - 0.93 and 0.60 on 0101 rising at 2 GHz
+     - scaled copies of the same deck
+   * - 1.6/3.2 um in two fingers, present
+     - 0.69 on 0101 rising at 2 GHz, under 0.6 ps on every other path
+     - the ``make codebook`` run and its held copy
+
+In the present code book every alias equals its path within 0.001 ps at 1 GHz and 2 GHz, and the sign-off run prints alias_spread_ps = 0.00 at every corner.
+
+hold2 is true only at 0000, so it is now built as not (C3 or C2) and not (C1 or C0): N0A and NLO are the nand2 of the complemented pin pairs, ZA and ZB invert them, and HN2 and HOLD2 follow. This takes five gate levels from the pins, against eight before (C3B, N0A, N0B, E0, E0B, HN2 and HOLD2 after the pin inverter). Every other decode gate was enlarged at the same time, to 0.6/1.2 um inverters and 0.9/0.9 um nand2, because the decode drives tracks that run the length of the cell. The table times the zero test from 1011 at 1.08 V in a copy of the swing bench's zero run with the enables and HOLD2 probed, on the extracted cell of commit "Eight-core CI time ..." and on the present one (2026-12-21). Times are from the switch of C1 to the fall of E1 and E0 and the rise of HOLD2 through VDD/2, and OUT is its highest level from two periods after the switch, as the zero test reads it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before: E1, E0, HOLD2 (ps)
+     - Before: OUT (% of VDD)
+     - Present: E1, E0, HOLD2 (ps)
+     - Present: OUT (% of VDD)
+   * - tt
+     - 569, 407, 915
+     - 0.9
+     - 112, 385, 346
+     - 0.0
+   * - ff_cold
+     - 437, 305, 711
+     - 0.0
+     - 87, 310, 270
+     - 0.0
+   * - ss_cold
+     - 758, 546, 1230
+     - 0.0
+     - 146, 497, 435
+     - 0.0
+   * - ss_hot
+     - 727, 534, 1183
+     - 0.0
+     - 142, 483, 437
+     - 0.0
+   * - fs_cold
+     - 605, 394, 933
+     - 3.9
+     - 117, 391, 363
+     - 0.0
+   * - fs_hot
+     - 574, 386, 911
+     - 16.6
+     - 114, 383, 373
+     - 0.0
+   * - sf_cold
+     - 549, 445, 936
+     - 0.1
+     - 109, 394, 335
+     - 0.0
+
+The copy reproduces the sign-off figure of the old cell at fs_hot (16.6%). HOLD2 now rises within 500 ps of the switch at every corner and before the slow gate of multiplexer 2 opens, so INT2 no longer floats. The drivers were first tried alone, with the old decode gates and hold2 at eight levels, in a ``make check`` run of 2026-12-21. That cell failed the zero test at ss_cold, ss_hot and fs_cold at 1.08 V. Its fast gate of multiplexer 2 opened about 110 ps after the switch and its slow gate about 900 ps later at ss, so INT2 was left high when it floated, and HOLD2 came 1.1 ns after the switch. The zero test still switches from 1011 only.
+
+The sign-off runs before and after the change compare as follows. Before is ``signoff sim signoff/delay_cell.toml delay swing`` on commit "Eight-core CI time ..." (2026-12-21), after is the sign-off run of ``make check`` on this change, the same day. Fastest is the slower edge of the fastest code at 1 GHz and 1.2 V, span is the least over both edges and frequencies, the gap is the least adjacent coarse gap over both edges at 1 GHz, and failing codes are those of the swing bench at 2 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fastest (ps)
+     - Span (ps)
+     - Least coarse gap (ps)
+     - Failing at 1.08 V
+     - Failing at 1.0 V
+   * - tt
+     - 189.7 / 189.0
+     - 209.7 / 206.7
+     - 28.5 / 27.7
+     - 0 / 0
+     - 5 / 4
+   * - tt_cold
+     - 187.3 / 186.3
+     - 208.4 / 204.9
+     - 27.7 / 27.1
+     - 0 / 0
+     - 8 / 8
+   * - tt_hot
+     - 193.1 / 192.9
+     - 210.8 / 210.7
+     - 29.2 / 28.7
+     - 0 / 0
+     - 2 / 0
+   * - ff_cold
+     - 147.3 / 146.7
+     - 161.2 / 160.1
+     - 22.0 / 21.9
+     - 0 / 0
+     - 0 / 0
+   * - ff_hot
+     - 153.1 / 153.2
+     - 163.2 / 164.7
+     - 23.0 / 23.5
+     - 0 / 0
+     - 0 / 0
+   * - ss_cold
+     - 234.9 / 233.3
+     - 259.7 / 255.7
+     - 34.5 / 33.4
+     - 8 / 8
+     - 12 / 12
+   * - ss_hot
+     - 244.2 / 243.4
+     - 256.5 / 262.5
+     - 37.0 / 35.8
+     - 8 / 8
+     - 9 / 9
+   * - fs_cold
+     - 187.7 / 187.0
+     - 208.3 / 203.4
+     - 27.9 / 26.5
+     - 0 / 0
+     - 8 / 8
+   * - fs_hot
+     - 194.8 / 194.9
+     - 215.8 / 211.3
+     - 29.6 / 28.2
+     - 1 / 0
+     - 7 / 4
+   * - sf_cold
+     - 185.9 / 184.8
+     - 203.0 / 203.8
+     - 27.5 / 28.0
+     - 0 / 0
+     - 8 / 8
+   * - sf_hot
+     - 191.8 / 191.3
+     - 204.0 / 206.0
+     - 28.7 / 29.5
+     - 0 / 0
+     - 9 / 8
+
+The least span moved by -4.9 to +6.0 ps and the least coarse gap by -1.4 to +0.8 ps, because the slow codes lost up to 6 ps of enable bounce, and every row that was met is met with about the same room. The zero test now passes at every corner at 1.08 V, and at 1.0 V no corner counts more failing codes than before.
 
 Corners
 ~~~~~~~
 
-The figures below come from the sign-off run of 2026-12-20 (``signoff run signoff/delay_cell.toml``), delay bench at 1.2 V, on the extracted cell. Fastest is the slower edge of the fastest code at 1 GHz, span is the least over both edges and both frequencies, gaps are rising and falling at 1 GHz in ps, and power is the greatest over codes at 1 GHz.
+The figures below come from the sign-off run of ``make check`` of 2026-12-21 on the present cell, delay bench at 1.2 V, on the extracted cell. Fastest is the slower edge of the fastest code at 1 GHz, span is the least over both edges and both frequencies, gaps are rising and falling at 1 GHz in ps, and power is the greatest over codes at 1 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -356,108 +518,109 @@ The figures below come from the sign-off run of 2026-12-20 (``signoff run signof
      - Least gap, 2 GHz
      - Power (uW)
    * - tt
-     - 189.7 (1010)
-     - 210.9
-     - 37.3 / 48.5
-     - 29.3 / 28.5
-     - 68.0 / 68.2
-     - 29.7
-     - 162.7
+     - 189.0 (1010)
+     - 206.7
+     - 37.7 / 49.8
+     - 27.7 / 29.1
+     - 66.6 / 68.6
+     - 29.3
+     - 162.6
    * - tt_cold
-     - 187.3 (1010)
-     - 209.4
-     - 38.0 / 47.7
-     - 28.8 / 27.7
-     - 67.4 / 67.7
-     - 28.5
-     - 162.5
+     - 186.3 (1010)
+     - 204.9
+     - 38.1 / 48.6
+     - 27.1 / 28.3
+     - 65.9 / 67.9
+     - 28.2
+     - 162.4
    * - tt_hot
-     - 193.1 (1010)
-     - 211.9
-     - 40.7 / 45.3
-     - 30.2 / 29.2
-     - 69.1 / 69.6
-     - 31.1
-     - 164.7
+     - 192.9 (1010)
+     - 210.7
+     - 41.6 / 46.3
+     - 28.7 / 29.9
+     - 67.9 / 70.0
+     - 31.3
+     - 164.6
    * - ff_cold
-     - 147.3 (1010)
-     - 162.3
-     - 31.2 / 33.0
-     - 23.3 / 22.0
-     - 53.6 / 53.2
-     - 22.4
-     - 164.1
+     - 146.7 (1010)
+     - 160.1
+     - 31.7 / 33.3
+     - 21.9 / 22.6
+     - 52.7 / 53.5
+     - 22.3
+     - 164.0
    * - ff_hot
-     - 153.1 (1010)
-     - 163.9
-     - 34.9 / 30.5
-     - 24.7 / 23.0
-     - 55.2 / 55.5
-     - 23.8
-     - 168.7
+     - 153.2 (1010)
+     - 164.7
+     - 36.0 / 30.7
+     - 23.5 / 23.7
+     - 54.4 / 55.9
+     - 24.5
+     - 168.8
    * - ss_cold
-     - 234.9 (1010)
-     - 261.6
-     - 48.3 / 63.8
-     - 35.5 / 34.5
-     - 83.6 / 83.9
-     - 44.1
+     - 233.3 (1010)
+     - 255.7
+     - 47.9 / 64.8
+     - 33.4 / 35.2
+     - 81.5 / 84.1
+     - 42.9
      - 161.7
    * - ss_hot
-     - 244.2 (1010)
-     - 257.2
-     - 51.8 / 61.0
-     - 37.7 / 37.0
-     - 86.7 / 87.1
-     - 46.7
-     - 162.3
+     - 243.4 (1010)
+     - 262.5
+     - 52.3 / 62.2
+     - 35.8 / 37.8
+     - 85.1 / 87.6
+     - 46.1
+     - 162.2
    * - fs_cold
-     - 187.7 (1010)
-     - 208.3
-     - 33.0 / 54.0
-     - 27.9 / 28.1
-     - 68.6 / 68.1
-     - 29.3
-     - 162.4
+     - 187.0 (1010)
+     - 203.4
+     - 32.6 / 55.8
+     - 26.5 / 28.6
+     - 66.9 / 68.6
+     - 27.7
+     - 162.3
    * - fs_hot
-     - 194.8 (1010)
-     - 215.9
-     - 36.8 / 50.6
-     - 29.6 / 30.1
-     - 71.1 / 70.5
-     - 31.8
-     - 164.4
+     - 194.9 (1010)
+     - 211.3
+     - 37.2 / 52.3
+     - 28.2 / 30.7
+     - 69.7 / 71.1
+     - 31.1
+     - 164.3
    * - sf_cold
-     - 185.9 (1010)
-     - 204.7
-     - 43.0 / 39.2
-     - 29.8 / 27.5
-     - 65.8 / 66.5
-     - 28.0
-     - 163.0
+     - 184.8 (1010)
+     - 203.8
+     - 43.4 / 38.9
+     - 28.0 / 28.2
+     - 64.8 / 66.6
+     - 29.0
+     - 162.9
    * - sf_hot
-     - 191.8 (1010)
-     - 205.1
-     - 45.6 / 37.7
-     - 31.5 / 28.7
-     - 67.0 / 68.5
-     - 30.6
+     - 191.3 (1010)
+     - 206.0
+     - 46.8 / 37.6
+     - 29.8 / 29.5
+     - 66.2 / 68.8
+     - 31.6
      - 165.2
 
 Against the rows of the specification, on the extracted cell:
 
-* The fastest code at tt is 189.7 ps (code 1010, rising), under the 200 ps row and the plan's 190 ps budget.
-* The least span is 162.4 ps, at ff_cold, against at least 80 ps.
-* coarse_swaps is 0 at every corner and both frequencies, and every adjacent coarse pair is at least 22.0 ps apart.
-* The area is 560.0 um2 (62.2 by 9.0 um), against 2000 um2 in the specification and 1500 um2 in the plan.
-* fine_swaps is 0 at every corner, because the code book's fine order is now measured on the same cell.
-* Power at 1 GHz is at most 162.7 uW at tt and 168.7 uW at ff_hot, and duty distortion is at most 5.9% (ss_hot).
+* The fastest code at tt is 189.0 ps (code 1010, rising), under the 200 ps row and the plan's 190 ps budget.
+* The least span is 160.1 ps, at ff_cold, against at least 80 ps.
+* coarse_swaps is 0 at every corner and both frequencies, and every adjacent coarse pair is at least 21.9 ps apart.
+* The area is 674.1 um2 (74.9 by 9.0 um), against 2000 um2 in the specification and 1500 um2 in the plan. The decode of 2026-12-21 added 12.7 um of length to the first layout's 62.2 um.
+* fine_swaps is 0 at every corner, because the code book's fine order is measured on the same cell.
+* Power at 1 GHz is at most 162.6 uW at tt and 168.8 uW at ff_hot, and duty distortion is at most 5.5% (ss_hot).
+* alias_spread_ps, the alias 0100 against its path 0101, is 0.00 ps at every corner.
 
 
 Rail to rail at 1.08 V
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The specification's row rail_to_rail is not met. The sign-off run of 2026-12-21 (``make check``, ten paths, three settling periods) counts, at 1.08 V and 2 GHz, each failing path once for every code that decodes onto it:
+The specification's row rail_to_rail is not met. The sign-off run of ``make check`` on the present cell (2026-12-21, ten paths, three settling periods) counts, at 1.08 V and 2 GHz, each failing path once for every code that decodes onto it:
 
 .. list-table::
    :header-rows: 1
@@ -468,10 +631,7 @@ The specification's row rail_to_rail is not met. The sign-off run of 2026-12-21 
    * - ss_cold, ss_hot
      - 8 each
      - the paths 1001, 1101, 0101 and 0111 (codes 0001, 0100, 0101, 0111, 1000, 1001, 1100 and 1101), in every settled cycle
-   * - fs_hot
-     - 1
-     - the zero test: OUT reaches 16.6% of VDD after the switch to 0000
-   * - the other eight corners
+   * - the other nine corners
      - 0
      -
 
@@ -479,12 +639,12 @@ In the sign-off run of 2026-12-20, codes 0100 and 0101 also failed at tt_hot and
 
 The failing paths are those that reach INT2 through the slow gate of multiplexer 2 or blend two branches on one node. On the schematic, with the first sizes, every code passed at every corner. The extracted wiring of INT1, V3 and INT2 (5.4, 5.1 and 5.5 fF) slows these nodes until, at ss and 1.08 V, they no longer settle within the 250 ps half period. Two needs then pull the slow gate of multiplexer 2 in opposite directions. Code 1001 reaches INT2 only through that gate, so it needs a strong gate to swing INT2. Code 0111 drives INT2 from V4 and, nearly half a period later, from V3 through the same gate, so it needs a weak gate to keep INT2 on V4's side of the threshold while the two fight. In the throwaway decks of the attempts above, a random search over 40 size sets of V0, V1, V3, V4, V2, the gates and the first output inverter found none in which more than one of the four paths swings at ss_hot and 1.08 V. Of about ten sets tried one at a time, the best passed two of the four, with the fastest code at 202 ps in those decks. Meeting the row needs less wiring on INT1, INT2 and V3, which a transmission gate primitive with its enable lines further from its signal lines, and a shorter V3 route, would give.
 
-The zero test fails at fs_hot because the decode is slow with its wiring. After the switch from 1011 to 0000 the gates of multiplexer 2 open before HOLD2 rises, and HOLD2 comes at the end of seven minimum gates on long tracks (C3, C3B, N0A, N0B, E0, E0B, HN2, HOLD2), so INT2 floats near 0.5 V for about 700 ps and OUT rises to 16.6% of VDD. Larger decode gates on that chain, or placing the decode of multiplexer 2 beside it, would close this.
+Before the decode of 2026-12-21 the zero test also failed at fs_hot, where INT2 floated near 0.5 V for about 700 ps after the switch from 1011 to 0000 and OUT rose to 16.6% of VDD. HOLD2 then came at the end of seven minimum gates on long tracks. It now comes after five enlarged gates, within 500 ps of the switch at every corner, and the zero test passes at every corner at 1.08 V (section Decode).
 
 Low supply and crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-At 1.0 V, the stretch row low_supply, the sign-off run of 2026-12-21 counts failing codes at every corner but ff_cold and ff_hot: 12 at ss_cold, 9 at ss_hot and sf_hot, 8 at tt_cold, fs_cold and sf_cold, 7 at fs_hot, 5 at tt and 2 at tt_hot. At this supply aliased codes part ways in the run of 2026-12-20, which still ran all fifteen: at tt, codes 0001 and 1000 failed in the fourth period after the first edge, while 1001 failed only in the third, which the present test leaves to settle, and at fs_hot 0001 and 1000 passed while 1001 failed. The ten paths of the present benches stand for their aliases, so such a split is not seen in CI. The delay bench was also run outside CI at the crossings of the specification's ranges on the extracted cell (``signoff sim signoff/delay_cell.toml delay --corner ss_cold --at vdd=1.08,1.0`` and the same at ff_hot, 2026-12-20).
+At 1.0 V, the stretch row low_supply, the sign-off run of ``make check`` on the present cell (2026-12-21) counts failing codes at every corner but ff_cold, ff_hot and tt_hot: 12 at ss_cold, 9 at ss_hot, 8 at tt_cold, fs_cold, sf_cold and sf_hot, and 4 at tt and fs_hot. The zero test fails only at ss_cold, where code 1011 itself does not swing. In the run of 2026-12-20, which still ran all fifteen codes on the first decode, aliased codes parted ways at this supply: at tt, codes 0001 and 1000 failed in the fourth period after the first edge while 1001 failed only in the third, and at fs_hot 0001 and 1000 passed while 1001 failed. The cause was the enable bounce of section Decode, which made each alias a slightly different circuit. With every enable driven by an inverter the aliases equal their paths within 0.001 ps at tt, so the ten paths stand for the fifteen codes. The delay bench was also run outside CI at the crossings of the specification's ranges on the extracted cell (``signoff sim signoff/delay_cell.toml delay --corner ss_cold --at vdd=1.08,1.0`` and the same at ff_hot, 2026-12-20).
 
 .. list-table::
    :header-rows: 1

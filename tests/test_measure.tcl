@@ -227,20 +227,23 @@ proc write_points {dir} {
     }
 }
 
-# Describe one file by the base, its path's delays and the changes
+# Describe one file by the base, its path's delays and the changes. An
+# alias takes the changes of its path and then its own.
 proc file_spec {changes code} {
     global base base_order
-    set rank [expr {[lsearch -exact $base_order [measure::decode $code]] + 1}]
+    set path [measure::decode $code]
+    set rank [expr {[lsearch -exact $base_order $path] + 1}]
     set spec [dict replace $base \
         rise [expr {[dict get $base rise] + $rank * [dict get $base step]}] \
         fall [expr {[dict get $base fall] + $rank * [dict get $base step]}]]
-    dict merge $spec [option $changes $code {}]
+    dict merge $spec [option $changes $path {}] [option $changes $code {}]
 }
 
+# Write the delay files of some codes, by default the paths and the alias runs
 proc write_delay_run {dir changes {codes {}}} {
     file mkdir $dir
     if {![llength $codes]} {
-        set codes [measure::paths]
+        set codes [concat [measure::paths] $measure::alias_codes]
     }
     set tstop [dict get $measure::tstops delay]
     foreach code $codes {
@@ -393,6 +396,11 @@ proc damage {dir codebook action} {
                 lmap line $lines {regsub "^($code,)\[01\]{4}," $line "\\1$enables,"}
             } [list $target $argument]
         }
+        rewrite {
+            set code [regsub {^delay_} $target {}]
+            set tstop [dict get $measure::tstops delay]
+            write_wave $path [synth [file_spec [list $code $argument] $code] delay $tstop] $tstop
+        }
         delete {file delete $path}
         empty {close [open $path w]}
         header {edit $path {lrange $lines 0 0}}
@@ -435,6 +443,13 @@ foreach {case bench action pattern} $failure_cases {
         && [regexp -- $pattern $message]}]
     harness::holds input.$case $ok "exit status [dict get $result status], stdout [llength [dict get $result stdout]] lines, stderr '[join $stderr { / }]'"
 }
+
+# Refuse an alias run of a code that is a path
+set alias_codes $measure::alias_codes
+set measure::alias_codes 0101
+harness::refuses input.alias_is_path {^code 0101 is run as an alias but is a path of its own$} \
+    [list measure::alias_figures $good $vdd {}]
+set measure::alias_codes $alias_codes
 
 # Decode table reader
 puts "-- decode table"
@@ -527,10 +542,16 @@ if {[catch {
 harness::holds codebook.order [expr {$order eq {{0111 1001 1101 0101} {1011 1010 1110 0110 1111 0010}}}] \
     "coarse and fine order '$order'"
 
-# Refuse a missing or stuck code and write nothing
+# Refuse a missing or stuck code, or an alias off its path, and write nothing
 foreach {case action pattern} {
     missing_file {file delete [file join $dir delay_1110]} {no waveform file \S*delay_1110$}
     stuck_code {write_delay_run $dir {0100 {out low}} 0100} {code 0100 is stuck at 1 GHz}
+    alias_slower_0.11 {write_delay_run $dir {0100 {rise 380.11 fall 400}} 0100}
+        {by more than 0.1 ps in \S+: code 0100 gives rise 380.11 ps at 1 GHz, its path 0101 380.00 ps$}
+    alias_faster_0.11 {write_delay_run $dir {0100 {rise 380 fall 399.89}} 0100}
+        {by more than 0.1 ps in \S+: code 0100 gives fall 399.89 ps at 1 GHz, its path 0101 400.00 ps$}
+    path_off_aliases {write_delay_run $dir {1001 {rise 240.11 fall 260}} 1001}
+        {: code 0001 gives rise 240.00 ps at 1 GHz, its path 1001 240.11 ps; code 1000 gives rise 240.00 ps at 1 GHz, its path 1001 240.11 ps$}
 } {
     set dir [file join $out codebook_$case]
     file copy -force $run_dir $dir
@@ -541,6 +562,27 @@ foreach {case action pattern} {
     harness::holds codebook.$case [expr {[dict get $result status] == 1 && ![file exists $book]
         && [llength $stderr] == 1 && [regexp -- $pattern [lindex $stderr 0]]}] \
         "exit status [dict get $result status], stderr '[join $stderr { / }]'"
+}
+
+# Accept an alias just inside the tolerance on either side
+foreach {case changes row} {
+    alias_slower_0.09 {0100 {rise 380.09 fall 400}} 0100,0101,coarse,380.09,400.00,
+    alias_faster_0.09 {0100 {rise 380 fall 399.91}} 0100,0101,coarse,380.00,399.91,
+} {
+    set dir [file join $out codebook_$case]
+    file copy -force $run_dir $dir
+    write_delay_run $dir $changes 0100
+    set book [file join $out codebook_$case.csv]
+    set result [run bench/codebook.tcl [list $dir $book] {}]
+    set lines {}
+    if {[file exists $book]} {
+        set channel [open $book]
+        set lines [split [string trimright [read $channel] \n] \n]
+        close $channel
+    }
+    harness::holds codebook.$case [expr {[dict get $result status] == 0 && [llength $lines] == 18
+        && [llength [lsearch -all -glob $lines $row*]] == 1}] \
+        "exit status [dict get $result status], [llength $lines] lines, stderr '[join [dict get $result stderr] { / }]'"
 }
 
 # Run a deck of tests/cases with ngspice in its own folder
@@ -612,5 +654,5 @@ if {[catch {
     harness::holds ngspice.edges_differ [expr {abs($meas_rise - $meas_fall) >= 3.0}] "rise and fall differ by less than 3 ps"
 }
 
-harness::expect 111
+harness::expect 136
 harness::finish

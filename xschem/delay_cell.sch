@@ -13,7 +13,7 @@ T {Multiplexer 2} 1380 -860 0 0 0.4 0.4 {}
 T {Output stage} 1660 -640 0 0 0.4 0.4 {}
 T {Control decode} 140 -120 0 0 0.4 0.4 {}
 T {e3 = C3 | (C0 & ~C2)   e2 = C2   e1 = C1   e0 = C0 | (~C1 & (C3 | C2))} 140 -80 0 0 0.3 0.3 {}
-T {hold1 = ~e3 & ~e2   hold2 = ~e1 & ~e0} 140 -50 0 0 0.3 0.3 {}
+T {hold1 = ~e3 & ~e2   hold2 = ~e1 & ~e0 = ~(C3 | C2) & ~(C1 | C0)} 140 -50 0 0 0.3 0.3 {}
 N -380 -720 -340 -720 {lab=IN}
 N -380 -670 -340 -670 {lab=OUT}
 N -380 -620 -340 -620 {lab=C3}
@@ -124,8 +124,8 @@ N 900 120 990 120 {lab=N3}
 N 990 80 970 80 {lab=C3B}
 N 1050 60 1050 40 {lab=VDD}
 N 1050 140 1050 160 {lab=VSS}
-N 1110 100 1150 100 {lab=E3}
-N 1150 100 1260 100 {lab=E3}
+N 1110 100 1150 100 {lab=E3N}
+N 1150 100 1260 100 {lab=E3N}
 N 1340 100 1360 100 {lab=E3B}
 N 1300 60 1300 40 {lab=VDD}
 N 1300 140 1300 160 {lab=VSS}
@@ -143,8 +143,8 @@ N 1150 360 1240 360 {lab=N0B}
 N 1240 320 1220 320 {lab=C0B}
 N 1300 300 1300 280 {lab=VDD}
 N 1300 380 1300 400 {lab=VSS}
-N 1360 340 1400 340 {lab=E0}
-N 1400 340 1510 340 {lab=E0}
+N 1360 340 1400 340 {lab=E0N}
+N 1400 340 1510 340 {lab=E0N}
 N 1590 340 1610 340 {lab=E0B}
 N 1550 300 1550 280 {lab=VDD}
 N 1550 380 1550 400 {lab=VSS}
@@ -157,8 +157,8 @@ N 900 640 1010 640 {lab=HN1}
 N 1090 640 1110 640 {lab=HOLD1}
 N 1050 600 1050 580 {lab=VDD}
 N 1050 680 1050 700 {lab=VSS}
-N 1240 620 1220 620 {lab=C1B}
-N 1240 660 1220 660 {lab=E0B}
+N 1240 620 1220 620 {lab=ZA}
+N 1240 660 1220 660 {lab=ZB}
 N 1300 600 1300 580 {lab=VDD}
 N 1300 680 1300 700 {lab=VSS}
 N 1360 640 1400 640 {lab=HN2}
@@ -253,88 +253,114 @@ C {prim/inverter.sym} 1900 -500 0 0 {name=xo2 wn=1.2 wp=2.4 l=0.13 ng=2 spicepre
 C {lab_pin.sym} 1960 -500 0 1 {name=l70 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1900 -560 3 1 {name=l71 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1900 -440 3 0 {name=l72 sig_type=std_logic lab=VSS}
-C {prim/inverter.sym} 200 120 0 0 {name=xc3b wn=0.3 wp=0.45 l=0.13 ng=1 spiceprefix=X}
+C {prim/inverter.sym} 200 120 0 0 {name=xc3b wn=0.6 wp=1.2 l=0.13 ng=1 spiceprefix=X}
 C {lab_pin.sym} 140 120 0 0 {name=l73 sig_type=std_logic lab=C3}
 C {lab_pin.sym} 260 120 0 1 {name=l74 sig_type=std_logic lab=C3B}
 C {lab_pin.sym} 200 60 3 1 {name=l75 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 200 180 3 0 {name=l76 sig_type=std_logic lab=VSS}
-C {prim/inverter.sym} 200 360 0 0 {name=xc2b wn=0.3 wp=0.45 l=0.13 ng=1 spiceprefix=X}
+C {prim/inverter.sym} 200 360 0 0 {name=xc2b wn=1.6 wp=3.2 l=0.13 ng=2 spiceprefix=X}
 C {lab_pin.sym} 140 360 0 0 {name=l77 sig_type=std_logic lab=C2}
 C {lab_pin.sym} 260 360 0 1 {name=l78 sig_type=std_logic lab=C2B}
 C {lab_pin.sym} 200 300 3 1 {name=l79 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 200 420 3 0 {name=l80 sig_type=std_logic lab=VSS}
-C {prim/inverter.sym} 200 600 0 0 {name=xc1b wn=0.3 wp=0.45 l=0.13 ng=1 spiceprefix=X}
+C {prim/inverter.sym} 200 600 0 0 {name=xc1b wn=1.6 wp=3.2 l=0.13 ng=2 spiceprefix=X}
 C {lab_pin.sym} 140 600 0 0 {name=l81 sig_type=std_logic lab=C1}
 C {lab_pin.sym} 260 600 0 1 {name=l82 sig_type=std_logic lab=C1B}
 C {lab_pin.sym} 200 540 3 1 {name=l83 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 200 660 3 0 {name=l84 sig_type=std_logic lab=VSS}
-C {prim/inverter.sym} 200 840 0 0 {name=xc0b wn=0.3 wp=0.45 l=0.13 ng=1 spiceprefix=X}
+C {prim/inverter.sym} 200 840 0 0 {name=xc0b wn=0.6 wp=1.2 l=0.13 ng=1 spiceprefix=X}
 C {lab_pin.sym} 140 840 0 0 {name=l85 sig_type=std_logic lab=C0}
 C {lab_pin.sym} 260 840 0 1 {name=l86 sig_type=std_logic lab=C0B}
 C {lab_pin.sym} 200 780 3 1 {name=l87 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 200 900 3 0 {name=l88 sig_type=std_logic lab=VSS}
-C {prim/inverter.sym} 500 120 0 0 {name=xe2 wn=0.3 wp=0.45 l=0.13 ng=1 spiceprefix=X}
+C {prim/inverter.sym} 500 120 0 0 {name=xe2 wn=1.6 wp=3.2 l=0.13 ng=2 spiceprefix=X}
 C {lab_pin.sym} 440 120 0 0 {name=l89 sig_type=std_logic lab=C2B}
 C {lab_pin.sym} 560 120 0 1 {name=l90 sig_type=std_logic lab=E2}
 C {lab_pin.sym} 500 60 3 1 {name=l91 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 500 180 3 0 {name=l92 sig_type=std_logic lab=VSS}
-C {prim/inverter.sym} 500 360 0 0 {name=xe1 wn=0.3 wp=0.45 l=0.13 ng=1 spiceprefix=X}
+C {prim/inverter.sym} 500 360 0 0 {name=xe1 wn=1.6 wp=3.2 l=0.13 ng=2 spiceprefix=X}
 C {lab_pin.sym} 440 360 0 0 {name=l93 sig_type=std_logic lab=C1B}
 C {lab_pin.sym} 560 360 0 1 {name=l94 sig_type=std_logic lab=E1}
 C {lab_pin.sym} 500 300 3 1 {name=l95 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 500 420 3 0 {name=l96 sig_type=std_logic lab=VSS}
-C {prim/nand2.sym} 800 120 0 0 {name=xn3 wn=0.45 wp=0.45 l=0.13 spiceprefix=X}
+C {prim/nand2.sym} 800 120 0 0 {name=xn3 wn=0.9 wp=0.9 l=0.13 spiceprefix=X}
 C {lab_pin.sym} 720 100 0 0 {name=l97 sig_type=std_logic lab=C0}
 C {lab_pin.sym} 720 140 0 0 {name=l98 sig_type=std_logic lab=C2B}
 C {lab_pin.sym} 800 60 3 1 {name=l99 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 800 180 3 0 {name=l100 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 900 120 0 1 {name=l101 sig_type=std_logic lab=N3}
-C {prim/nand2.sym} 1050 100 0 0 {name=xe3 wn=0.45 wp=0.45 l=0.13 spiceprefix=X}
+C {prim/nand2.sym} 1050 100 0 0 {name=xe3n wn=0.9 wp=0.9 l=0.13 spiceprefix=X}
 C {lab_pin.sym} 970 80 0 0 {name=l102 sig_type=std_logic lab=C3B}
 C {lab_pin.sym} 1050 40 3 1 {name=l103 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1050 160 3 0 {name=l104 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1150 100 0 1 {name=l105 sig_type=std_logic lab=E3}
-C {prim/inverter.sym} 1300 100 0 0 {name=xe3b wn=0.3 wp=0.45 l=0.13 ng=1 spiceprefix=X}
+C {lab_pin.sym} 1150 100 0 1 {name=l105 sig_type=std_logic lab=E3N}
+C {prim/inverter.sym} 1300 100 0 0 {name=xe3b wn=1.6 wp=3.2 l=0.13 ng=2 spiceprefix=X}
 C {lab_pin.sym} 1360 100 0 1 {name=l106 sig_type=std_logic lab=E3B}
 C {lab_pin.sym} 1300 40 3 1 {name=l107 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1300 160 3 0 {name=l108 sig_type=std_logic lab=VSS}
-C {prim/nand2.sym} 800 380 0 0 {name=xn0a wn=0.45 wp=0.45 l=0.13 spiceprefix=X}
+C {prim/nand2.sym} 800 380 0 0 {name=xn0a wn=0.9 wp=0.9 l=0.13 spiceprefix=X}
 C {lab_pin.sym} 720 360 0 0 {name=l109 sig_type=std_logic lab=C3B}
 C {lab_pin.sym} 720 400 0 0 {name=l110 sig_type=std_logic lab=C2B}
 C {lab_pin.sym} 800 320 3 1 {name=l111 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 800 440 3 0 {name=l112 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 900 380 0 1 {name=l113 sig_type=std_logic lab=N0A}
-C {prim/nand2.sym} 1050 360 0 0 {name=xn0b wn=0.45 wp=0.45 l=0.13 spiceprefix=X}
+C {prim/nand2.sym} 1050 360 0 0 {name=xn0b wn=0.9 wp=0.9 l=0.13 spiceprefix=X}
 C {lab_pin.sym} 970 340 0 0 {name=l114 sig_type=std_logic lab=C1B}
 C {lab_pin.sym} 1050 300 3 1 {name=l115 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1050 420 3 0 {name=l116 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1150 360 0 1 {name=l117 sig_type=std_logic lab=N0B}
-C {prim/nand2.sym} 1300 340 0 0 {name=xe0 wn=0.45 wp=0.45 l=0.13 spiceprefix=X}
+C {prim/nand2.sym} 1300 340 0 0 {name=xe0n wn=0.9 wp=0.9 l=0.13 spiceprefix=X}
 C {lab_pin.sym} 1220 320 0 0 {name=l118 sig_type=std_logic lab=C0B}
 C {lab_pin.sym} 1300 280 3 1 {name=l119 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1300 400 3 0 {name=l120 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1400 340 0 1 {name=l121 sig_type=std_logic lab=E0}
-C {prim/inverter.sym} 1550 340 0 0 {name=xe0b wn=0.3 wp=0.45 l=0.13 ng=1 spiceprefix=X}
+C {lab_pin.sym} 1400 340 0 1 {name=l121 sig_type=std_logic lab=E0N}
+C {prim/inverter.sym} 1550 340 0 0 {name=xe0b wn=1.6 wp=3.2 l=0.13 ng=2 spiceprefix=X}
 C {lab_pin.sym} 1610 340 0 1 {name=l122 sig_type=std_logic lab=E0B}
 C {lab_pin.sym} 1550 280 3 1 {name=l123 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1550 400 3 0 {name=l124 sig_type=std_logic lab=VSS}
-C {prim/nand2.sym} 800 640 0 0 {name=xhn1 wn=0.45 wp=0.45 l=0.13 spiceprefix=X}
+C {prim/nand2.sym} 800 640 0 0 {name=xhn1 wn=0.9 wp=0.9 l=0.13 spiceprefix=X}
 C {lab_pin.sym} 720 620 0 0 {name=l125 sig_type=std_logic lab=E3B}
 C {lab_pin.sym} 720 660 0 0 {name=l126 sig_type=std_logic lab=C2B}
 C {lab_pin.sym} 800 580 3 1 {name=l127 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 800 700 3 0 {name=l128 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 900 640 0 1 {name=l129 sig_type=std_logic lab=HN1}
-C {prim/inverter.sym} 1050 640 0 0 {name=xhold1 wn=0.3 wp=0.45 l=0.13 ng=1 spiceprefix=X}
+C {prim/inverter.sym} 1050 640 0 0 {name=xhold1 wn=0.6 wp=1.2 l=0.13 ng=1 spiceprefix=X}
 C {lab_pin.sym} 1110 640 0 1 {name=l130 sig_type=std_logic lab=HOLD1}
 C {lab_pin.sym} 1050 580 3 1 {name=l131 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1050 700 3 0 {name=l132 sig_type=std_logic lab=VSS}
-C {prim/nand2.sym} 1300 640 0 0 {name=xhn2 wn=0.45 wp=0.45 l=0.13 spiceprefix=X}
-C {lab_pin.sym} 1220 620 0 0 {name=l133 sig_type=std_logic lab=C1B}
-C {lab_pin.sym} 1220 660 0 0 {name=l134 sig_type=std_logic lab=E0B}
+C {prim/nand2.sym} 1300 640 0 0 {name=xhn2 wn=0.9 wp=0.9 l=0.13 spiceprefix=X}
+C {lab_pin.sym} 1220 620 0 0 {name=l133 sig_type=std_logic lab=ZA}
+C {lab_pin.sym} 1220 660 0 0 {name=l134 sig_type=std_logic lab=ZB}
 C {lab_pin.sym} 1300 580 3 1 {name=l135 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1300 700 3 0 {name=l136 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1400 640 0 1 {name=l137 sig_type=std_logic lab=HN2}
-C {prim/inverter.sym} 1550 640 0 0 {name=xhold2 wn=0.3 wp=0.45 l=0.13 ng=1 spiceprefix=X}
+C {prim/inverter.sym} 1550 640 0 0 {name=xhold2 wn=0.6 wp=1.2 l=0.13 ng=1 spiceprefix=X}
 C {lab_pin.sym} 1610 640 0 1 {name=l138 sig_type=std_logic lab=HOLD2}
 C {lab_pin.sym} 1550 580 3 1 {name=l139 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1550 700 3 0 {name=l140 sig_type=std_logic lab=VSS}
+C {prim/inverter.sym} 1500 100 0 0 {name=xe3 wn=1.6 wp=3.2 l=0.13 ng=2 spiceprefix=X}
+C {lab_pin.sym} 1460 100 0 0 {name=l141 sig_type=std_logic lab=E3B}
+C {lab_pin.sym} 1540 100 0 1 {name=l142 sig_type=std_logic lab=E3}
+C {lab_pin.sym} 1500 60 3 1 {name=l143 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1500 140 3 0 {name=l144 sig_type=std_logic lab=VSS}
+C {prim/inverter.sym} 1750 340 0 0 {name=xe0 wn=1.6 wp=3.2 l=0.13 ng=2 spiceprefix=X}
+C {lab_pin.sym} 1710 340 0 0 {name=l145 sig_type=std_logic lab=E0B}
+C {lab_pin.sym} 1790 340 0 1 {name=l146 sig_type=std_logic lab=E0}
+C {lab_pin.sym} 1750 300 3 1 {name=l147 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1750 380 3 0 {name=l148 sig_type=std_logic lab=VSS}
+C {prim/nand2.sym} 800 900 0 0 {name=xnlo wn=0.9 wp=0.9 l=0.13 spiceprefix=X}
+C {lab_pin.sym} 740 880 0 0 {name=l149 sig_type=std_logic lab=C1B}
+C {lab_pin.sym} 740 920 0 0 {name=l150 sig_type=std_logic lab=C0B}
+C {lab_pin.sym} 860 900 0 1 {name=l151 sig_type=std_logic lab=NLO}
+C {lab_pin.sym} 800 860 3 1 {name=l152 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 800 940 3 0 {name=l153 sig_type=std_logic lab=VSS}
+C {prim/inverter.sym} 1050 860 0 0 {name=xza wn=0.6 wp=1.2 l=0.13 ng=1 spiceprefix=X}
+C {lab_pin.sym} 1010 860 0 0 {name=l154 sig_type=std_logic lab=N0A}
+C {lab_pin.sym} 1090 860 0 1 {name=l155 sig_type=std_logic lab=ZA}
+C {lab_pin.sym} 1050 820 3 1 {name=l156 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1050 900 3 0 {name=l157 sig_type=std_logic lab=VSS}
+C {prim/inverter.sym} 1300 900 0 0 {name=xzb wn=0.6 wp=1.2 l=0.13 ng=1 spiceprefix=X}
+C {lab_pin.sym} 1260 900 0 0 {name=l158 sig_type=std_logic lab=NLO}
+C {lab_pin.sym} 1340 900 0 1 {name=l159 sig_type=std_logic lab=ZB}
+C {lab_pin.sym} 1300 860 3 1 {name=l160 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1300 940 3 0 {name=l161 sig_type=std_logic lab=VSS}

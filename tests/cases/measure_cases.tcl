@@ -15,7 +15,10 @@ set base_order {1011 1010 1110 0110 1111 0010 0111 1001 1101 0101}
 # of those cycles in ps), stop OUT after some cycles (cycles), add a 50 ps
 # pulse on OUT (glitch, its start in ps), or start IN late (in_start, ps) and
 # stop it after some cycles (in_cycles). IN starts 30 ps after each segment
-# of the bench's schedule, as it does behind the driver.
+# of the bench's schedule, as it does behind the driver. An alias run takes
+# the changes of its path and then its own, so alias 0100 follows 0101 (rise
+# 200 ps, fall 204 ps) unless a case changes it. The files give time to
+# 1e-6 ps and hold every ramp corner, so an offset of 0.01 ps reads exactly.
 set base {rise 100 fall 104 step 10 high 1.0 low 0.0 out toggle current 100 charge 500}
 
 # The zero file switches code 1011 to 0000 at switch ps, or later for the
@@ -33,6 +36,8 @@ set delay_cases {
         coarse_swaps {0 0 0 0} fine_swaps {0 0 0 0} stuck_codes {0 0 0 0}
         rise_1g_1011 110.00 fall_2g_0101 204.00 power_1g_1011 720.00
         power_max_uw 720.00 duty_distortion_pct 0.80
+        alias_rise_1g_0100 200.00 alias_fall_2g_0100 204.00 alias_spread_ps 0.00
+        rise_1g_0100 absent power_1g_0100 absent
     }
     two_ghz_own_delay {0110 {rise_2g 160 fall_2g 170}} {
         rise_1g_0110 140.00 fall_1g_0110 144.00 rise_2g_0110 160.00 fall_2g_0110 170.00
@@ -105,6 +110,32 @@ set delay_cases {
     }
     fine_pair_swapped {1110 {rise 140 fall 144} 0110 {rise 130 fall 134}} {
         coarse_swaps {0 0 0 0} fine_swaps {1 1 1 1}
+    }
+    alias_slower_0.09 {0100 {rise 200.09}} {
+        alias_rise_1g_0100 200.09 alias_rise_2g_0100 200.09 alias_fall_1g_0100 204.00
+        rise_1g_0101 200.00 alias_spread_ps 0.09
+        fastest_ps {110.00 114.00 110.00 114.00} span_ps {90.00 90.00 90.00 90.00}
+    }
+    alias_faster_0.09 {0100 {fall 203.91}} {
+        alias_fall_1g_0100 203.91 alias_fall_2g_0100 203.91 fall_1g_0101 204.00 alias_spread_ps 0.09
+    }
+    alias_edges_rise_worst {0100 {rise 200.07 fall 204.03}} {alias_spread_ps 0.07}
+    alias_edges_fall_worst {0100 {rise 200.03 fall 204.07}} {alias_spread_ps 0.07}
+    alias_one_ghz_worst {0100 {rise 200.06 rise_2g 200.02}} {
+        alias_rise_1g_0100 200.06 alias_rise_2g_0100 200.02 alias_spread_ps 0.06
+    }
+    alias_two_ghz_worst {0100 {rise 199.98 rise_2g 199.94}} {
+        alias_rise_1g_0100 199.98 alias_rise_2g_0100 199.94 alias_spread_ps 0.06
+    }
+    alias_and_path_stuck {0101 {out low}} {
+        rise_1g_0101 absent alias_rise_1g_0100 absent alias_spread_ps 0.00
+        stuck_codes {2 2 2 2} span_ps {0.00 0.00 0.00 0.00} coarse_swaps {1 1 1 1}
+    }
+    alias_and_path_stuck_at_2g {0101 {cycles 5}} {
+        alias_rise_1g_0100 200.00 alias_rise_2g_0100 absent alias_spread_ps 0.00 stuck_codes {0 0 2 2}
+    }
+    alias_power_left_out {0100 {charge 900}} {
+        power_max_uw 720.00 power_1g_0100 absent alias_spread_ps 0.00
     }
 }
 
@@ -183,6 +214,20 @@ set failure_cases {
     codebook_bad_rank  delay {codebook_rank 0111 x}           {gives code 0111 the rank 'x'}
     codebook_enables   delay {codebook_enables 1000 1000}     {gives code 1000 the enables 1000, the decode table 1001$}
     bench_unknown      power {}                               {^usage: }
+    alias_missing      delay {delete delay_0100}              {no waveform file \S*delay_0100$}
+    alias_garbled      delay {garble delay_0100}              {delay_0100 line 10: '0.6x' is not a number}
+    alias_short        delay {halve delay_0100}               {delay_0100 ends at .* before its tstop}
+    alias_slower_0.11  delay {rewrite delay_0100 {rise 200.11 rise_2g 200}} \
+        {^alias 0100 differs from its path 0101 by 0.110 ps at 1g \(rise\), 200.11 ps against 200.00 ps, over the 0.1 ps allowed$}
+    alias_faster_0.11  delay {rewrite delay_0100 {fall 203.89 fall_2g 204}} \
+        {^alias 0100 differs from its path 0101 by 0.110 ps at 1g \(fall\), 203.89 ps against 204.00 ps, over the 0.1 ps allowed$}
+    alias_worst_rise   delay {rewrite delay_0100 {rise_2g 200.15 fall_2g 204.12}} \
+        {^alias 0100 differs from its path 0101 by 0.150 ps at 2g \(rise\), 200.15 ps against 200.00 ps}
+    alias_worst_fall   delay {rewrite delay_0100 {rise_2g 200.12 fall_2g 204.15}} \
+        {^alias 0100 differs from its path 0101 by 0.150 ps at 2g \(fall\), 204.15 ps against 204.00 ps}
+    alias_stuck        delay {rewrite delay_0100 {out low}}   {^alias 0100 is stuck at 1g \(rise\) while its path 0101 gives 200.00 ps$}
+    alias_stuck_at_2g  delay {rewrite delay_0100 {cycles 5}}  {^alias 0100 is stuck at 2g \(rise\) while its path 0101 gives 200.00 ps$}
+    path_stuck_alone   delay {rewrite delay_0101 {out low}}   {^path 0101 is stuck at 1g \(rise\) while its alias 0100 gives 200.00 ps$}
 }
 
 # Each decode table case has a name, a change to a good table and the pattern of its message
