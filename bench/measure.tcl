@@ -35,8 +35,11 @@ namespace eval measure {
     variable enable_nets {v(xdut.e3) v(xdut.e3b) v(xdut.e2) v(xdut.c2b) v(xdut.e1) v(xdut.c1b) v(xdut.e0) v(xdut.e0b)}
     variable hold_nets {v(xdut.hold1) v(xdut.hold2)}
 
-    # Power and swing
+    # Power and swing. The next segment's first IN crossing may come a
+    # fraction of a period early, because the driver's delay moves by a few
+    # fs with the cell's input load.
     variable min_power_periods 2
+    variable period_slack 0.001
     variable high 0.9
     variable low 0.1
     variable min_cycles 2
@@ -365,6 +368,7 @@ proc measure::integral {wave column begin end} {
 # segment from its 2nd rising IN crossing
 proc measure::power_uw {wave vdd bench} {
     variable min_power_periods
+    variable period_slack
     set path [dict get $wave path]
     set end [lindex [dict get $wave time] end]
     lassign [lindex [segments $bench $end] 0] frequency period start stop
@@ -380,11 +384,11 @@ proc measure::power_uw {wave vdd bench} {
     if {$limit eq {}} {
         error "$path: IN does not rise after $stop ps"
     }
-    set count [expr {int(($limit - $begin) / $period + 1e-6)}]
+    set count [expr {int(($limit - $begin) / $period + $period_slack)}]
     if {$count < $min_power_periods} {
         error "$path: only $count whole periods after the 2nd rising IN crossing"
     }
-    set end [expr {$begin + $count * $period}]
+    set end [expr {min($begin + $count * $period, $limit)}]
     return [expr {-$vdd * [integral $wave i(vdut) $begin $end] / ($end - $begin) * 1e6}]
 }
 

@@ -644,7 +644,7 @@ Before the decode of 2026-12-21 the zero test also failed at fs_hot, where INT2 
 Low supply and crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-At 1.0 V, the stretch row low_supply, the sign-off run of ``make check`` on the present cell (2026-12-21) counts failing codes at every corner but ff_cold, ff_hot and tt_hot: 12 at ss_cold, 9 at ss_hot, 8 at tt_cold, fs_cold, sf_cold and sf_hot, and 4 at tt and fs_hot. The zero test fails only at ss_cold, where code 1011 itself does not swing. In the run of 2026-12-20, which still ran all fifteen codes on the first decode, aliased codes parted ways at this supply: at tt, codes 0001 and 1000 failed in the fourth period after the first edge while 1001 failed only in the third, and at fs_hot 0001 and 1000 passed while 1001 failed. The cause was the enable bounce of section Decode, which made each alias a slightly different circuit. With every enable driven by an inverter the aliases equal their paths within 0.001 ps at tt, so the ten paths stand for the fifteen codes. The delay bench was also run outside CI at the crossings of the specification's ranges on the extracted cell (``signoff sim signoff/delay_cell.toml delay --corner ss_cold --at vdd=1.08,1.0`` and the same at ff_hot, 2026-12-20).
+At 1.0 V, the stretch row low_supply, the sign-off run of ``make check`` on the present cell (2026-12-21) counts failing codes at every corner but ff_cold, ff_hot and tt_hot: 12 at ss_cold, 9 at ss_hot, 8 at tt_cold, fs_cold, sf_cold and sf_hot, and 4 at tt and fs_hot. The zero test fails only at ss_cold, where code 1011 itself does not swing. In the run of 2026-12-20, which still ran all fifteen codes on the first decode, aliased codes parted ways at this supply: at tt, codes 0001 and 1000 failed in the fourth period after the first edge while 1001 failed only in the third, and at fs_hot 0001 and 1000 passed while 1001 failed. The cause was the enable bounce of section Decode, which made each alias a slightly different circuit. With every enable driven by an inverter the aliases equal their paths within 0.001 ps at tt, so the ten paths stand for the fifteen codes. The delay bench was also run outside CI at the crossings of the specification's ranges on the present extracted cell (``signoff sim signoff/delay_cell.toml delay --corner ss_cold --at vdd=1.08,1.0`` and the same at ff_hot, 2026-12-21). At ss_cold and 1.0 V that run found a fault in the measurement. The power window ended at the first rising IN crossing of the 2 GHz segment, which came 3 fs less than two periods after the second 1 GHz crossing, so the window held only one whole period and the post failed the run. The window now allows 0.1% of a period of slack, and ``make test-measure`` holds a case 0.5 ps early that passes and one 2 ps early that fails. The figures at ss_cold and 1.0 V below are those of the fixed post script on the same waveforms.
 
 .. list-table::
    :header-rows: 1
@@ -655,23 +655,23 @@ At 1.0 V, the stretch row low_supply, the sign-off run of ``make check`` on the 
      - Coarse swaps
      - Stuck codes
    * - ss_cold, 1.08 V
-     - 319.3
-     - 369.3 at 1 GHz, 0 at 2 GHz
+     - 316.2
+     - 362.4 at 1 GHz, 0 at 2 GHz
      - 3 at 2 GHz
      - 8 at 2 GHz
    * - ss_cold, 1.0 V
-     - 414.2
-     - 480.8 at 1 GHz, 0 at 2 GHz
+     - 409.4
+     - 475.6 at 1 GHz, 0 at 2 GHz
      - 3 at 2 GHz
-     - 11 at 2 GHz
+     - 9 at 2 GHz
    * - ff_hot, 1.08 V
-     - 184.5
-     - 201.4
+     - 183.9
+     - 201.6
      - 0
      - 0
    * - ff_hot, 1.0 V
-     - 214.3
-     - 230.4
+     - 213.3
+     - 233.0
      - 0
      - 0
 

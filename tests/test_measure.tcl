@@ -68,6 +68,8 @@ proc in_cycles {spec bench tstop} {
         set first [expr {$start + $driver_delay}]
         if {$start == [lindex $segments 1]} {
             set first [option $spec in_start $first]
+        } else {
+            set first [expr {$first - [option $spec in_early 0.0]}]
         }
         for {set t $first} {$t < $stop && $t < $tstop && [llength $cycles] < $limit} {set t [expr {$t + $period}]} {
             lappend cycles [list $segment $period $t]
@@ -654,5 +656,5 @@ if {[catch {
     harness::holds ngspice.edges_differ [expr {abs($meas_rise - $meas_fall) >= 3.0}] "rise and fall differ by less than 3 ps"
 }
 
-harness::expect 136
+harness::expect 138
 harness::finish

@@ -13,8 +13,9 @@ set base_order {1011 1010 1110 0110 1111 0010 0111 1001 1101 0101}
 # each rising IN edge in fC. A case may also give the first cycle its own
 # delay (first), lose the OUT pulses of some IN cycles (drop, the start times
 # of those cycles in ps), stop OUT after some cycles (cycles), add a 50 ps
-# pulse on OUT (glitch, its start in ps), or start IN late (in_start, ps) and
-# stop it after some cycles (in_cycles). IN starts 30 ps after each segment
+# pulse on OUT (glitch, its start in ps), or start IN late (in_start, ps),
+# start each later segment's IN early (in_early, ps) and stop IN after some
+# cycles (in_cycles). IN starts 30 ps after each segment
 # of the bench's schedule, as it does behind the driver. An alias run takes
 # the changes of its path and then its own, so alias 0100 follows 0101 (rise
 # 200 ps, fall 204 ps) unless a case changes it. The files give time to
@@ -134,6 +135,7 @@ set delay_cases {
     alias_and_path_stuck_at_2g {0101 {cycles 5}} {
         alias_rise_1g_0100 200.00 alias_rise_2g_0100 absent alias_spread_ps 0.00 stuck_codes {0 0 2 2}
     }
+    power_next_segment_early {1011 {in_early 0.5}} {power_1g_1011 720.15}
     alias_power_left_out {0100 {charge 900}} {
         power_max_uw 720.00 power_1g_0100 absent alias_spread_ps 0.00
     }
@@ -214,6 +216,7 @@ set failure_cases {
     codebook_bad_rank  delay {codebook_rank 0111 x}           {gives code 0111 the rank 'x'}
     codebook_enables   delay {codebook_enables 1000 1000}     {gives code 1000 the enables 1000, the decode table 1001$}
     bench_unknown      power {}                               {^usage: }
+    power_one_period   delay {rewrite delay_1011 {in_early 2}}  {delay_1011: only 1 whole periods after the 2nd rising IN crossing$}
     alias_missing      delay {delete delay_0100}              {no waveform file \S*delay_0100$}
     alias_garbled      delay {garble delay_0100}              {delay_0100 line 10: '0.6x' is not a number}
     alias_short        delay {halve delay_0100}               {delay_0100 ends at .* before its tstop}
