@@ -158,3 +158,7 @@ clean:
 # The pair places the built delay cell
 build/gds/delay_pair.gds: build/gds/delay_cell.gds
 build/xschem/delay_pair.spice: xschem/delay_cell.sch
+
+# The stack places the built delay cell
+build/gds/delay_stack.gds: build/gds/delay_cell.gds
+build/xschem/delay_stack.spice: xschem/delay_cell.sch

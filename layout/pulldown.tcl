@@ -9,6 +9,6 @@ layout pulldown {
         driver [lib::inverter [list wn 0.3 wp 0.45 l 0.13 fingers 1 height $height]] \
         hold [lib::pulldown [list wn 0.3 l 0.13 height $height]]]]
     top::route $placed $height {GATE {driver OUT hold G}}
-    top::ports {*}[dict get $placed driver] 0 R0 {OUT {} VDD {} VSS {}}
-    top::ports {*}[dict get $placed hold] 0 R0 {G {} VDD {} VSS {}}
+    top::ports {*}[dict get $placed driver] {OUT {} VDD {} VSS {}}
+    top::ports {*}[dict get $placed hold] {G {} VDD {} VSS {}}
 }

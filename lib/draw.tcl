@@ -73,7 +73,7 @@ namespace eval draw {
 
     # Paint in layer order, so that poly over diffusion becomes a gate
     # and contacts are not covered by plain metal
-    variable order {nwell ndiff pdiff psd nsd poly ndiffc pdiffc psc nsc polycont m1 via1 m2 via2 m3}
+    variable order {nwell ndiff pdiff psd nsd poly ndiffc pdiffc psc nsc polycont m1 via1 m2 via2 m3 via3 m4}
 
     proc paint_shapes {shapes} {
         variable order
@@ -133,6 +133,15 @@ namespace eval draw {
         set metal3 [pad m3 $x $y x [expr {$half + [rules::nm M3.c]}] [expr {$half + [rules::nm M3.c1]}]]
         set tile [expr {$half + 5}]
         list $metal2 [rect via2 [expr {$x - $tile}] [expr {$y - $tile}] [expr {$x + $tile}] [expr {$y + $tile}]] $metal3
+    }
+
+    # Via3 centred on x y, Metal3 pad along x and Metal4 pad along y
+    proc via3 {x y} {
+        set half [expr {[rules::nm V3.a] / 2}]
+        set metal3 [pad m3 $x $y x [expr {$half + [rules::nm V3.c]}] [expr {$half + [rules::nm V3.c1]}]]
+        set metal4 [pad m4 $x $y y [expr {$half + [rules::nm M4.c]}] [expr {$half + [rules::nm M4.c1]}]]
+        set tile [expr {$half + 5}]
+        list $metal3 [rect via3 [expr {$x - $tile}] [expr {$y - $tile}] [expr {$x + $tile}] [expr {$y + $tile}]] $metal4
     }
 
     proc pad {layer x y axis side end} {

@@ -90,7 +90,8 @@ namespace eval route {
     }
 
     # Shapes of the nets on their tracks: the Metal3 track, a Via2 on each
-    # pin's line, and the Metal2 from the pin to the via
+    # pin's line, and the Metal2 from the pin to the via. A join pin only
+    # stretches the track to where Metal4 lands on it.
     proc shapes {nets chosen} {
         set half [expr {[rules::nm M3.a] / 2}]
         set shapes {}
@@ -100,7 +101,10 @@ namespace eval route {
             lassign [span [lmap pin $pins {lindex $pin 0}]] x0 x1
             lappend shapes [draw::rect m3 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]]
             foreach pin $pins {
-                lassign $pin x py
+                lassign $pin x py kind
+                if {$kind eq "join"} {
+                    continue
+                }
                 lappend shapes {*}[draw::via2 $x $y]
                 set low [expr {min($py, $y - [m2_reach])}]
                 set high [expr {max($py, $y + [m2_reach])}]

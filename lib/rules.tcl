@@ -15,6 +15,8 @@ namespace eval rules {
         M3.a    0.20  M3.b    0.21  M3.d  0.144 \
         V2.a    0.19  V2.c    0.005 V2.c1 0.05 \
         M3.c    0.005 M3.c1   0.05 \
+        V3.a    0.19  V3.c    0.005 V3.c1 0.05 \
+        M4.a    0.20  M4.b    0.21  M4.c  0.005 M4.c1 0.05  M4.d 0.144 \
     ]
 
     # Implant margin that Magic grows around a tap in its GDS output

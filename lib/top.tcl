@@ -74,33 +74,56 @@ namespace eval top {
 
     # Place cells of one frame height left to right, each sharing its left
     # ring edge with its neighbour, over one frame of the whole width.
-    # items is a list of {instance cell}; returns {instance {cell x} ...}.
-    proc row {height rail items} {
+    # items is a list of {instance cell}. A row may sit at y with an
+    # orientation (MX puts its VDD rail at the bottom), and its frame may be
+    # wider than its cells. Returns {instance {cell x y orientation} ...}.
+    proc row {height rail items {y 0} {orientation R0} {width 0}} {
+        set height_nm [expr {round($height * 1000)}]
+        set right [row_width $height $items]
+        set right [expr {max($right, $width)}]
+        set x 0
+        set overlap [expr {2 * [frame::margin side] + [ring::min_width]}]
+        set placed {}
+        foreach {instance cell} $items {
+            if {[dict exists $placed $instance]} {
+                error "instance $instance is placed twice"
+            }
+            dict set placed $instance [list $cell $x $y $orientation]
+            set x [expr {$x + [lindex [lib::fact $cell box] 2] - $overlap}]
+        }
+        set frame [lib::frame [list width [lib::um_text $right] height $height rail $rail]]
+        top::place $frame 0 $y $orientation
+        dict for {instance where} $placed {
+            top::place {*}$where
+        }
+        dict set placed frame [list $frame 0 $y $orientation]
+
+        # Label the rails once, on the first row
+        variable labelled
+        if {![dict exists $labelled VDD]} {
+            top::ports $frame 0 $y $orientation
+        }
+        variable outline
+        set bottom [expr {$orientation eq "MX" ? $y - $height_nm : $y}]
+        set outline [draw::union $outline [list 0 $bottom $right [expr {$bottom + $height_nm}]]]
+        return $placed
+    }
+
+    # Width of a row of cells that share their ring edges
+    proc row_width {height items} {
         set height_nm [expr {round($height * 1000)}]
         set overlap [expr {2 * [frame::margin side] + [ring::min_width]}]
         set x 0
-        set placed {}
+        set right 0
         foreach {instance cell} $items {
             lassign [lib::fact $cell box] x0 y0 width cell_height
             if {$cell_height != $height_nm} {
                 error "cell $cell of $instance is [lib::um_text $cell_height] um high, not $height um"
             }
-            if {[dict exists $placed $instance]} {
-                error "instance $instance is placed twice"
-            }
-            dict set placed $instance [list $cell $x]
             set right [expr {$x + $width}]
             set x [expr {$right - $overlap}]
         }
-        set frame [lib::frame [list width [lib::um_text $right] height $height rail $rail]]
-        top::place $frame 0 0
-        dict for {instance where} $placed {
-            top::place {*}$where 0
-        }
-        top::ports $frame 0 0
-        dict set placed frame [list $frame 0]
-        variable outline [list 0 0 $right $height_nm]
-        return $placed
+        return $right
     }
 
     # Position of an instance's port in a row
@@ -108,13 +131,16 @@ namespace eval top {
         if {![dict exists $placed $instance]} {
             error "no instance $instance in the row"
         }
-        lassign [dict get $placed $instance] cell x
+        lassign [dict get $placed $instance] cell x y orientation
         set ports [lib::fact $cell ports]
         if {![dict exists $ports $port]} {
             error "instance $instance ($cell) has no port $port"
         }
         lassign [dict get $ports $port] layer px py
-        list [expr {$x + $px}] $py
+        if {$y eq {}} {
+            return [list [expr {$x + $px}] $py]
+        }
+        point $px $py $x $y $orientation
     }
 
     # Label one port of a placed instance as a port of the top cell
@@ -123,21 +149,116 @@ namespace eval top {
         port_label $name $layer {*}[pin $placed $instance $port] $direction
     }
 
-    # Route nets of a row on Metal3 tracks; nets is {name {instance port ...} ...},
-    # nearest the middle first, and the nets in alone keep their neighbouring
-    # tracks free. Returns {name track_y ...}.
+    # Route nets on Metal3 tracks of their rows; nets is {name {instance
+    # port ...} ...}, nearest the middle first, and the nets in alone keep
+    # their neighbouring tracks free. A net with pins in two rows gets a
+    # track in each, joined by Metal4 at the x of its first pin in the
+    # lower row. Returns {name {track_y ...} ...} in the top cell.
     proc route {placed height nets {alone {}}} {
-        set pinned {}
+        set height_nm [expr {round($height * 1000)}]
+
+        # Sort the pins of each net by row, in row coordinates
+        set rows {}
+        set joins {}
         foreach {name ports} $nets {
             set pins {}
             foreach {instance port} $ports {
-                lappend pins [pin $placed $instance $port]
+                lassign [dict get $placed $instance] cell x y orientation
+                if {$y eq {}} {
+                    set y 0
+                    set orientation R0
+                }
+                lassign [pin $placed $instance $port] px py
+                set key [list $y $orientation]
+                dict lappend pins $key [list $px [local_y $py $y $orientation]]
             }
-            lappend pinned [list $name $pins]
+            if {[dict size $pins] > 2} {
+                error "net $name spans more than two rows"
+            }
+            if {[dict size $pins] == 2} {
+                set keys [lsort -index 0 -integer [dict keys $pins]]
+                lassign $keys below above
+                set stacked [stacked_pins $name $placed $ports $below $above]
+                if {$stacked ne {}} {
+
+                    # Run Metal2 straight across the rail, and drop the
+                    # lower row's part when that pin was its only one
+                    shapes [list [lib::m2_line {*}$stacked]]
+                    if {[llength [dict get $pins $below]] == 1} {
+                        dict unset pins $below
+                    }
+                } else {
+                    set join [lindex [dict get $pins $below] 0 0]
+                    foreach key $keys {
+                        dict lappend pins $key [list $join {} join]
+                    }
+                    dict set joins $name [list $join $keys]
+                }
+            }
+            dict for {key list} $pins {
+                dict lappend rows $key [list $name $list]
+            }
         }
-        set chosen [route::assign $pinned [expr {round($height * 1000)}] $alone]
-        shapes [route::shapes $pinned $chosen]
-        return $chosen
+
+        # Route each row in its own coordinates, then place its shapes
+        set tracks {}
+        dict for {key pinned} $rows {
+            lassign $key y orientation
+            set chosen [route::assign $pinned $height_nm $alone]
+            set shapes [route::shapes $pinned $chosen]
+            if {$orientation eq "MX"} {
+                set shapes [draw::mirror_y $shapes [expr {$y / 2.0}]]
+            } elseif {$orientation ne "R0"} {
+                error "rows route only in R0 and MX, not $orientation"
+            }
+            shapes [draw::move $shapes 0 [expr {$orientation eq "MX" ? 0 : $y}]]
+            dict for {name track} $chosen {
+                dict set tracks $name $key [expr {$orientation eq "MX" ? $y - $track : $y + $track}]
+            }
+        }
+
+        # Join the two tracks of a net on Metal4
+        set result {}
+        dict for {name where} $tracks {
+            dict set result $name [dict values $where]
+        }
+        dict for {name join} $joins {
+            lassign $join x keys
+            set ys [lsort -integer [lmap key $keys {dict get $tracks $name $key}]]
+            lassign $ys low high
+            set half [expr {[rules::nm M4.a] / 2}]
+            set reach [expr {[rules::nm V3.a] / 2 + [rules::nm M4.c1]}]
+            shapes [list {*}[draw::via3 $x $low] {*}[draw::via3 $x $high] \
+                [draw::rect m4 [expr {$x - $half}] [expr {$low - $reach}] [expr {$x + $half}] [expr {$high + $reach}]]]
+        }
+        return $result
+    }
+
+    # Two pins of a net, one in each row, on one x: returns {x y0 y1}
+    proc stacked_pins {name placed ports below above} {
+        set found {}
+        foreach {instance port} $ports {
+            lassign [dict get $placed $instance] cell x y orientation
+            lappend found [list [list $y $orientation] {*}[pin $placed $instance $port]]
+        }
+        foreach low $found {
+            lassign $low key x y
+            if {$key ne $below} {
+                continue
+            }
+            foreach high $found {
+                lassign $high other hx hy
+                if {$other eq $above && $hx == $x} {
+                    return [list $x $y $hy]
+                }
+            }
+        }
+        return {}
+    }
+
+    # A y of the top cell in the coordinates of a row at y0
+    proc local_y {py y0 orientation} {
+        expr {$orientation eq "MX" ? $y0 - $py : $py - $y0}
     }
 
     # Name an inner net in the top cell with a label that is not a port
