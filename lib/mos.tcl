@@ -41,10 +41,12 @@ namespace eval mos {
     #   strips     Metal1 box of each column
     #   gate_y     y of the gate bars' Metal1 centre line
     #   gate_m1    Metal1 box of each gate group
+    #   via_x      x of each Via1 on a column, by column
     # gates lists groups {first last via_x}: fingers first to last share one
     # poly bar and Metal1 strip, with a Via1 at via_x ({} for none).
     # via_columns lists the columns that get a Via1 at their via_end, top
-    # (next to the gate bars) or bottom.
+    # (next to the gate bars) or bottom. An entry {c dx} moves the Via1 of
+    # an outer column c by dx, outwards, on a Metal1 arm from its strip.
     proc core {type w l fingers gates via_columns {via_end top}} {
         set diffusion [expr {$type eq "n" ? "ndiff" : "pdiff"}]
         set contact [expr {$type eq "n" ? "ndiffc" : "pdiffc"}]
@@ -105,8 +107,14 @@ namespace eval mos {
         }
 
         # source and drain columns
+        set shifts {}
+        foreach entry $via_columns {
+            lassign $entry c dx
+            dict set shifts $c [expr {$dx eq {} ? 0 : $dx}]
+        }
         set columns {}
         set strips {}
+        set via_x {}
         set strip_half [expr {[rules::nm V1.a] / 2 + [rules::nm V1.c]}]
         set min_strip [expr {int(ceil($min_area / (2.0 * $strip_half) / 5.0)) * 5}]
         for {set c 0} {$c <= $fingers} {incr c} {
@@ -122,11 +130,23 @@ namespace eval mos {
             set strip [list [expr {$x - $strip_half}] $bottom [expr {$x + $strip_half}] $top]
             lappend strips $strip
             lappend shapes [draw::rect m1 {*}$strip]
-            if {$c in $via_columns} {
-                set offset [expr {[rules::nm V1.c1] + [rules::nm V1.a] / 2}]
-                set via_y [expr {$via_end eq "top" ? $top - $offset : $bottom + $offset}]
-                lappend shapes {*}[draw::via1 $x $via_y y y]
+            if {![dict exists $shifts $c]} {
+                continue
             }
+            set offset [expr {[rules::nm V1.c1] + [rules::nm V1.a] / 2}]
+            set via_y [expr {$via_end eq "top" ? $top - $offset : $bottom + $offset}]
+            set dx [dict get $shifts $c]
+            dict set via_x $c [expr {$x + $dx}]
+            if {$dx == 0} {
+                lappend shapes {*}[draw::via1 $x $via_y y y]
+                continue
+            }
+
+            # Metal1 arm to a moved via
+            set x0 [expr {min($x, $x + $dx)}]
+            set x1 [expr {max($x, $x + $dx)}]
+            lappend shapes [draw::rect m1 $x0 [expr {$via_y - $strip_half}] $x1 [expr {$via_y + $strip_half}]]
+            lappend shapes {*}[draw::via1 [expr {$x + $dx}] $via_y x y]
         }
 
         # keep-out for a guard ring: implant spacing around diffusion and gates,
@@ -139,6 +159,6 @@ namespace eval mos {
         set keepout [lmap v $keepout {expr {int(round($v))}}]
 
         dict create shapes $shapes keepout $keepout columns $columns strips $strips \
-            gate_y $gate_y gate_m1 $gate_m1 length $length
+            gate_y $gate_y gate_m1 $gate_m1 length $length via_x $via_x
     }
 }
