@@ -99,8 +99,11 @@ namespace eval lib {
     proc m2_half {} { expr {[rules::nm V1.a] / 2 + [rules::nm M2.c]} }
     proc m2_reach {} { expr {[rules::nm V1.a] / 2 + [rules::nm M2.c1]} }
 
-    # Centre to centre space of two Metal2 lines
-    proc m2_pitch {} { expr {2 * [m2_half] + [rules::nm M2.b]} }
+    # Centre to centre space of Metal2 lines of different nets that run side
+    # by side through a stacked primitive. The kit's thick Metal2 couples
+    # about 0.15 fF per um at M2.b and 0.08 fF per um at this space, and
+    # a wider space gains little more than it adds in longer tracks.
+    proc line_pitch {} { return 720 }
 
     # Size checks shared by the stacked primitives
     proc stacked_checks {} {
@@ -190,6 +193,11 @@ namespace eval lib {
         expr {[strip_via_y $strip $end] + [dict get $pair ${side}_dy]}
     }
 
+    # x of the Via1 on a column, moved off it where the core says so
+    proc column_line {pair side c} {
+        expr {[dict get $pair ${side}core via_x $c] + [dict get $pair dx]}
+    }
+
     proc gate_via {pair side} {
         expr {[dict get $pair ${side}core gate_y] + [dict get $pair ${side}_dy]}
     }
@@ -242,7 +250,9 @@ namespace eval lib {
         for {set c 0} {$c <= $fingers} {incr c 2} {
             lappend sources $c
         }
-        set gate_x [mos::column_x $l 0]
+
+        # gate line a line pitch left of the first drain, beside the diffusion
+        set gate_x [expr {min([mos::column_x $l 0], [mos::column_x $l 1] - [line_pitch])}]
         set gates [list [list 0 [expr {$fingers - 1}] $gate_x]]
         set pair [stacked_pair inverter [mos::core n $wn $l $fingers $gates $drains] \
             [mos::core p $wp $l $fingers $gates $drains] $height]
@@ -282,11 +292,17 @@ namespace eval lib {
         lassign [sizes tgate {wn 0.6 wp 1.0 l 0.13 height 0} $given [stacked_checks]] size normal
         dict with size {}
 
-        # gate vias outside the two signal lines, on opposite sides
-        set en_x [expr {[mos::column_x $l 0] - [m2_pitch]}]
-        set enb_x [expr {[mos::column_x $l 1] + [m2_pitch]}]
-        set pair [stacked_pair tgate [mos::core n $wn $l 1 [list [list 0 0 $en_x]] {0 1}] \
-            [mos::core p $wp $l 1 [list [list 0 0 $enb_x]] {0 1}] $height]
+        # A and B vias moved out on arms to a line pitch apart, and the
+        # gate vias a line pitch outside them on opposite sides
+        set pitch [line_pitch]
+        set arm [draw::snap [expr {max(0, $pitch - [mos::column_x $l 1] + [mos::column_x $l 0]) / 2.0}]]
+        set a_x [expr {[mos::column_x $l 0] - $arm}]
+        set b_x [expr {[mos::column_x $l 1] + $arm}]
+        set en_x [expr {$a_x - $pitch}]
+        set enb_x [expr {$b_x + $pitch}]
+        set lines [list [list 0 -$arm] [list 1 $arm]]
+        set pair [stacked_pair tgate [mos::core n $wn $l 1 [list [list 0 0 $en_x]] $lines] \
+            [mos::core p $wp $l 1 [list [list 0 0 $enb_x]] $lines] $height]
 
         set name [params::cell_name tg $normal]
         if {![open_cell $name]} {
@@ -299,7 +315,7 @@ namespace eval lib {
 
         # A and B straight from nMOS to pMOS
         foreach c {0 1} {
-            lappend shapes [m2_line [column $pair n $c] [expr {[column_via $pair n $c] - $reach}] \
+            lappend shapes [m2_line [column_line $pair n $c] [expr {[column_via $pair n $c] - $reach}] \
                 [expr {[column_via $pair p $c] + $reach}]]
         }
 
@@ -310,8 +326,8 @@ namespace eval lib {
         lappend shapes [m2_line $enb [expr {$middle - $half}] [expr {[gate_via $pair p] + $reach}]]
 
         set ports [dict merge [dict create \
-            A [list m2 [column $pair n 0] $middle inout] \
-            B [list m2 [column $pair n 1] $middle inout] \
+            A [list m2 [column_line $pair n 0] $middle inout] \
+            B [list m2 [column_line $pair n 1] $middle inout] \
             EN [list m2 $en $middle input] \
             ENB [list m2 $enb $middle input]] [supply_ports $pair]]
         close_cell $name $shapes [pair_facts $pair $ports 2]
@@ -322,9 +338,10 @@ namespace eval lib {
         lassign [sizes nand2 {wn 0.6 wp 0.6 l 0.13 height 0} $given [stacked_checks]] size normal
         dict with size {}
 
-        # A via over column 0, B via right of column 2
-        set a_x [mos::column_x $l 0]
-        set b_x [expr {[mos::column_x $l 2] + [m2_pitch]}]
+        # A via left of column 0 and B via right of column 2, each a line
+        # pitch from the output lines
+        set a_x [expr {min([mos::column_x $l 0], [mos::column_x $l 1] - [line_pitch])}]
+        set b_x [expr {[mos::column_x $l 2] + [line_pitch]}]
         set gates [list [list 0 0 $a_x] [list 1 1 $b_x]]
         set pair [stacked_pair nand2 [mos::core n $wn $l 2 $gates {2}] \
             [mos::core p $wp $l 2 $gates {1}] $height]
@@ -368,7 +385,9 @@ namespace eval lib {
             l length [rules::min_l] \
             height length 0]] size normal
         dict with size {}
-        set gate_x [mos::column_x $l 0]
+
+        # gate line a line pitch left of the drain
+        set gate_x [expr {min([mos::column_x $l 0], [mos::column_x $l 1] - [line_pitch])}]
         set ncore [mos::core n $wn $l 1 [list [list 0 0 $gate_x]] {1}]
         lassign [dict get $ncore keepout] x0 y0 x1 y1
         set inner [ring::min_inner]
