@@ -143,10 +143,17 @@ refit: build/extracted/delay_cell.spice
 test-wiring:
 	tclsh tests/test_wiring.tcl
 
-# Wiring capacitance of the fast path in the extracted delay cell
+# Wiring budget of the delay path in the extracted cell, in fF. A
+# capacitor between two fast-path nets counts once in the path's sum.
+DELAY_NETS := IN V0 V1A V1B V1 V2 INT1 V3 V4 INT2 OB OUT
+NODE_LIMITS := INT1=2.7 V3=2.7 INT2=2.7
 FAST_PATH := IN V2 V4 INT2 OB OUT
+FAST_PATH_LIMIT := 8
+
+# Check every net against the budget; exits 1 when one is over
 wiring: build/extracted/delay_cell.spice
-	tclsh bench/wiring.tcl build/extracted/delay_cell.spice $(FAST_PATH)
+	tclsh bench/wiring.tcl build/extracted/delay_cell.spice --nets '$(DELAY_NETS)' \
+	    --limits '$(NODE_LIMITS)' --fast-path '$(FAST_PATH)' --fast-path-limit $(FAST_PATH_LIMIT)
 
 test-lib:
 	@mkdir -p build/tests

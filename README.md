@@ -45,7 +45,7 @@ Each net between primitives runs on one horizontal Metal3 track, with a Via2 ont
 | C3, C2, C1, C0 | Metal2 | input lines of the decode inverters at the left |
 | VDD, VSS | Metal1 | frame rails, the full width of the cell |
 
-INT1 and INT2 are labelled on Metal2 at the output lines of the fast gates, without being ports, so a bench under a layout fault can still reach them. The test cell delay_pair places two delay cells side by side, the second mirrored about the shared edge, and passes DRC and LVS with one VDD and one VSS net. `make wiring` extracts the cell and prints the wiring capacitance of each fast-path net from the extracted netlist.
+INT1 and INT2 are labelled on Metal2 at the output lines of the fast gates, without being ports, so a bench under a layout fault can still reach them. The test cell delay_pair places two delay cells side by side, the second mirrored about the shared edge, and passes DRC and LVS with one VDD and one VSS net. `make wiring` extracts the cell and checks the wiring capacitance of every delay-path net against the layout budget. You find the budget in the Makefile, where NODE_LIMITS sets the limit of single nodes and FAST_PATH_LIMIT that of the fast path together, in which a capacitor between two fast-path nets counts once. The report prints one line per net and one for the fast path, each marked within or over where it has a limit, and a closing line that names every net over and the worst. It exits with status 1 when a budget is over and 2 when the netlist or the budget cannot be read.
 
 ### Benches
 
@@ -145,8 +145,8 @@ You run every command from the repository root. The kit must be in $PDK_ROOT/ihp
 | `make check-model` | the model against the ideal ngspice deck and Table I, and the model's tests |
 | `make refit` | fits the model to the code book on the extracted cell |
 | `make gate-ron` | mean on-resistance of the fast and slow gates at tt |
-| `make wiring` | extracts the delay cell and prints the wiring capacitance of each fast-path net and of the path together |
-| `make test-wiring` | the tests of the wiring report on small netlists in tests/cases/ |
+| `make wiring` | extracts the delay cell and checks the wiring capacitance of every delay-path net and of the fast path against the budget, and fails when one is over |
+| `make test-wiring` | the tests of the wiring report and its budget check on small netlists in tests/cases/ |
 | `make clean` | removes build/ |
 
 A layout script that fails exits Magic with status 1, so `make` stops at the first broken cell. Nothing in build/ is committed.
