@@ -26,8 +26,8 @@ layout delay_cell {
         xv1b inverter {wn 0.6 wp 1.2 l 0.13 fingers 1}
         xv1c inverter {wn 0.8 wp 1.6 l 0.13 fingers 1}
         xt1s tgate {wn 0.6 wp 1.2 l 0.13}
-        xh1 pulldown {wn 0.3 l 0.13}
         xv3 inverter {wn 0.8 wp 1.6 l 0.13 fingers 1}
+        xh1 pulldown {wn 0.3 l 0.13}
         xt1f tgate {wn 0.72 wp 1.2 l 0.13}
     }]
 
@@ -102,7 +102,7 @@ layout delay_cell {
         ZB {xzb OUT xhn2 B}
         N0B {xn0b Y xe0n B}
         HN2 {xhn2 Y xhold2 IN}
-    } {INT2 V4 V2 OB IN INT1 V3 V0 V1 V1B V1A}
+    } {INT2 V4 V2 OB IN INT1 V3 {V0 2} V1 V1B V1A}
 
     # Strap the outer VSS rails on Metal2 at the left end. The Metal2 pads
     # of its vias run along x, so that a cell stacked on either rail keeps

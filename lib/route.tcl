@@ -61,8 +61,8 @@ namespace eval route {
             set placed 0
             foreach y $free {
                 set rows [list $y]
-                if {$name in $alone} {
-                    lappend rows [expr {$y - [pitch]}] [expr {$y + [pitch]}]
+                for {set k 1} {$k <= [guard $name $alone]} {incr k} {
+                    lappend rows [expr {$y - $k * [pitch]}] [expr {$y + $k * [pitch]}]
                 }
                 set clear 1
                 foreach row $rows {
@@ -87,6 +87,18 @@ namespace eval route {
             }
         }
         return $chosen
+    }
+
+    # Tracks kept free on each side of a net: a name in alone keeps one,
+    # and {name count} keeps count
+    proc guard {name alone} {
+        foreach entry $alone {
+            lassign $entry listed count
+            if {$listed eq $name} {
+                return [expr {$count eq {} ? 1 : $count}]
+            }
+        }
+        return 0
     }
 
     # Shapes of the nets on their tracks: the Metal3 track, a Via2 on each

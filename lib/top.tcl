@@ -151,7 +151,7 @@ namespace eval top {
 
     # Route nets on Metal3 tracks of their rows; nets is {name {instance
     # port ...} ...}, nearest the middle first, and the nets in alone keep
-    # their neighbouring tracks free. A net with pins in two rows gets a
+    # their neighbouring tracks free, one on each side or {name count}. A net with pins in two rows gets a
     # track in each, joined by Metal4 at the x of its first pin in the
     # lower row. Returns {name {track_y ...} ...} in the top cell.
     proc route {placed height nets {alone {}}} {
