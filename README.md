@@ -34,18 +34,20 @@ The measured code book bench/codebook.csv lists, for each of the sixteen codes, 
 
 ### Layout
 
-The cell is one row of library primitives in a frame 9.0 um high, with the decode at the left and the delay path to its right. V2, V4, multiplexer 2 with its hold device, and the output stage sit together at the right end, so the fast path from IN to OUT runs only between neighbouring cells. Neighbouring primitives share their ring edges, and the frame's rails run over the rings.
+The cell is two rows of library primitives, each in a frame 9.0 um high, so the cell is 18.0 um high. The lower row stands upright and the upper row is mirrored onto it, so the two rows share the VDD rail in the middle and their n-wells merge across it, and VSS runs along the bottom and the top edges. The upper row holds the decode of multiplexer 1, then V0 beside the first V1 inverter, the rest of V1, the slow gate of multiplexer 1, V3, the hold device of INT1 and the fast gate. The lower row holds the decode of multiplexer 2, then V2 under V0, V4, multiplexer 2 with its hold device, and the output stage. IN and V3 cross the shared rail, and INT2, OB and OUT stay in the lower row between neighbouring cells. Neighbouring primitives share their ring edges, and the frames' rails run over the rings. The two VSS rails are joined on Metal2 at the left edge.
 
-Each net between primitives runs on one horizontal Metal3 track, with a Via2 onto the Metal2 line of each pin. The primitives draw their own vertical lines on Metal2, so a horizontal run on Metal2 would cross them. The router in lib/route.tcl gives each net, in the order the script lists them, the free track nearest the middle of the frame, where the pins are. The fast-path nets come first and take the middle track with no Metal2 stub. They and the other nets of the delay path also keep the tracks beside them free along their length, because the sidewall coupling of the kit's thick metals at minimum space is about as large as a net's capacitance to ground.
+Each net between primitives runs on one horizontal Metal3 track in each row it reaches, with a Via2 onto the Metal2 line of each pin. The primitives draw their own vertical lines on Metal2, so a horizontal run on Metal2 would cross them. The router in lib/route.tcl gives each net, in the order the script lists them, the free track nearest the middle of its frame, where the pins are. The fast-path nets come first and take the middle track with no Metal2 stub. They and the other nets of the delay path also keep the tracks beside them free along their length (V0 keeps two on each side), because the sidewall coupling of the kit's thick metals at minimum space is about as large as a net's capacitance to ground. A net with pins in both rows is joined across the rail. Where a pin of each row lies on one x, as the inputs of V2 and V0 do, their Metal2 lines are simply run together across the rail. Otherwise the net's two tracks are joined by a Metal4 line with a Via3 at each end, at the x of its first pin in the lower row.
 
 | Port | Layer | Place |
 |---|---|---|
-| IN | Metal2 | input line of V1's first inverter |
-| OUT | Metal3 | middle track, carried to the right edge |
-| C3, C2, C1, C0 | Metal2 | input lines of the decode inverters at the left |
-| VDD, VSS | Metal1 | frame rails, the full width of the cell |
+| IN | Metal2 | input line of V1's first inverter, upper row |
+| OUT | Metal3 | middle track of the lower row, carried to the right edge |
+| C3, C2, C0 | Metal2 | input lines of the decode inverters at the left of the upper row |
+| C1 | Metal2 | input line of the decode inverter at the left of the lower row |
+| VDD | Metal1 | shared rail in the middle, the full width of the cell |
+| VSS | Metal1 | rails at the bottom and the top edges, the full width of the cell |
 
-INT1 and INT2 are labelled on Metal2 at the output lines of the fast gates, without being ports, so a bench under a layout fault can still reach them. The test cell delay_pair places two delay cells side by side, the second mirrored about the shared edge, and passes DRC and LVS with one VDD and one VSS net. `make wiring` extracts the cell and checks the wiring capacitance of every delay-path net against the layout budget. You find the budget in the Makefile, where NODE_LIMITS sets the limit of single nodes and FAST_PATH_LIMIT that of the fast path together, in which a capacitor between two fast-path nets counts once. The report prints one line per net and one for the fast path, each marked within or over where it has a limit, and a closing line that names every net over and the worst. It exits with status 1 when a budget is over and 2 when the netlist or the budget cannot be read.
+INT1 and INT2 are labelled on Metal2 at the output lines of the fast gates, without being ports, so a bench under a layout fault can still reach them. The test cell delay_pair places two delay cells side by side, the second mirrored about the shared edge, as the chained line of the next release will, and delay_stack places two delay cells one above the other, the upper one mirrored onto the shared VSS rail, with their VDD rails joined on Metal2 at the right edge. Both pass DRC and LVS with one VDD and one VSS net. `make wiring` extracts the cell and checks the wiring capacitance of every delay-path net against the layout budget. You find the budget in the Makefile, where NODE_LIMITS sets the limit of single nodes and FAST_PATH_LIMIT that of the fast path together, in which a capacitor between two fast-path nets counts once. The report prints one line per net and one for the fast path, each marked within or over where it has a limit, and a closing line that names every net over and the worst. It exits with status 1 when a budget is over and 2 when the netlist or the budget cannot be read.
 
 ### Benches
 
@@ -90,6 +92,7 @@ The primitive test cells below pass the kit's DRC, LVS and extraction in the sig
 | row_pair | an inverter driving a transmission gate in one frame, the two sharing a ring edge | inverter wn 0.6, wp 1.2; gate wn 0.72, wp 1.2; frame height 6.6 |
 | pulldown | an inverter driving a pull-down, routed on Metal3 | inverter wn 0.3, wp 0.45; pull-down wn 0.3; frame height 6.6 |
 | delay_pair | two delay cells side by side, the second mirrored about the shared edge | the delay cell |
+| delay_stack | two delay cells stacked, the upper one mirrored onto the shared VSS rail | the delay cell |
 | lib_sweep | every stacked primitive, pair and ringed transistor over a range of sizes, lengths, finger counts and frame heights | the table in tests/cases/sweep_table.tcl |
 
 lib_sweep holds the library to the kit's decks beyond the sizes of the named test cells. Its schematic is not drawn in xschem but written by tests/sweep_netlist.tcl from the same table, with the devices that each instance must hold.
@@ -127,7 +130,7 @@ layout my_cell {
 
 `top::place` takes positions in nm and an orientation (R0, MX, MY or R180), and `top::ports` labels the cell's ports on metal in the top cell, renamed where you give a map. A script that fails exits Magic with status 1 and writes no GDS.
 
-A larger cell is built as a row. `top::row` places primitives of one height left to right on shared ring edges over one frame, `top::route` joins named pins on Metal3 tracks (the pulldown test cell is the smallest example), and `top::pin_port` labels a pin as a port. Each script also writes a .facts file beside its GDS with the top cell's ports and outline, so that `top::import` can place a built cell in another one, as delay_pair does with the delay cell.
+A larger cell is built as a row. `top::row` places primitives of one height left to right on shared ring edges over one frame, `top::route` joins named pins on Metal3 tracks (the pulldown test cell is the smallest example), and `top::pin_port` labels a pin as a port. `top::row` also takes a y, an orientation (R0 or MX) and a frame width, so that two rows can share a rail as in the delay cell, and `top::row_width` gives the width of a row before it is placed. `top::route` then routes each row on its own tracks and joins a net that reaches both rows across the rail. Each script also writes a .facts file beside its GDS with the top cell's ports and outline, so that `top::import` can place a built cell in another one, as delay_pair does with the delay cell.
 
 ## Building
 
