@@ -47,6 +47,11 @@ namespace eval measure {
     variable zero_wait_periods 2
     variable zero_hold_periods 2
 
+    # Codes that the zero test switches from, each in a file of its own.
+    # C1 alone enables the fast gate of multiplexer 2, so one origin sets
+    # it and the other clears it.
+    variable zero_origins {1011 0101}
+
     # Code book
     variable codebook_columns {code enables class rise_ps fall_ps rank}
     variable codebook_vdd 1.2
@@ -736,6 +741,17 @@ proc measure::switch_time {wave vdd} {
     return [tcl::mathfunc::max {*}$times]
 }
 
+# Read the code of a zero file's first row
+proc measure::start_code {wave vdd} {
+    variable level
+    variable code_columns
+    set code {}
+    foreach column $code_columns {
+        append code [expr {[lindex [dict get $wave $column] 0] >= $level * $vdd}]
+    }
+    return $code
+}
+
 # Check that OUT stays low after the switch to 0000 while IN toggles
 proc measure::zero_check {wave vdd period} {
     variable high
@@ -772,6 +788,7 @@ proc measure::swing_figures {dir vdd} {
     variable tstops
     variable swing_columns
     variable zero_columns
+    variable zero_origins
     check_decode $dir $vdd
     set failing 0
     set least Inf
@@ -785,14 +802,30 @@ proc measure::swing_figures {dir vdd} {
         set least [expr {min($least, [dict get $result swing])}]
     }
 
-    set wave [read_wave [file join $dir swing_zero] $zero_columns [dict get $tstops swing_zero]]
-    set zero [zero_check $wave $vdd [dict get $periods 2g]]
-    if {![dict get $zero pass]} {
-        incr failing
-        note "the zero test fails: [dict get $zero reason]"
+    # Run the zero test from each origin, counting code 0000 once
+    set zero_figures {}
+    set zero_failed 0
+    foreach origin $zero_origins {
+        set path [file join $dir swing_zero_$origin]
+        set wave [read_wave $path $zero_columns [dict get $tstops swing_zero]]
+
+        # Refuse a file run from another code
+        if {[set start [start_code $wave $vdd]] ne $origin} {
+            error "$path starts at code $start, not $origin"
+        }
+
+        # Judge it and keep its own figures
+        set zero [zero_check $wave $vdd [dict get $periods 2g]]
+        if {![dict get $zero pass]} {
+            set zero_failed 1
+            note "the zero test from $origin fails: [dict get $zero reason]"
+        }
+        lappend zero_figures zero_pass_$origin [dict get $zero pass] \
+            zero_int2_at_switch_pct_$origin [fixed [dict get $zero int2]] \
+            zero_out_max_pct_$origin [fixed [dict get $zero out]]
     }
-    list failing_codes $failing swing_min_pct [fixed $least] zero_pass [dict get $zero pass] \
-        zero_int2_at_switch_pct [fixed [dict get $zero int2]] zero_out_max_pct [fixed [dict get $zero out]]
+    incr failing $zero_failed
+    list failing_codes $failing swing_min_pct [fixed $least] zero_pass [expr {!$zero_failed}] {*}$zero_figures
 }
 
 proc measure::main {arguments} {

@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {swing bench, each decoded path at 2 GHz, a switch to code 0000, and the decode of every non-zero code} -520 -420 0 0 0.5 0.5 {}
+T {swing bench, each decoded path at 2 GHz, switches from 1011 and from 0101 to code 0000, and the decode of every non-zero code} -520 -420 0 0 0.5 0.5 {}
 T {Driver} -320 -180 0 0 0.4 0.4 {}
 T {Cell on its own supply} 260 -220 0 0 0.4 0.4 {}
 T {Load as the input stage of a next cell} 700 -340 0 0 0.4 0.4 {}
@@ -129,29 +129,41 @@ foreach path 0010 0101 0110 0111 1001 1010 1011 1101 1110 1111
  destroy all
 end
 
-* Find the second high phase of INT2 under code 1011
+* Switch each origin code to 0000 in a high phase of INT2
 * The delay to INT2 spreads over the corners by more than that phase is
-* wide, so no fixed switch time serves them all.
-alterparam b3=1
-alterparam b2=0
-alterparam b1=1
-alterparam b0=1
-alterparam a3=1
-alterparam a2=0
-alterparam a1=1
-alterparam a0=1
-reset
-tran 5p 1.2n
-let phase = (v(xdut.int2) ge 0.9*v(vddc)) * (time ge 700p) * (time lt 1.2n)
-let switch = (vecmin(time + 1 - phase) + vecmax(time * phase))/2 - 10p
-alterparam tsw=$&switch
-destroy all
+* wide, so no fixed switch time serves them all. Both origins are run
+* because hold2 depends on all four bits while C1 alone enables the fast
+* gate of multiplexer 2, so INT2 floats differently after each.
+foreach origin 1011 0101
+ strslice o3 $origin 0 1
+ strslice o2 $origin 1 1
+ strslice o1 $origin 2 1
+ strslice o0 $origin 3 1
 
-* Switch 1011 to 0000 in the middle of that phase
-alterparam a3=0
-alterparam a1=0
-alterparam a0=0
-reset
-tran 5p 3.5n
-wrdata swing_zero v(in) v(out) v(xdut.int2) v(c3) v(c2) v(c1) v(c0)
+* Hold the origin code and find the middle of a high phase after 700 ps
+ alterparam b3=$o3
+ alterparam b2=$o2
+ alterparam b1=$o1
+ alterparam b0=$o0
+ alterparam a3=$o3
+ alterparam a2=$o2
+ alterparam a1=$o1
+ alterparam a0=$o0
+ reset
+ tran 5p 1.2n
+ let phase = (v(xdut.int2) ge 0.9*v(vddc)) * (time ge 700p) * (time lt 1.2n)
+ let switch = (vecmin(time + 1 - phase) + vecmax(time * phase))/2 - 10p
+ alterparam tsw=$&switch
+ destroy all
+
+* Switch to 0000 there while IN keeps toggling
+ alterparam a3=0
+ alterparam a2=0
+ alterparam a1=0
+ alterparam a0=0
+ reset
+ tran 5p 3.5n
+ wrdata swing_zero_$origin v(in) v(out) v(xdut.int2) v(c3) v(c2) v(c1) v(c0)
+ destroy all
+end
 .endc"}

@@ -261,10 +261,14 @@ proc write_swing_run {dir changes} {
         set columns [synth [file_spec $changes $path] swing $tstop]
         write_wave [file join $dir swing_$path] [dict remove $columns i(vdut)] $tstop
     }
-    set zero [dict merge $::zero_base [option $changes zero {}]]
+
+    # Write one zero file for each origin code
     set tstop [dict get $measure::tstops swing_zero]
-    set columns [synth_zero [file_spec $changes [dict get $zero code]] $zero $tstop]
-    write_wave [file join $dir swing_zero] [dict remove $columns i(vdut)] $tstop
+    foreach origin $measure::zero_origins {
+        set zero [dict merge $::zero_base [list code $origin] [option $changes zero_$origin {}]]
+        set columns [synth_zero [file_spec $changes [dict get $zero code]] $zero $tstop]
+        write_wave [file join $dir swing_zero_$origin] [dict remove $columns i(vdut)] $tstop
+    }
     write_points $dir
 }
 
@@ -361,6 +365,14 @@ foreach {case changes expected} $swing_cases {
     judge swing.$case [run_measure swing $dir] $expected
 }
 
+# Name the origin of each failing zero test in the notes
+set result [run_measure swing [file join $out zero_both_fail]]
+set stderr [dict get $result stderr]
+harness::holds swing.zero_notes_name_origins [expr {[llength $stderr] == 2
+    && [regexp {^measure: the zero test from 1011 fails: OUT reaches 20.0 % of VDD} [lindex $stderr 0]]
+    && [regexp {^measure: the zero test from 0101 fails: INT2 is at 0.0 % of VDD} [lindex $stderr 1]]}] \
+    "stderr '[join $stderr { / }]'"
+
 # Rewrite a file through a change, a script on lines and argument
 proc edit {path change {argument {}}} {
     set channel [open $path]
@@ -452,6 +464,14 @@ set measure::alias_codes 0101
 harness::refuses input.alias_is_path {^code 0101 is run as an alias but is a path of its own$} \
     [list measure::alias_figures $good $vdd {}]
 set measure::alias_codes $alias_codes
+
+# Refuse a zero file run from the other origin
+foreach {origin other} {1011 0101 0101 1011} {
+    set dir [file join $out zero_from_$other]
+    write_swing_run $dir [list zero_$origin [list code $other]]
+    harness::refuses input.zero_${origin}_from_$other "swing_zero_$origin starts at code $other, not $origin\$" \
+        [list measure::swing_figures $dir $vdd]
+}
 
 # Decode table reader
 puts "-- decode table"
@@ -656,5 +676,5 @@ if {[catch {
     harness::holds ngspice.edges_differ [expr {abs($meas_rise - $meas_fall) >= 3.0}] "rise and fall differ by less than 3 ps"
 }
 
-harness::expect 138
+harness::expect 152
 harness::finish

@@ -22,10 +22,11 @@ set base_order {1011 1010 1110 0110 1111 0010 0111 1001 1101 0101}
 # 1e-6 ps and hold every ramp corner, so an offset of 0.01 ps reads exactly.
 set base {rise 100 fall 104 step 10 high 1.0 low 0.0 out toggle current 100 charge 500}
 
-# The zero file switches code 1011 to 0000 at switch ps, or later for the
-# columns in late. INT2 follows IN by int2_delay ps at int2 of VDD, and OUT
-# goes to hold_level of VDD at hold ps and stays there.
-set zero_base {code 1011 switch 1370 late {} int2_delay 50 int2 1.0 hold 1500 hold_level 0.0}
+# Each zero file switches its origin code (code) to 0000 at switch ps, or
+# later for the columns in late. INT2 follows IN by int2_delay ps at int2 of
+# VDD, and OUT goes to hold_level of VDD at hold ps and stays there. A case
+# changes the file of one origin under zero_1011 or zero_0101.
+set zero_base {switch 1370 late {} int2_delay 50 int2 1.0 hold 1500 hold_level 0.0}
 
 # Each delay run has a name, its changes by path, and the figures expected,
 # where a stuck path counts once for each code that decodes onto it,
@@ -141,11 +142,15 @@ set delay_cases {
     }
 }
 
-# Each swing run has a name, its changes by path or for the zero file, and the figures expected
+# Each swing run has a name, its changes by path or for a zero file, and the
+# figures expected. Code 0000 counts once in failing_codes however many of
+# its zero tests fail.
 set swing_cases {
     swing_base {} {
         failing_codes 0 swing_min_pct 100.00 zero_pass 1
-        zero_int2_at_switch_pct 100.00 zero_out_max_pct 0.00
+        zero_pass_1011 1 zero_int2_at_switch_pct_1011 100.00 zero_out_max_pct_1011 0.00
+        zero_pass_0101 1 zero_int2_at_switch_pct_0101 100.00 zero_out_max_pct_0101 0.00
+        zero_int2_at_switch_pct absent zero_out_max_pct absent
     }
     swing_high_89.9 {0110 {high 0.899}} {failing_codes 1 swing_min_pct 89.90}
     swing_high_90.1 {0110 {high 0.901}} {failing_codes 0 swing_min_pct 90.10}
@@ -163,22 +168,46 @@ set swing_cases {
     swing_every_other_pulse {0101 {drop {1130 2130}}} {failing_codes 2}
     swing_three_rises {0110 {in_start 400}} {failing_codes 0}
     swing_two_rises {0110 {in_start 600}} {failing_codes 1}
-    zero_stays_high {zero {hold 1600 hold_level 1.0}} {
-        zero_pass 0 failing_codes 1 zero_out_max_pct 100.00
+    zero_stays_high {zero_1011 {hold 1600 hold_level 1.0}} {
+        zero_pass 0 failing_codes 1 zero_pass_1011 0 zero_out_max_pct_1011 100.00 zero_pass_0101 1
     }
-    zero_out_10.1 {zero {hold_level 0.101}} {zero_pass 0 failing_codes 1 zero_out_max_pct 10.10}
-    zero_out_9.9 {zero {hold_level 0.099}} {zero_pass 1 failing_codes 0 zero_out_max_pct 9.90}
-    zero_int2_low {zero {int2_delay 300}} {
-        zero_pass 0 failing_codes 1 zero_int2_at_switch_pct 0.00 zero_out_max_pct 0.00
+    zero_out_10.1 {zero_1011 {hold_level 0.101}} {zero_pass 0 failing_codes 1 zero_out_max_pct_1011 10.10}
+    zero_out_9.9 {zero_1011 {hold_level 0.099}} {zero_pass 1 failing_codes 0 zero_out_max_pct_1011 9.90}
+    zero_int2_low {zero_1011 {int2_delay 300}} {
+        zero_pass 0 failing_codes 1 zero_int2_at_switch_pct_1011 0.00 zero_out_max_pct_1011 0.00
     }
-    zero_int2_89.9 {zero {int2 0.899}} {zero_pass 0 zero_int2_at_switch_pct 89.90}
-    zero_int2_90.1 {zero {int2 0.901}} {zero_pass 1 zero_int2_at_switch_pct 90.10}
-    zero_last_switch_c3 {zero {late {v(c3) 1460}}} {zero_pass 0 zero_int2_at_switch_pct 0.00}
-    zero_last_switch_c0 {zero {late {v(c0) 1460}}} {zero_pass 0 zero_int2_at_switch_pct 0.00}
-    zero_no_switch {zero {switch 9000}} {zero_pass 0 failing_codes 1}
-    zero_in_stops {zero {in_cycles 3}} {zero_pass 0 failing_codes 1 zero_out_max_pct 0.00}
-    zero_hold_1010ps {zero {switch 1490 int2_delay 150}} {zero_pass 1 zero_int2_at_switch_pct 100.00}
-    zero_hold_990ps {zero {switch 1510 int2_delay 150}} {zero_pass 0 zero_int2_at_switch_pct 100.00}
+    zero_int2_89.9 {zero_1011 {int2 0.899}} {zero_pass 0 zero_int2_at_switch_pct_1011 89.90}
+    zero_int2_90.1 {zero_1011 {int2 0.901}} {zero_pass 1 zero_int2_at_switch_pct_1011 90.10}
+    zero_last_switch_c3 {zero_1011 {late {v(c3) 1460}}} {zero_pass 0 zero_int2_at_switch_pct_1011 0.00}
+    zero_last_switch_c0 {zero_1011 {late {v(c0) 1460}}} {zero_pass 0 zero_int2_at_switch_pct_1011 0.00}
+    zero_no_switch {zero_1011 {switch 9000}} {zero_pass 0 failing_codes 1}
+    zero_in_stops {zero_1011 {in_cycles 3}} {zero_pass 0 failing_codes 1 zero_out_max_pct_1011 0.00}
+    zero_hold_1010ps {zero_1011 {switch 1490 int2_delay 150}} {zero_pass 1 zero_int2_at_switch_pct_1011 100.00}
+    zero_hold_990ps {zero_1011 {switch 1510 int2_delay 150}} {zero_pass 0 zero_int2_at_switch_pct_1011 100.00}
+    zero_1011_fails {zero_1011 {hold_level 0.101}} {
+        failing_codes 1 zero_pass 0 zero_pass_1011 0 zero_out_max_pct_1011 10.10
+        zero_pass_0101 1 zero_out_max_pct_0101 0.00
+    }
+    zero_0101_fails {zero_0101 {hold_level 0.101}} {
+        failing_codes 1 zero_pass 0 zero_pass_1011 1 zero_out_max_pct_1011 0.00
+        zero_pass_0101 0 zero_out_max_pct_0101 10.10
+    }
+    zero_0101_out_9.9 {zero_0101 {hold_level 0.099}} {
+        failing_codes 0 zero_pass 1 zero_pass_0101 1 zero_out_max_pct_0101 9.90
+    }
+    zero_0101_int2_89.9 {zero_0101 {int2 0.899}} {
+        failing_codes 1 zero_pass 0 zero_pass_0101 0 zero_int2_at_switch_pct_0101 89.90 zero_pass_1011 1
+    }
+    zero_0101_int2_90.1 {zero_0101 {int2 0.901}} {
+        failing_codes 0 zero_pass 1 zero_pass_0101 1 zero_int2_at_switch_pct_0101 90.10
+    }
+    zero_both_fail {zero_1011 {hold_level 0.2} zero_0101 {int2_delay 300}} {
+        failing_codes 1 zero_pass 0 zero_pass_1011 0 zero_out_max_pct_1011 20.00
+        zero_pass_0101 0 zero_int2_at_switch_pct_0101 0.00
+    }
+    zero_both_fail_with_a_path {0110 {high 0.899} zero_1011 {hold_level 0.2} zero_0101 {hold_level 0.3}} {
+        failing_codes 2 zero_pass 0 zero_out_max_pct_1011 20.00 zero_out_max_pct_0101 30.00
+    }
 }
 
 # Each input failure has a name, a bench, the damage to a good run and the pattern of its message
@@ -193,7 +222,11 @@ set failure_cases {
     header_missing     delay {unheader delay_1011}            {delay_1011 does not start with a header}
     swing_file_missing swing {delete swing_0111}              {no waveform file \S*swing_0111$}
     swing_file_short   swing {halve swing_1101}               {swing_1101 ends at .* before its tstop}
-    column_missing     swing {drop_column swing_zero 3}       {swing_zero has no column v\(xdut.int2\)}
+    column_missing     swing {drop_column swing_zero_1011 3}  {swing_zero_1011 has no column v\(xdut.int2\)}
+    zero_1011_missing  swing {delete swing_zero_1011}         {no waveform file \S*swing_zero_1011$}
+    zero_0101_missing  swing {delete swing_zero_0101}         {no waveform file \S*swing_zero_0101$}
+    zero_0101_garbled  swing {garble swing_zero_0101}         {swing_zero_0101 line 10: '0.6x' is not a number}
+    zero_0101_short    swing {halve swing_zero_0101}          {swing_zero_0101 ends at .* before its tstop}
     current_missing    delay {drop_column delay_0111 3}       {delay_0111 has no column i\(vdut\)}
     point_missing      delay {delete decode_0100}             {no operating point file \S*decode_0100$}
     point_missing_swing swing {delete decode_1100}            {no operating point file \S*decode_1100$}

@@ -56,11 +56,11 @@ Both decks first include bench/decode_points.spice, which finds the operating po
 | Bench | Conditions | Transient per path | Figures |
 |---|---|---|---|
 | delay | every corner, 1.2 V | 3 cycles at 1 GHz from 100 ps, then 2 GHz from 3.1 ns to 6 ns | rise_1g_PPPP and the other per-path delays; fastest_ps, span_ps, coarse_swaps, fine_swaps and stuck_codes for each edge and frequency; power_1g_PPPP and power_max_uw at 1 GHz; duty_distortion_pct; alias_rise_1g_0100 and the other delays of the alias 0100, and alias_spread_ps |
-| swing | every corner, 2 GHz, at 1.08 V and 1.0 V, then 1011 switched to 0000 | 2 GHz from 100 ps to 3.2 ns | failing_codes, swing_min_pct, zero_pass, zero_int2_at_switch_pct, zero_out_max_pct |
+| swing | every corner, 2 GHz, at 1.08 V and 1.0 V, then 1011 and 0101 each switched to 0000 | 2 GHz from 100 ps to 3.2 ns | failing_codes, swing_min_pct, zero_pass, and zero_pass_OOOO, zero_int2_at_switch_pct_OOOO and zero_out_max_pct_OOOO for each origin code |
 
 At 1 GHz a delay pairs the k-th IN crossing of VDD/2 with the k-th OUT crossing of the same direction, counted from the reset state. The first cycle is left out, every delay must be shorter than one period, and the delay is the mean over the later cycles. At 2 GHz the first three periods settle, and each later IN edge is paired with the one OUT edge of the same direction that lies within half a period of the path's 1 GHz delay after it. The whole periods between an IN edge and its OUT edge therefore come from the 1 GHz delay, so a delay longer than the 500 ps period is read correctly even when the first output pulse after the change of frequency is short or lost. An edge whose window the run cuts off is left out. An output that loses a pulse after settling, or has two edges in one window, gives no delay for that path, counts in stuck_codes once for each code that decodes onto it, sets span_ps to 0 and counts as a swap in every coarse or fine pair it belongs to, so the run fails its rows rather than giving no figure. coarse_swaps and fine_swaps count adjacent pairs whose delays are not in the code book's order. power_1g_PPPP is the mean supply power over the whole 1 GHz periods from the second rising IN crossing, and duty_distortion_pct is the greatest distance of OUT's duty cycle from 50% over the settled cycles of both frequencies. The delay deck also runs the alias 0100 beside its path 0101, and alias_spread_ps is the greatest difference between their delays over both edges and frequencies. The post script fails the run when this exceeds 0.1 ps or when only one of the two is stuck on an edge, and `make codebook` likewise fails and writes nothing when any alias differs from its path by more than 0.1 ps at 1 GHz.
 
-A path passes the swing test when OUT, after three periods of settling, swings on its own cycles. Each cycle runs from one rising OUT crossing to the next, must last the period within 20%, must rise above 90% of VDD, fall below 10% of VDD and cross VDD/2 falling exactly once, and at least two whole cycles must lie in the settled span, with no more than 1.2 periods before the first and after the last. A cycle is thus never split by a delay near a whole number of periods. A failing path counts in failing_codes once for each code that decodes onto it. The last run of the swing bench holds code 1011, finds the middle of a high phase of INT2, switches the code to 0000 there while IN keeps toggling, and then requires OUT to stay below 10% of VDD from two periods after the switch to the end. A failure of this test counts as one more failing code, because no other bench drives the hold device on INT2. The test also fails when INT2 was not above 90% of VDD at the switch.
+A path passes the swing test when OUT, after three periods of settling, swings on its own cycles. Each cycle runs from one rising OUT crossing to the next, must last the period within 20%, must rise above 90% of VDD, fall below 10% of VDD and cross VDD/2 falling exactly once, and at least two whole cycles must lie in the settled span, with no more than 1.2 periods before the first and after the last. A cycle is thus never split by a delay near a whole number of periods. A failing path counts in failing_codes once for each code that decodes onto it. The last two runs of the swing bench are the zero test. Each holds an origin code, first 1011 and then 0101, finds the middle of a high phase of INT2 after 700 ps, switches the code to 0000 there while IN keeps toggling, and then requires OUT to stay below 10% of VDD from two periods after the switch to the end. Both origins are needed because hold2 depends on all four bits while C1 alone enables the fast gate of multiplexer 2, so INT2 floats differently after a switch from 1011 (C1 set) and from 0101 (C1 clear). A test also fails when INT2 was not above 90% of VDD at its switch, and the post script exits with an error when a zero file is missing, garbled or starts at another code. zero_pass is 1 only when both tests pass. Code 0000 counts once in failing_codes when either test fails, because no other bench drives the hold device on INT2.
 
 The report Delay cell sizing gives the measured figures at each corner, each with the run that made it, and the report Sign-off run time gives the time of each bench in CI and the runs that showed the short forms and the KLU solver to give the figures of the long forms and of ngspice's default solver. `make codebook` runs the delay deck at tt on the extracted cell with every non-zero code in place of the ten paths, and rewrites bench/codebook.csv from its waveforms. The delay bench reads the coarse and fine order from the committed file. The code book is not measured in CI.
 
