@@ -104,15 +104,14 @@ layout delay_cell {
         HN2 {xhn2 Y xhold2 IN}
     } {INT2 V4 V2 OB IN INT1 V3 {V0 2} V1 V1B V1A}
 
-    # Strap the outer VSS rails on Metal2 at the left end. The Metal2 pads
-    # of its vias run along x, so that a cell stacked on either rail keeps
-    # M2.b from them.
+    # Strap the outer VSS rails on Metal2 at the left end. The vias sit
+    # 20 nm inside the rails' centres, so that a cell stacked on either
+    # rail keeps M2.b from their Metal2 pads.
     set strap {}
-    set low [expr {round($rail * 1000) / 2}]
+    set low [expr {round($rail * 1000) / 2 + 20}]
     set high [expr {2 * $height_nm - $low}]
-    foreach x [list [expr {[frame::margin side] / 2}]] {
-        lappend strap {*}[draw::via1 $x $low y x] {*}[draw::via1 $x $high y x] [lib::m2_line $x $low $high]
-    }
+    set x [expr {[frame::margin side] / 2}]
+    lappend strap {*}[draw::via1 $x $low y y] {*}[draw::via1 $x $high y y] [lib::m2_line $x $low $high]
     top::shapes $strap
 
     # Carry OUT from the output inverter's drain to the right edge
