@@ -103,7 +103,7 @@ Second reading and probe
      - With 0.2 um slow gates and minimum V1 inverters, INT2 rose 10 to 90% in 258 ps at ss and 1.08 V, and codes 0101 and 1001 stopped swinging at 2 GHz.
      - high
      - The span comes from V1's channel length (0.2 um in its first two inverters), the slow gates are 0.3/0.5 um, and every node should settle within 200 ps at ss and 1.08 V.
-     - Open on the extracted cell: in the sign-off run of 2026-12-21 the slow-gate and blending paths fail rail to rail at 2 GHz and 1.08 V at ss_cold and ss_hot (8 codes each). The row stays in the pending list, and the report Delay cell sizing, section Rail to rail at 1.08 V, gives the analysis (finding 15).
+     - Open on the extracted cell: in the sign-off run of ``make check`` of 2026-12-21 on the two-row cell the paths 0111 and 1001 fail rail to rail at 2 GHz and 1.08 V at ss_cold (OUT reaches 64.7% and 89.7% of VDD), and every path swings at ss_hot, against 8 failing codes at both ss corners on the one-row cell. The row stays in the pending list, and the report Delay cell sizing, section Rail to rail at 1.08 V, gives four attempts and the analysis (finding 15).
    * - 13
      - Coarse pair 1001 and 1101 on a knife edge
      - The probe gave d(1101) 3.5 ps under d(1001) at tt on the rising edge, so corners or mismatch can swap them.
@@ -133,19 +133,19 @@ Work on the schematic found one more case, against the specification's fault lis
      - Wiring of the drawn cell stops the slow paths at ss and 1.08 V
      - Every node of the drawn cell carries 1 to 5.5 fF of wiring, as much as its devices. With the schematic's sizes the fastest code rose from 149 to 238 ps and the slowest from 344 to 786 ps, and the slow codes stopped at 2 GHz even at tt. After resizing, the paths through the slow gate of multiplexer 2 and the blending codes still lose their swing at ss and 1.08 V. Code 1001 needs a strong slow gate there, and code 0111 a weak one.
      - high
-     - The primitives put their nMOS and pMOS against the well boundary, every net of the delay path runs on its own Metal3 track with the tracks beside it free, and the cell was resized for its wiring. Still to do: less wiring on INT1, INT2 and V3.
-     - Exists: the delay and swing benches on the extracted cell in every sign-off run, and ``make wiring``. The row rail_to_rail stays pending with its figures.
+     - The primitives put their nMOS and pMOS against the well boundary, every net of the delay path runs on its own Metal3 track with the tracks beside it free, and the cell was resized for its wiring. The cell is now two rows that share the VDD rail, and the primitives' Metal2 lines of different nets run 0.72 um apart. Still to do: the multiplexers resized for the wiring that remains.
+     - Exists: the delay and swing benches on the extracted cell in every sign-off run, and ``make wiring``, which holds every delay-path net against the layout budget and exits with status 1 over it. On the two-row cell INT1, V3 and INT2 carry 4.17, 3.17 and 4.56 fF against 2.7 fF each, and the fast path 16.14 fF against 8 fF, because the devices' own terminals carry most of it. OUT's 1.009 fF was compared with a calculation from its drawn shapes (1009 aF). The row rail_to_rail stays pending with its figures (report Delay cell sizing, sections Wiring and Rail to rail at 1.08 V).
    * - 16
      - Slow decode leaves INT2 floating after a code change
      - After a switch to 0000 the gates of multiplexer 2 open before HOLD2 rises at the end of seven minimum gates on long tracks. At fs_hot and 1.08 V, INT2 floats near 0.5 V for about 700 ps and OUT rises to 16.6% of VDD.
      - medium
-     - hold2 is built as not (C3 or C2) and not (C1 or C0), five gate levels from the pins in place of eight, and every other decode gate is enlarged. Still to do: the decode of multiplexer 2 beside it, and the zero test from a code with C1 clear.
-     - Exists: the zero test of the swing bench from 1011, which failed at fs_hot in the sign-off run of 2026-12-20, passes at every corner at 1.08 V in the sign-off run of ``make check`` of 2026-12-21 on the present decode. HOLD2 rises 270 to 437 ps after the switch, against 711 to 1230 ps before (report Delay cell sizing, section Decode).
+     - hold2 is built as not (C3 or C2) and not (C1 or C0), five gate levels from the pins in place of eight, every other decode gate is enlarged, and the decode of multiplexer 2 sits beside it in the lower row. The zero test switches from 1011 and from 0101.
+     - Exists: the zero test of the swing bench from 1011, which failed at fs_hot in the sign-off run of 2026-12-20, passes at every corner at 1.08 V in the sign-off run of ``make check`` of 2026-12-21 on the present decode. HOLD2 rises 270 to 437 ps after the switch, against 711 to 1230 ps before (report Delay cell sizing, section Decode). On the two-row cell both zero tests pass at every corner at 1.08 V but the two ss corners, where the test from 0101 finds no phase of INT2 above 90% of VDD to switch in. A copy with the switch forced holds OUT at 0.0% there too.
 
 Review of the revised plan
 --------------------------
 
-The revised plan was reviewed again, and its findings are numbered from 17 after the project's own. Findings 18 and 20 belong to the redesign of the cell and are still to be covered, and finding 21 is covered in part.
+The revised plan was reviewed again, and its findings are numbered from 17 after the project's own. Findings 18 and 20 belong to the resizing of the cell and are still to be covered.
 
 .. list-table::
    :header-rows: 1
@@ -174,7 +174,7 @@ The revised plan was reviewed again, and its findings are numbered from 17 after
      - hold2 is true only at 0000 and needs about five gate levels from the pins, while the fast gate of multiplexer 2 is enabled by C1 itself. From 1011 INT2 floats four levels before hold2 rises, from 0101 one level, and the bench switched from one code only.
      - medium
      - The hold of INT2 asserts within one 2 GHz period of the gates opening at every corner, the enables of multiplexer 2 may be delayed to hold2's depth, and the zero test switches from 1011 and from 0101.
-     - In part: hold2 is now five gate levels from the pins, and from 1011 it rises 270 to 437 ps after the switch at 1.08 V, before the slow gate of multiplexer 2 opens (report Delay cell sizing, section Decode). The zero test from 1011 passes at every corner at 1.08 V in the sign-off run of ``make check`` of 2026-12-21. To be written: the zero test from 0101.
+     - Exists: hold2 is five gate levels from the pins. On the two-row cell it rises 298 to 496 ps after a switch from 1011 and 295 to 383 ps after one from 0101 at 1.08 V, within one 2 GHz period of the first gate opening and before the last (report Delay cell sizing, section Decode). The swing bench switches from both codes. In the sign-off run of ``make check`` of 2026-12-21 both pass at every corner at 1.08 V but ss_cold and ss_hot, where INT2 under 0101 stays under 90% of VDD, so the test from 0101 never switches and counts as failing.
 
 Cases found sound
 -----------------

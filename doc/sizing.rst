@@ -169,36 +169,78 @@ The bench driver is a copy of xo1 and xo2, and the bench load is a copy of xv0, 
 Extracted cell
 --------------
 
-The layout of layout/delay_cell.tcl is extracted by Magic with wiring resistance and capacitance, and every row of the specification is held on that netlist. The wiring nearly doubles the capacitance of the small nodes, so the sizes were changed once more after extraction. Each node of the delay path now carries between 1 and 5.5 fF of wiring.
+The layout of layout/delay_cell.tcl is extracted by Magic with wiring resistance and capacitance, and every row of the specification is held on that netlist. The wiring nearly doubles the capacitance of the small nodes, so the sizes were changed once more after extraction. Each node of the delay path of the two-row cell carries between 1.0 and 5.3 fF of wiring.
 
 Wiring
 ~~~~~~
 
-``make wiring`` extracts the cell and sums, for each net, every capacitor of the extracted netlist that touches one of its pieces (``signoff extract`` and bench/wiring.tcl, 2026-12-20). A capacitor between two nets of a group counts once in the group's total. The figures were the same to 0.01 fF after the decode of 2026-12-21 (``make wiring``, 2026-12-21).
+``make wiring`` extracts the cell and sums, for each net, every capacitor of the extracted netlist that touches one of its pieces (``signoff extract`` and bench/wiring.tcl). A capacitor between two nets of the fast path counts once in its total. The report holds every net of the delay path against the layout budget: INT1, V3 and INT2 at most 2.7 fF each, and the fast path (IN, V2, V4, INT2, OB and OUT) at most 8 fF together. The table compares the one-row cell (``make wiring`` on commit "Power window allows ...", 2026-12-21) with the present two-row cell (``make wiring`` on this change, the same day).
 
 .. list-table::
    :header-rows: 1
 
    * - Net
-     - Wiring (fF)
+     - One row (fF)
+     - Two rows (fF)
+     - Budget (fF)
    * - IN
      - 4.60
+     - 5.20
+     -
+   * - V0
+     - 3.59
+     - 2.96
+     -
+   * - V1A
+     - 2.75
+     - 1.89
+     -
+   * - V1B
+     - 2.58
+     - 2.07
+     -
+   * - V1
+     - 3.36
+     - 2.16
+     -
    * - V2
      - 2.62
+     - 2.62
+     -
+   * - INT1
+     - 5.32
+     - 4.17
+     - 2.7
+   * - V3
+     - 5.05
+     - 3.17
+     - 2.7
    * - V4
      - 2.92
+     - 2.29
+     -
    * - INT2
      - 5.50
+     - 4.56
+     - 2.7
    * - OB
      - 2.50
+     - 2.29
+     -
    * - OUT
      - 1.14
+     - 1.01
+     -
    * - fast path together
      - 16.68
+     - 16.14
+     - 8
 
-The fast path carries 16.7 fF of wiring against the plan's budget of 8 fF. About half of it lies inside the primitives: the Metal2 lines that join each nMOS to its pMOS across both rings are 2 to 3.3 um long, run 0.31 um from the line of the neighbouring terminal, and the kit's Metal2 and Metal3 are thick, so their sidewall coupling at that space is about 0.15 fF per um. The delay-path nets V0, V1A, V1B, V1, INT1 and V3 carry 3.6, 2.8, 2.6, 3.4, 5.4 and 5.1 fF.
+The two-row cell is over the budget on INT1, V3, INT2 and the fast path, and ``make wiring`` exits with status 1 on it. Two changes brought the slow nodes down by 17 to 37%. The Metal2 lines of different nets inside the primitives now run 0.72 um apart, centre to centre, against 0.41 to 0.51 um before: the gate lines of the inverter, nand2 and pull-down sit beside the diffusion, and the transmission gate's A and B leave on Metal1 arms with EN and ENB outside them. On the one-row cell alone this took the fast path from 16.68 to 15.16 fF, and wider spacings gave no more, because the longer Metal3 tracks ate the gain (0.82 um gave 15.16 fF, 0.92 um 15.29 fF). The two rows then shortened V1, INT1 and V3 but lengthened IN, which crosses the shared rail to reach V2.
 
-The OUT figure was compared with a calculation from the drawn shapes and the coefficients of the kit's Magic extraction rules (area and perimeter capacitance of each layer, and sidewall coupling as the coefficient over the spacing plus its offset).
+What is left is mostly the devices' own terminals. An inverter of two fingers alone (inv_f2, ``signoff extract``) carries 1.51 fF of wiring on its input, 1.23 fF of it to the supplies through its gate poly and the Metal2 line over the rings, and a transmission gate carries 0.91 fF on each of A and B. The fast path joins five inverter inputs, two gate terminals, a hold drain and three drains, so it holds about 10 fF before any route is drawn, and the 8 fF budget cannot be met with these primitives.
+
+The OUT figure was compared with a calculation from its drawn shapes (read from the GDS with KLayout) and the coefficients of the kit's Magic extraction rules. The calculation follows Magic's own model: area capacitance to the first conductor below, sidewall coupling as the coefficient over the spacing less the rule's offset to the nearest neighbour only, and the fringe of each edge shared between the substrate and the conductors beside it.
 
 .. list-table::
    :header-rows: 1
@@ -207,25 +249,22 @@ The OUT figure was compared with a calculation from the drawn shapes and the coe
      - Shape
      - Capacitance (aF)
    * - Metal3 to the right edge
-     - 1.45 by 0.2 um, 12.0 aF/um2 and 31.4 aF/um of edge
-     - 107
+     - 1.665 by 0.2 um, its end 0.43 um from OB's track, the ring Metal1 beside and below it
+     - 143
    * - Metal2 drain line of xo2
-     - 3.27 by 0.2 um, 18.2 aF/um2 over the substrate, 67.2 aF/um2 over the two ring edges, 34.8 aF/um of edge
-     - 243
-   * - Metal2 beside the OB gate line
-     - 2.02 um at 0.31 um, 41.0 aF/um over (0.31 - 0.033) um
-     - 299
-   * - Metal1 drain strips over diffusion
-     - 0.21 by 0.43 and 0.21 by 0.94 um, 58.2 aF/um2 and 44.7 aF/um of edge
-     - 139
-   * - Metal1 drain strips beside the source strips
-     - 1.37 um on each side at 0.30 um, 28.7 aF/um over (0.30 - 0.057) um
-     - 324
+     - 3.27 by 0.2 um, 2.02 um at 0.52 um from OB's gate line, 40.98 aF/um over (0.52 - 0.03) um for that part, fringe and area to Metal1 and the substrate
+     - 434
+   * - Metal1 drain strips
+     - 0.21 by 0.43 and 0.21 by 0.94 um, 0.30 um from the source strips, 28.74 aF/um over (0.30 - 0.05) um, ends facing OB's gate bars
+     - 409
+   * - Drain diffusion
+     - fringe of the neighbours' Metal1 onto it
+     - 24
    * - Total
      -
-     - 1112
+     - 1009
 
-The calculation gives 1.11 fF against 1.14 fF extracted, close enough that a doubled or halved coefficient, or a lost layer, would show.
+The calculation gives 1009 aF against 1009 aF extracted (1.009 fF), and every part lies within 3% of a Magic run with OUT cut into its parts. A doubled or halved coefficient on any part over 1% of the net, or a lost Metal1, Metal2 or Metal3, would show. Because it copies Magic's split of the fringe, it does not test that model itself, and the simpler method of the first layout (the full perimeter coefficient on every edge) reads 8% high on the same shapes.
 
 Fastest code
 ~~~~~~~~~~~~
@@ -265,13 +304,18 @@ The fastest code met the specification's row only after the layout and the sizes
      - 189.7
      - 16.7
      - every code passes at 1.2 V and 2 GHz at ss_hot, ss_cold and ff_cold
+   * - 6
+     - Enables driven by inverters and hold2 at five levels (2026-12-21), then two rows with the primitives' Metal2 lines 0.72 um apart (present layout, sign-off run of ``make check`` of 2026-12-21)
+     - 181.8
+     - 16.1
+     - 189.0 ps on the one-row cell with the new decode
 
 The sizes of attempts 4 and 5 were chosen in throwaway ngspice decks of the signal path with ideal enables, in which the extracted wiring of each node was lumped to ground, scaled by 0.7 on the fast path and 0.9 elsewhere. With those factors the decks matched the extracted fastest code within 3 ps and code 0101 within 2% at tt and ss_hot.
 
 Delays at tt
 ~~~~~~~~~~~~
 
-The table compares the present sizes on the schematic (``signoff sim signoff/delay_cell.toml delay --corner tt --schematic``, 2026-12-21) with the extracted cell (``make codebook``, the same day), at 1.2 V, 27 C and 1 GHz, in ps. The extracted figures are those of the code book bench/codebook.csv.
+The table compares the present sizes on the schematic (``signoff sim signoff/delay_cell.toml delay --corner tt --schematic``, 2026-12-21) with the extracted two-row cell (``make codebook`` on it, the same day), at 1.2 V, 27 C and 1 GHz, in ps. The extracted figures are those of the code book bench/codebook.csv.
 
 .. list-table::
    :header-rows: 1
@@ -286,64 +330,64 @@ The table compares the present sizes on the schematic (``signoff sim signoff/del
      - fine
      - 146.77
      - 144.55
-     - 189.01
-     - 184.87
+     - 181.76
+     - 177.38
    * - 1110
      - fine
      - 146.70
      - 144.48
-     - 191.51
-     - 187.00
+     - 183.01
+     - 178.63
    * - 0010
      - fine
      - 147.59
      - 145.32
-     - 193.27
-     - 188.13
+     - 185.05
+     - 179.89
    * - 0110
      - fine
      - 147.59
      - 145.32
-     - 193.37
-     - 188.22
+     - 185.11
+     - 179.96
    * - 1011
      - fine
      - 153.92
      - 152.70
-     - 205.23
-     - 200.41
+     - 192.83
+     - 188.56
    * - 1111
      - fine
      - 168.78
      - 166.45
-     - 222.89
-     - 217.30
+     - 206.91
+     - 202.08
    * - 0111
      - coarse
      - 198.73
      - 189.96
-     - 263.74
-     - 248.31
+     - 240.91
+     - 229.47
    * - 1001
      - coarse
      - 212.14
      - 212.44
-     - 301.40
-     - 298.07
+     - 277.46
+     - 274.39
    * - 1101
      - coarse
      - 234.93
      - 235.28
-     - 329.08
-     - 327.16
+     - 298.40
+     - 296.21
    * - 0101
      - coarse
      - 280.82
      - 282.42
-     - 395.66
-     - 395.73
+     - 355.25
+     - 355.62
 
-The wiring adds 42 ps to the fastest code and 114 ps to the slowest. The coarse order is the same on both, and the extracted gaps are 37.7, 27.7 and 66.6 ps on the rising edge. Code 1011 is 16 ps slower than 1010 on the extracted cell, because V3 arrives late through the slow gate and holds INT2 back, so the fine codes have a new order in the code book. On the schematic 1110 and 1010 lie within 0.1 ps of each other, and the code book's order is that of the extracted cell.
+The wiring adds 35 ps to the fastest code and 74 ps to the slowest. The coarse order is the same on both, and the extracted gaps are 36.6, 20.9 and 56.9 ps on the rising edge. Code 1011 is 11 ps slower than 1010 on the extracted cell, because V3 arrives late through the slow gate and holds INT2 back, so the fine codes have a new order in the code book. On the schematic 1110 and 1010 lie within 0.1 ps of each other, and the code book's order is that of the extracted cell.
 
 Decode
 ~~~~~~
@@ -371,7 +415,7 @@ Every enable and complement that reaches a transmission gate is now the output o
      - 0.69 on 0101 rising at 2 GHz, under 0.6 ps on every other path
      - the ``make codebook`` run and its held copy
 
-In the present code book every alias equals its path within 0.001 ps at 1 GHz and 2 GHz, and the sign-off run prints alias_spread_ps = 0.00 at every corner.
+In the code book of the one-row cell every alias equalled its path within 0.001 ps at 1 GHz and 2 GHz, and in that of the present two-row cell within 0.006 ps. The sign-off runs print alias_spread_ps of 0.00 to 0.01 ps at every corner.
 
 hold2 is true only at 0000, so it is now built as not (C3 or C2) and not (C1 or C0): N0A and NLO are the nand2 of the complemented pin pairs, ZA and ZB invert them, and HN2 and HOLD2 follow. This takes five gate levels from the pins, against eight before (C3B, N0A, N0B, E0, E0B, HN2 and HOLD2 after the pin inverter). Every other decode gate was enlarged at the same time, to 0.6/1.2 um inverters and 0.9/0.9 um nand2, because the decode drives tracks that run the length of the cell. The table times the zero test from 1011 at 1.08 V in a copy of the swing bench's zero run with the enables and HOLD2 probed, on the extracted cell of commit "Eight-core CI time ..." and on the present one (2026-12-21). Times are from the switch of C1 to the fall of E1 and E0 and the rise of HOLD2 through VDD/2, and OUT is its highest level from two periods after the switch, as the zero test reads it.
 
@@ -419,7 +463,9 @@ hold2 is true only at 0000, so it is now built as not (C3 or C2) and not (C1 or 
      - 109, 394, 335
      - 0.0
 
-The copy reproduces the sign-off figure of the old cell at fs_hot (16.6%). HOLD2 now rises within 500 ps of the switch at every corner and before the slow gate of multiplexer 2 opens, so INT2 no longer floats. The drivers were first tried alone, with the old decode gates and hold2 at eight levels, in a ``make check`` run of 2026-12-21. That cell failed the zero test at ss_cold, ss_hot and fs_cold at 1.08 V. Its fast gate of multiplexer 2 opened about 110 ps after the switch and its slow gate about 900 ps later at ss, so INT2 was left high when it floated, and HOLD2 came 1.1 ns after the switch. The zero test still switches from 1011 only.
+The copy reproduces the sign-off figure of the old cell at fs_hot (16.6%). HOLD2 now rises within 500 ps of the switch at every corner and before the slow gate of multiplexer 2 opens, so INT2 no longer floats. The drivers were first tried alone, with the old decode gates and hold2 at eight levels, in a ``make check`` run of 2026-12-21. That cell failed the zero test at ss_cold, ss_hot and fs_cold at 1.08 V. Its fast gate of multiplexer 2 opened about 110 ps after the switch and its slow gate about 900 ps later at ss, so INT2 was left high when it floated, and HOLD2 came 1.1 ns after the switch.
+
+In the two-row cell the decode of multiplexer 2 sits in the lower row beside it, and the swing bench switches to 0000 from 1011 (C1 set) and from 0101 (C1 clear). The same copy of the zero run, with the origin as a parameter, timed the present cell at 1.08 V at every corner (2026-12-21). From 1011 the fast gate of multiplexer 2 opens 60 to 99 ps after the switch, HOLD2 rises 298 to 496 ps after it and the slow gate opens 369 to 603 ps after it. From 0101 HOLD2 rises 295 to 383 ps after the switch and the slow gate opens 374 to 482 ps after it, at the nine corners where the bench finds a high phase of INT2 (section Rail to rail at 1.08 V gives the two ss corners). HOLD2 therefore asserts within one 2 GHz period of the first gate opening at every corner, and before the last gate opens, and OUT stays at 0.0% of VDD in every run.
 
 The sign-off runs before and after the change compare as follows. Before is ``signoff sim signoff/delay_cell.toml delay swing`` on commit "Eight-core CI time ..." (2026-12-21), after is the sign-off run of ``make check`` on this change, the same day. Fastest is the slower edge of the fastest code at 1 GHz and 1.2 V, span is the least over both edges and frequencies, the gap is the least adjacent coarse gap over both edges at 1 GHz, and failing codes are those of the swing bench at 2 GHz.
 
@@ -504,7 +550,7 @@ The least span moved by -4.9 to +6.0 ps and the least coarse gap by -1.4 to +0.8
 Corners
 ~~~~~~~
 
-The figures below come from the sign-off run of ``make check`` of 2026-12-21 on the present cell, delay bench at 1.2 V, on the extracted cell. Fastest is the slower edge of the fastest code at 1 GHz, span is the least over both edges and both frequencies, gaps are rising and falling at 1 GHz in ps, and power is the greatest over codes at 1 GHz.
+The figures below come from the sign-off run of ``make check`` of 2026-12-21 on the present two-row cell, delay bench at 1.2 V, on the extracted cell. Fastest is the slower edge of the fastest code at 1 GHz, span is the least over both edges and both frequencies, gaps are rising and falling at 1 GHz in ps, and power is the greatest over codes at 1 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -518,109 +564,109 @@ The figures below come from the sign-off run of ``make check`` of 2026-12-21 on 
      - Least gap, 2 GHz
      - Power (uW)
    * - tt
-     - 189.0 (1010)
-     - 206.7
-     - 37.7 / 49.8
-     - 27.7 / 29.1
-     - 66.6 / 68.6
-     - 29.3
-     - 162.6
+     - 181.8 (1010)
+     - 173.5
+     - 36.5 / 44.9
+     - 20.9 / 21.8
+     - 56.9 / 59.4
+     - 22.0
+     - 145.2
    * - tt_cold
-     - 186.3 (1010)
-     - 204.9
-     - 38.1 / 48.6
-     - 27.1 / 28.3
-     - 65.9 / 67.9
-     - 28.2
-     - 162.4
+     - 179.2 (1010)
+     - 172.3
+     - 37.1 / 44.5
+     - 20.4 / 21.1
+     - 56.3 / 58.9
+     - 21.3
+     - 145.0
    * - tt_hot
-     - 192.9 (1010)
-     - 210.7
-     - 41.6 / 46.3
-     - 28.7 / 29.9
-     - 67.9 / 70.0
-     - 31.3
-     - 164.6
+     - 185.4 (1010)
+     - 176.3
+     - 39.2 / 41.8
+     - 21.7 / 22.7
+     - 58.0 / 60.6
+     - 23.3
+     - 147.0
    * - ff_cold
-     - 146.7 (1010)
-     - 160.1
-     - 31.7 / 33.3
-     - 21.9 / 22.6
-     - 52.7 / 53.5
-     - 22.3
-     - 164.0
+     - 141.1 (1010)
+     - 135.3
+     - 30.1 / 31.3
+     - 16.8 / 17.1
+     - 45.0 / 46.4
+     - 17.1
+     - 146.7
    * - ff_hot
-     - 153.2 (1010)
-     - 164.7
-     - 36.0 / 30.7
-     - 23.5 / 23.7
-     - 54.4 / 55.9
-     - 24.5
-     - 168.8
+     - 147.4 (1010)
+     - 139.5
+     - 33.0 / 28.6
+     - 18.0 / 18.2
+     - 46.5 / 48.4
+     - 18.4
+     - 150.9
    * - ss_cold
-     - 233.3 (1010)
-     - 255.7
-     - 47.9 / 64.8
-     - 33.4 / 35.2
-     - 81.5 / 84.1
-     - 42.9
-     - 161.7
-   * - ss_hot
-     - 243.4 (1010)
-     - 262.5
-     - 52.3 / 62.2
-     - 35.8 / 37.8
-     - 85.1 / 87.6
-     - 46.1
-     - 162.2
-   * - fs_cold
-     - 187.0 (1010)
-     - 203.4
-     - 32.6 / 55.8
-     - 26.5 / 28.6
-     - 66.9 / 68.6
-     - 27.7
-     - 162.3
-   * - fs_hot
-     - 194.9 (1010)
-     - 211.3
-     - 37.2 / 52.3
-     - 28.2 / 30.7
-     - 69.7 / 71.1
+     - 224.2 (1010)
+     - 216.9
+     - 47.4 / 59.0
+     - 24.6 / 25.9
+     - 69.6 / 73.0
      - 31.1
-     - 164.3
+     - 144.1
+   * - ss_hot
+     - 233.9 (1010)
+     - 223.2
+     - 50.1 / 56.1
+     - 26.5 / 28.3
+     - 72.6 / 75.9
+     - 34.7
+     - 144.7
+   * - fs_cold
+     - 179.8 (1010)
+     - 171.2
+     - 32.7 / 50.0
+     - 20.1 / 21.1
+     - 57.3 / 59.4
+     - 21.3
+     - 144.9
+   * - fs_hot
+     - 187.4 (1010)
+     - 176.6
+     - 35.7 / 46.6
+     - 21.5 / 23.2
+     - 59.6 / 61.4
+     - 23.5
+     - 146.8
    * - sf_cold
-     - 184.8 (1010)
-     - 203.8
-     - 43.4 / 38.9
-     - 28.0 / 28.2
-     - 64.8 / 66.6
-     - 29.0
-     - 162.9
+     - 177.7 (1010)
+     - 172.7
+     - 41.4 / 37.1
+     - 20.8 / 21.4
+     - 55.2 / 57.8
+     - 21.4
+     - 145.4
    * - sf_hot
-     - 191.3 (1010)
-     - 206.0
-     - 46.8 / 37.6
-     - 29.8 / 29.5
-     - 66.2 / 68.8
-     - 31.6
-     - 165.2
+     - 183.9 (1010)
+     - 173.0
+     - 43.3 / 34.9
+     - 22.3 / 22.8
+     - 56.4 / 59.7
+     - 23.5
+     - 147.5
 
 Against the rows of the specification, on the extracted cell:
 
-* The fastest code at tt is 189.0 ps (code 1010, rising), under the 200 ps row and the plan's 190 ps budget.
-* The least span is 160.1 ps, at ff_cold, against at least 80 ps.
-* coarse_swaps is 0 at every corner and both frequencies, and every adjacent coarse pair is at least 21.9 ps apart.
-* The area is 674.1 um2 (74.9 by 9.0 um), against 2000 um2 in the specification and 1500 um2 in the plan. The decode of 2026-12-21 added 12.7 um of length to the first layout's 62.2 um.
+* The fastest code at tt is 181.8 ps (code 1010, rising), under the 200 ps row and the plan's 190 ps budget.
+* The least span is 135.3 ps, at ff_cold, against at least 80 ps.
+* coarse_swaps is 0 at every corner and both frequencies. The least adjacent coarse gap is 20.9 ps at tt (1001 to 1101, rising) and 16.8 ps anywhere (ff_cold), against the plan's 15 ps at tt and 10 ps at every corner.
+* The area is 797.7 um2 (44.3 by 18.0 um), against 2000 um2 in the specification and 1500 um2 in the plan. The one-row cell of the same sizes was 674.1 um2 (74.9 by 9.0 um).
 * fine_swaps is 0 at every corner, because the code book's fine order is measured on the same cell.
-* Power at 1 GHz is at most 162.6 uW at tt and 168.8 uW at ff_hot, and duty distortion is at most 5.5% (ss_hot).
-* alias_spread_ps, the alias 0100 against its path 0101, is 0.00 ps at every corner.
+* Power at 1 GHz is at most 145.2 uW at tt and 150.9 uW at ff_hot, and duty distortion is at most 3.2% (ss_cold).
+* alias_spread_ps, the alias 0100 against its path 0101, is at most 0.01 ps at every corner.
 
 
 Rail to rail at 1.08 V
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The specification's row rail_to_rail is not met. The sign-off run of ``make check`` on the present cell (2026-12-21, ten paths, three settling periods) counts, at 1.08 V and 2 GHz, each failing path once for every code that decodes onto it:
+The specification's row rail_to_rail is not met. The sign-off run of ``make check`` on the present two-row cell (2026-12-21, ten paths, three settling periods, zero test from 1011 and from 0101) counts, at 1.08 V and 2 GHz, each failing path once for every code that decodes onto it, and code 0000 once when either zero test fails:
 
 .. list-table::
    :header-rows: 1
@@ -628,23 +674,52 @@ The specification's row rail_to_rail is not met. The sign-off run of ``make chec
    * - Corner
      - Failing codes
      - What fails
-   * - ss_cold, ss_hot
-     - 8 each
-     - the paths 1001, 1101, 0101 and 0111 (codes 0001, 0100, 0101, 0111, 1000, 1001, 1100 and 1101), in every settled cycle
+   * - ss_cold
+     - 5
+     - the paths 0111 (OUT reaches 64.7% of VDD) and 1001 (89.7%), and the zero test from 0101
+   * - ss_hot
+     - 1
+     - the zero test from 0101
    * - the other nine corners
      - 0
      -
 
-In the sign-off run of 2026-12-20, codes 0100 and 0101 also failed at tt_hot and fs_cold, because their first output pulse after the start was short of the rails. The swing test now lets the first three periods settle, as the plan asks, and both corners pass.
+On the one-row cell the same row counted 8 codes at ss_cold and at ss_hot (the paths 1001, 1101, 0101 and 0111) in the sign-off run of ``make check`` of 2026-12-21 with the new decode. The two rows and the spacing of the primitives' lines brought every path through at ss_hot, where the least swing is now 94.2% of VDD, and left two at ss_cold.
 
-The failing paths are those that reach INT2 through the slow gate of multiplexer 2 or blend two branches on one node. On the schematic, with the first sizes, every code passed at every corner. The extracted wiring of INT1, V3 and INT2 (5.4, 5.1 and 5.5 fF) slows these nodes until, at ss and 1.08 V, they no longer settle within the 250 ps half period. Two needs then pull the slow gate of multiplexer 2 in opposite directions. Code 1001 reaches INT2 only through that gate, so it needs a strong gate to swing INT2. Code 0111 drives INT2 from V4 and, nearly half a period later, from V3 through the same gate, so it needs a weak gate to keep INT2 on V4's side of the threshold while the two fight. In the throwaway decks of the attempts above, a random search over 40 size sets of V0, V1, V3, V4, V2, the gates and the first output inverter found none in which more than one of the four paths swings at ss_hot and 1.08 V. Of about ten sets tried one at a time, the best passed two of the four, with the fastest code at 202 ps in those decks. Meeting the row needs less wiring on INT1, INT2 and V3, which a transmission gate primitive with its enable lines further from its signal lines, and a shorter V3 route, would give.
+The zero test from 0101 fails at both ss corners because of its own precondition. Under 0101, INT2 is driven only through the slow gate of multiplexer 2, and at ss and 2 GHz it peaks short of 90% of VDD, so the bench never finds a high phase of INT2 to switch in and the code never switches. The hold itself works there: a copy of the zero run with the switch forced at 1.1 ns, on the extracted cell at ss_cold and ss_hot, raised HOLD2 470 to 481 ps after the switch, before the slow gate opened (587 to 599 ps), and OUT stayed at 0.0% of VDD. The test keeps its 90% precondition, because a switch from a lower INT2 would test less.
 
-Before the decode of 2026-12-21 the zero test also failed at fs_hot, where INT2 floated near 0.5 V for about 700 ps after the switch from 1011 to 0000 and OUT rose to 16.6% of VDD. HOLD2 then came at the end of seven minimum gates on long tracks. It now comes after five enlarged gates, within 500 ps of the switch at every corner, and the zero test passes at every corner at 1.08 V (section Decode).
+The failing paths are those that reach INT2 through the slow gate of multiplexer 2 or blend two branches on one node. Two needs pull the slow gate of multiplexer 2 in opposite directions. Code 1001 reaches INT2 only through that gate, so it needs a strong gate to swing INT2. Code 0111 drives INT2 from V4 and, nearly half a period later, from V3 through the same gate, so it needs a weak gate to keep INT2 on V4's side of the threshold while the two fight. The sizes are those of the one-row cell, so that the wiring alone is measured here. The attempts below were each run with ``signoff sim signoff/delay_cell.toml swing --corner ss_cold`` and ``--corner ss_hot`` on the extracted cell, 2026-12-21, with the zero test from 1011 only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Layout
+     - ss_cold, 1.08 V
+     - ss_hot, 1.08 V
+   * - 1
+     - Two rows, primitives as in the one-row cell, V0 spanning the V1 chain to the fast gate of multiplexer 1
+     - not run
+     - 8 codes, least swing 53.0%
+   * - 2
+     - As 1, with the primitives' Metal2 lines 0.72 um apart
+     - 4 codes: 0111 at 63.4%, 1001 at 83.9%
+     - 0 codes, least swing 91.9%
+   * - 3
+     - As 2, with the V1 chain reversed so that V0 meets the fast gate beside it and V1 spans the row instead
+     - 3 codes: 0111 at 35.7%, 1101
+     - 3 codes, least swing 56.9%
+   * - 4
+     - As 2, with V3 moved beside the slow gate of multiplexer 2 across the rail and V0 keeping two free tracks on each side (present)
+     - 4 codes: 0111 at 64.7%, 1001 at 89.7%
+     - 0 codes, least swing 94.2%
+
+Attempt 4 is the best and is the present layout. Code 0111 is the hardest, and no change of wiring tried moved it by more than a few percent. The probes that fixed the plan found every path swinging at ss with every net's wiring halved, and the present cell is at 63 to 83% of the one-row cell's wiring on V1, INT1, V3 and INT2 and 97% on the fast path, because the devices' own terminals carry most of it (section Wiring). Meeting the row now needs the multiplexers resized, as the architecture of the delay cell sets out in its section Sizing.
 
 Low supply and crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-At 1.0 V, the stretch row low_supply, the sign-off run of ``make check`` on the present cell (2026-12-21) counts failing codes at every corner but ff_cold, ff_hot and tt_hot: 12 at ss_cold, 9 at ss_hot, 8 at tt_cold, fs_cold, sf_cold and sf_hot, and 4 at tt and fs_hot. The zero test fails only at ss_cold, where code 1011 itself does not swing. In the run of 2026-12-20, which still ran all fifteen codes on the first decode, aliased codes parted ways at this supply: at tt, codes 0001 and 1000 failed in the fourth period after the first edge while 1001 failed only in the third, and at fs_hot 0001 and 1000 passed while 1001 failed. The cause was the enable bounce of section Decode, which made each alias a slightly different circuit. With every enable driven by an inverter the aliases equal their paths within 0.001 ps at tt, so the ten paths stand for the fifteen codes. The delay bench was also run outside CI at the crossings of the specification's ranges on the present extracted cell (``signoff sim signoff/delay_cell.toml delay --corner ss_cold --at vdd=1.08,1.0`` and the same at ff_hot, 2026-12-21). At ss_cold and 1.0 V that run found a fault in the measurement. The power window ended at the first rising IN crossing of the 2 GHz segment, which came 3 fs less than two periods after the second 1 GHz crossing, so the window held only one whole period and the post failed the run. The window now allows 0.1% of a period of slack, and ``make test-measure`` holds a case 0.5 ps early that passes and one 2 ps early that fails. The figures at ss_cold and 1.0 V below are those of the fixed post script on the same waveforms.
+At 1.0 V, the stretch row low_supply, the sign-off run of ``make check`` on the present two-row cell (2026-12-21) counts 10 failing codes at ss_cold, 9 at ss_hot and sf_cold, 8 at fs_cold, 1 at tt, tt_cold, tt_hot, fs_hot and sf_hot, and none at ff_cold and ff_hot. At the five corners with 1 the paths all swing, and only the zero test from 0101 fails, because INT2 under 0101 stays under 90% of VDD at this supply. The one-row cell counted 12, 9, 8 and 8 at ss_cold, ss_hot, sf_cold and fs_cold, and 4 to 8 at tt, tt_cold and fs_hot. In the run of 2026-12-20, which still ran all fifteen codes on the first decode, aliased codes parted ways at this supply: at tt, codes 0001 and 1000 failed in the fourth period after the first edge while 1001 failed only in the third, and at fs_hot 0001 and 1000 passed while 1001 failed. The cause was the enable bounce of section Decode, which made each alias a slightly different circuit. With every enable driven by an inverter the aliases equal their paths within 0.01 ps at tt, so the ten paths stand for the fifteen codes. The delay bench was also run outside CI at the crossings of the specification's ranges on the one-row extracted cell with the new decode (``signoff sim signoff/delay_cell.toml delay --corner ss_cold --at vdd=1.08,1.0`` and the same at ff_hot, 2026-12-21). At ss_cold and 1.0 V that run found a fault in the measurement. The power window ended at the first rising IN crossing of the 2 GHz segment, which came 3 fs less than two periods after the second 1 GHz crossing, so the window held only one whole period and the post failed the run. The window now allows 0.1% of a period of slack, and ``make test-measure`` holds a case 0.5 ps early that passes and one 2 ps early that fails. The figures at ss_cold and 1.0 V below are those of the fixed post script on the same waveforms.
 
 .. list-table::
    :header-rows: 1
