@@ -116,32 +116,34 @@ namespace eval draw {
         return $shapes
     }
 
-    # Via1 centred on x y; each metal pad is long along its own axis
+    # Cut centred on x y between two metal pads; below and above are each
+    # {layer axis side_rule end_rule}, the pad long along its axis
+    proc via {cut size x y below above} {
+        set half [expr {[rules::nm $size] / 2}]
+        set shapes {}
+        foreach metal [list $below $above] {
+            lassign $metal layer axis side end
+            lappend shapes [pad $layer $x $y $axis [expr {$half + [rules::nm $side]}] [expr {$half + [rules::nm $end]}]]
+        }
+
+        # Magic cuts a 0.19 um via from a 0.2 um tile
+        set tile [expr {$half + 5}]
+        linsert $shapes 1 [rect $cut [expr {$x - $tile}] [expr {$y - $tile}] [expr {$x + $tile}] [expr {$y + $tile}]]
+    }
+
+    # Via1 with each metal pad long along its own axis
     proc via1 {x y axis1 axis2} {
-        set half [expr {[rules::nm V1.a] / 2}]
-        set metal1 [pad m1 $x $y $axis1 [expr {$half + [rules::nm V1.c]}] [expr {$half + [rules::nm V1.c1]}]]
-        set metal2 [pad m2 $x $y $axis2 [expr {$half + [rules::nm M2.c]}] [expr {$half + [rules::nm M2.c1]}]]
-        # Magic cuts a 0.19 um via from a 0.2 um via1 tile
-        set tile [expr {$half + 5}]
-        list $metal1 [rect via1 [expr {$x - $tile}] [expr {$y - $tile}] [expr {$x + $tile}] [expr {$y + $tile}]] $metal2
+        via via1 V1.a $x $y [list m1 $axis1 V1.c V1.c1] [list m2 $axis2 M2.c M2.c1]
     }
 
-    # Via2 centred on x y, Metal2 pad along y and Metal3 pad along x
+    # Via2 with its Metal2 pad along y and Metal3 pad along x
     proc via2 {x y} {
-        set half [expr {[rules::nm V2.a] / 2}]
-        set metal2 [pad m2 $x $y y [expr {$half + [rules::nm V2.c]}] [expr {$half + [rules::nm V2.c1]}]]
-        set metal3 [pad m3 $x $y x [expr {$half + [rules::nm M3.c]}] [expr {$half + [rules::nm M3.c1]}]]
-        set tile [expr {$half + 5}]
-        list $metal2 [rect via2 [expr {$x - $tile}] [expr {$y - $tile}] [expr {$x + $tile}] [expr {$y + $tile}]] $metal3
+        via via2 V2.a $x $y {m2 y V2.c V2.c1} {m3 x M3.c M3.c1}
     }
 
-    # Via3 centred on x y, Metal3 pad along x and Metal4 pad along y
+    # Via3 with its Metal3 pad along x and Metal4 pad along y
     proc via3 {x y} {
-        set half [expr {[rules::nm V3.a] / 2}]
-        set metal3 [pad m3 $x $y x [expr {$half + [rules::nm V3.c]}] [expr {$half + [rules::nm V3.c1]}]]
-        set metal4 [pad m4 $x $y y [expr {$half + [rules::nm M4.c]}] [expr {$half + [rules::nm M4.c1]}]]
-        set tile [expr {$half + 5}]
-        list $metal3 [rect via3 [expr {$x - $tile}] [expr {$y - $tile}] [expr {$x + $tile}] [expr {$y + $tile}]] $metal4
+        via via3 V3.a $x $y {m3 x V3.c V3.c1} {m4 y M4.c M4.c1}
     }
 
     proc pad {layer x y axis side end} {
