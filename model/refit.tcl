@@ -3,6 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root model delay_model.tcl]
 source [file join $root model ngspice.tcl]
+source [file join $root bench paths.tcl]
 package require math::linearalgebra
 
 namespace eval refit {
@@ -606,17 +607,6 @@ proc refit::gate_ron {dir} {
     read_gate_ron [ngspice [file join $dir gate_ron.sp]]
 }
 
-# Give a path inside the project relative to its root
-proc refit::relative {path} {
-    global root
-    set parts [file split [file normalize $path]]
-    set top [file split $root]
-    if {[lrange $parts 0 [llength $top]-1] eq $top && [llength $parts] > [llength $top]} {
-        return [file join {*}[lrange $parts [llength $top] end]]
-    }
-    return $path
-}
-
 # Whether a fit resolves R1 of each multiplexer: the larger of the two
 # standard errors, each relative to its value, within the resolution
 proc refit::resolves {fit} {
@@ -696,8 +686,8 @@ proc refit::run {codebook netlist_path out} {
 
     # Read the code book and the node capacitances
     set book [read_codebook $codebook]
-    puts "-- code book [relative $codebook]: [dict size $book] codes, mean of the rise and fall delays"
-    puts "-- capacitance of INT1 and INT2 from [relative $netlist_path]"
+    puts "-- code book [paths::relative $codebook]: [dict size $book] codes, mean of the rise and fall delays"
+    puts "-- capacitance of INT1 and INT2 from [paths::relative $netlist_path]"
     set netlist [read_netlist $netlist_path]
     foreach node {INT1 INT2} {
         set capacitance [node_capacitance $netlist $node $out]

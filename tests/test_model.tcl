@@ -549,19 +549,25 @@ foreach {case line} {
         [list refit::read_capacitance "$capacitance_text\n$line"]
 }
 
-puts "-- paths printed by the refit"
+puts "-- project paths"
 set sibling [file join [file dirname $root] elsewhere bench codebook.csv]
 set same_prefix [file join ${root}_copy bench codebook.csv]
 foreach {case path want} [list \
     inside [file join $root bench codebook.csv] [file join bench codebook.csv] \
+    root $root $root \
+    root_dot [file join $root .] $root \
     outside $sibling $sibling \
+    outside_dots [file join $root .. elsewhere . bench codebook.csv] $sibling \
     same_prefix $same_prefix $same_prefix \
-    root $root $root] {
-    if {[catch {refit::relative $path} found]} {
+    reenter [file join $root .. [file tail $root] bench codebook.csv] [file join bench codebook.csv] \
+    relative_inside [file join bench codebook.csv] [file join bench codebook.csv] \
+    relative_outside [file join .. elsewhere bench codebook.csv] $sibling] {
+    if {[catch {paths::relative $path} found]} {
         set found "refused: $found"
     }
     harness::holds relative.$case [expr {$found eq $want}] "'$path' gave '$found', expected '$want'"
 }
+harness::refuses relative.empty {no path given} {paths::relative {}}
 
 # The committed code book on the extracted cell, gates against make
 # gate-ron plus their drivers
@@ -576,5 +582,5 @@ if {[catch {refit::run [file join bench codebook.csv] $built [file join $out ref
     }
 }
 
-harness::expect 128
+harness::expect 134
 harness::finish
