@@ -654,6 +654,67 @@ proc refit::compare_gates {fitted gate_ron drivers} {
     return $rows
 }
 
+# Residual of the greatest magnitude, with its sign, and its code. Of two
+# equal magnitudes the first is kept.
+proc refit::largest_residual {codes residuals} {
+    if {![llength $codes] || [llength $codes] != [llength $residuals]} {
+        error "[llength $residuals] residuals for [llength $codes] codes"
+    }
+
+    # Keep the first of the greatest magnitude
+    set largest {}
+    foreach code $codes residual $residuals {
+        if {![is_number $residual]} {
+            error "code $code has the residual '$residual'"
+        }
+        if {$largest eq {} || abs($residual) > abs([lindex $largest 0])} {
+            set largest [list $residual $code]
+        }
+    }
+    return $largest
+}
+
+# Rows of the R1/R0 study of multiplexer 2: the fitted ratio, then each of
+# the study's. Each row holds the ratio and, once with R0 held and once
+# with R1 held, R1/R0 of multiplexer 1 and the crossings of 1001 and 0111.
+proc refit::ratio_rows {fitted} {
+    variable ratios
+
+    # Check the fitted set
+    delay_model::values $fitted
+    foreach name {r0_mux1 r0_mux2} {
+        if {![dict exists $fitted $name]} {
+            error "the fitted set has no $name"
+        }
+    }
+
+    # Step from the fitted ratio to each of the study's
+    set r0_mux1 [dict get $fitted r0_mux1]
+    set r0_mux2 [dict get $fitted r0_mux2]
+    set r1_names [lsearch -all -inline -glob [dict keys $fitted] r1*]
+    set fit_ratio [expr {[resistance $fitted r1_mux2] / $r0_mux2}]
+    set rows {}
+    foreach ratio [concat $fit_ratio $ratios] {
+        set scale [expr {$ratio / $fit_ratio}]
+
+        # Scale every R1, or both R0 the other way
+        set raised $fitted
+        foreach name $r1_names {
+            dict set raised $name [expr {[dict get $fitted $name] * $scale}]
+        }
+        set lowered [dict replace $fitted r0_mux1 [expr {$r0_mux1 / $scale}] r0_mux2 [expr {$r0_mux2 / $scale}]]
+
+        # Cross 1001 and 0111 with each
+        set row [dict create ratio $ratio]
+        foreach held {r0 r1} values [list $raised $lowered] {
+            dict set row $held [dict create mux1 [expr {[resistance $values r1_mux1] / [dict get $values r0_mux1]}] \
+                slow [delay_model::crossing 1001 $values decoded] fast [delay_model::crossing 0111 $values decoded]]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
 proc refit::main {arguments} {
     global root
     set usage "usage: tclsh model/refit.tcl \[--codebook PATH\] \[--netlist PATH\] \[--out DIR\]"
@@ -730,22 +791,18 @@ proc refit::run {codebook netlist_path out} {
     # Print the residual of every code
     puts "-- residuals, model crossing minus code book, ps"
     puts [format "%-6s %9s %9s %9s %9s" code book {*}[dict keys $variants]]
-    set largest {}
     set index 0
     dict for {code delay} $book {
         set row [format "%-6s %9.2f" $code $delay]
         foreach variant [dict keys $variants] {
-            set residual [lindex [dict get $fits $variant residuals] $index]
-            append row [format " %+9.2f" $residual]
-            if {![dict exists $largest $variant] || abs($residual) > abs([lindex [dict get $largest $variant] 0])} {
-                dict set largest $variant [list $residual $code]
-            }
+            append row [format " %+9.2f" [lindex [dict get $fits $variant residuals] $index]]
         }
         puts $row
         incr index
     }
-    dict for {variant pair} $largest {
-        puts [format "largest %s fit residual %+.2f ps (code %s)" $variant {*}$pair]
+    foreach variant [dict keys $variants] {
+        puts [format "largest %s fit residual %+.2f ps (code %s)" $variant \
+            {*}[largest_residual [dict keys $book] [dict get $fits $variant residuals]]]
     }
 
     # Compare the chosen fit's gates with gate-ron and the drivers
@@ -777,25 +834,14 @@ proc refit::run {codebook netlist_path out} {
     puts "-- gap d(1001) - d(0111) against R1/R0 of multiplexer 2, $chosen fit, ps"
     puts "R0 held on the left and R1 held on the right. mux1 is R1/R0 of multiplexer 1."
     puts [format "%-6s  %6s %8s %8s %8s  %6s %8s %8s %8s" R1/R0 mux1 1001 0111 gap mux1 1001 0111 gap]
-    set r0_mux1 [dict get $fitted r0_mux1]
-    set r0_mux2 [dict get $fitted r0_mux2]
-    set r1_names [lsearch -all -inline -glob [dict keys $fitted] r1*]
-    set fit_ratio [expr {[resistance $fitted r1_mux2] / $r0_mux2}]
-    foreach ratio [concat $fit_ratio $ratios] {
-        set row [format %-6.2f $ratio]
-        set scale [expr {$ratio / $fit_ratio}]
-        set raised $fitted
-        foreach name $r1_names {
-            dict set raised $name [expr {[dict get $fitted $name] * $scale}]
+    foreach row [ratio_rows $fitted] {
+        set line [format %-6.2f [dict get $row ratio]]
+        foreach held {r0 r1} {
+            set column [dict get $row $held]
+            append line [format "  %6.2f %8.2f %8.2f %8.2f" [dict get $column mux1] [dict get $column slow] \
+                [dict get $column fast] [expr {[dict get $column slow] - [dict get $column fast]}]]
         }
-        foreach values [list $raised \
-                [dict replace $fitted r0_mux1 [expr {$r0_mux1 / $scale}] r0_mux2 [expr {$r0_mux2 / $scale}]]] {
-            set slow [delay_model::crossing 1001 $values decoded]
-            set fast [delay_model::crossing 0111 $values decoded]
-            append row [format "  %6.2f %8.2f %8.2f %8.2f" \
-                [expr {[resistance $values r1_mux1] / [dict get $values r0_mux1]}] $slow $fast [expr {$slow - $fast}]]
-        }
-        puts $row
+        puts $line
     }
     dict create c_int1 $c_int1 c_int2 $c_int2 fits $fits chosen $chosen fitted $fitted gates $rows
 }

@@ -209,6 +209,55 @@ foreach {case cases} {
     harness::holds $case [expr {$found eq $want}] "picked '$found'"
 }
 
+puts "-- deck time step and run length"
+
+# Poles of the two multiplexers in ps, each C_INT on R0 || R1 and the slowest on R0 or R1 alone
+proc deck_poles {parameters} {
+    set values [delay_model::values $parameters]
+    dict with values {}
+    set fast1 [expr {1e-3 * $c_int1 * $r0_mux1 * $r1_mux1 / ($r0_mux1 + $r1_mux1)}]
+    set fast2 [expr {1e-3 * $c_int2 * $r0_mux2 * $r1_mux2 / ($r0_mux2 + $r1_mux2)}]
+    set slow [expr {1e-3 * max($c_int1 * $r0_mux1, $c_int1 * $r1_mux1, $c_int2 * $r0_mux2, $c_int2 * $r1_mux2)}]
+    list $fast1 $fast2 $slow [expr {3 * $tau0 + 2 * $tau3 + $tau5}]
+}
+
+# Write a deck and read the step and stop time of its tran line, in ps
+proc deck_tran {name parameters} {
+    global out
+    set deck [file join $out deck_$name.sp]
+    check_model::write_deck $deck [file join model ideal.sp] $parameters
+    set channel [open $deck]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^tran (\S+)p (\S+)p 0 (\S+)p$} $text -> step tstop largest]} {
+        error "no tran line in $deck"
+    }
+    list $step $tstop $largest
+}
+
+# Step on the faster pole and run on the slowest, with either multiplexer the faster
+foreach {case parameters} {
+    mux1_faster {tau0 11 tau3 12 tau5 14 r0 600 r1 700 c 1 c_int1 2 c_int2 7 r1_mux2 2100}
+    mux2_faster {tau0 11 tau3 12 tau5 14 r0 600 r1 700 c 1 c_int1 7 c_int2 2 r1_mux1 2100}
+} {
+    lassign [deck_poles $parameters] fast1 fast2 slow pure
+    set want_step [expr {min($fast1, $fast2) / $check_model::steps_per_pole}]
+    set want_tstop [expr {$check_model::input_start + $pure + $check_model::settle_poles * $slow + $check_model::slack}]
+    if {[catch {deck_tran $case $parameters} found]} {
+        harness::holds deck.step.$case 0 $found
+        harness::holds deck.tstop.$case 0 $found
+        continue
+    }
+    lassign $found step tstop largest
+    puts [format "      %s: poles %.4f and %.4f ps, step %s ps, stop %s ps" $case $fast1 $fast2 $step $tstop]
+    harness::holds deck.step.$case [expr {abs($step - $want_step) <= 1e-5 * $want_step && $largest == $step}] \
+        "step $step ps and largest step $largest ps, expected $want_step ps"
+    harness::holds deck.tstop.$case [expr {abs($tstop - $want_tstop) <= 1e-5 * $want_tstop}] \
+        "stop $tstop ps, expected $want_tstop ps"
+}
+harness::refuses deck.garbled {parameter c_int1 '7x' is not a number} \
+    [list check_model::write_deck [file join $out deck_garbled.sp] [file join model ideal.sp] [dict replace $table1 c_int1 7x]]
+
 puts "-- ngspice output"
 set dir [file join $out parse]
 file mkdir $dir
@@ -523,6 +572,69 @@ foreach {case first second want} {
 harness::holds resolves.no_errors [expr {[lindex [refit::resolves [dict create vector {1 1 1 1 1 1} errors {}]] 0] == 0}] \
     "a fit without standard errors resolves nothing"
 
+puts "-- R1/R0 study"
+set study_fitted [refit::parameters cell {20.0 60.0 4000.0 3000.0 9000.0} 5.0 6.0]
+set study_rows [harness::accepts study.rows [list refit::ratio_rows $study_fitted]]
+set found [lmap row $study_rows {dict get $row ratio}]
+puts "      ratios $found"
+
+# Seven ratios from 1 to 4 in steps of 0.5, after the fitted 9000 / 3000
+set want {}
+for {set i 0} {$i < 7} {incr i} {
+    lappend want [expr {1.0 + 0.5 * $i}]
+}
+set increasing [expr {[llength $found] == 8}]
+foreach earlier [lrange $found 1 end-1] later [lrange $found 2 end] {
+    set increasing [expr {$increasing && $later > $earlier}]
+}
+harness::holds study.fitted_ratio [expr {[llength $found] && abs([lindex $found 0] - 3.0) <= 1e-12}] "first ratio '[lindex $found 0]', expected 3.0"
+set same [expr {[llength $found] == 8}]
+foreach ratio [lrange $found 1 end] expected $want {
+    set same [expr {$same && $ratio ne {} && $expected ne {} && $ratio == $expected}]
+}
+harness::holds study.ratios $same "ratios [lrange $found 1 end], expected $want"
+harness::holds study.increasing $increasing "ratios [lrange $found 1 end]"
+
+# Multiplexer 1 keeps its own 9000 / 4000 to multiplexer 2's 9000 / 3000 either way
+set problems {}
+foreach row $study_rows {
+    foreach held {r0 r1} {
+        if {abs([dict get $row $held mux1] - 0.75 * [dict get $row ratio]) > 1e-9} {
+            lappend problems "[dict get $row ratio] with $held held: [dict get $row $held mux1]"
+        }
+    }
+}
+harness::holds study.multiplexer1 [expr {[llength $study_rows] && ![llength $problems]}] [join $problems {; }]
+harness::refuses study.missing {the fitted set has no r0_mux2} [list refit::ratio_rows [dict remove $study_fitted r0_mux2]]
+harness::refuses study.garbled {parameter r1 '9x000' is not a number} [list refit::ratio_rows [dict replace $study_fitted r1 9x000]]
+
+puts "-- largest residual"
+
+# Greatest magnitude first, last, negative, and two equal magnitudes in both orders
+foreach {case residuals want} {
+    first_largest    {5.0 -1.0 2.0}  {5.0 0001}
+    last_largest     {1.0 -2.0 5.0}  {5.0 0011}
+    middle_largest   {1.0 4.0 -2.0}  {4.0 0010}
+    negative_largest {1.0 -6.0 5.0}  {-6.0 0010}
+    negative_first   {-6.0 1.0 5.0}  {-6.0 0001}
+    tie_positive_first {3.0 -3.0 1.0} {3.0 0001}
+    tie_negative_first {-3.0 3.0 1.0} {-3.0 0001}
+} {
+    if {[catch {refit::largest_residual {0001 0010 0011} $residuals} found]} {
+        harness::holds largest.$case 0 "refused: $found"
+        continue
+    }
+    harness::holds largest.$case [expr {[lindex $found 0] == [lindex $want 0] && [lindex $found 1] eq [lindex $want 1]}] \
+        "residuals $residuals gave '$found', expected '$want'"
+}
+foreach {case codes residuals pattern} {
+    missing {0001 0010 0011} {1.0 2.0} {2 residuals for 3 codes}
+    empty {} {} {0 residuals for 0 codes}
+    garbled {0001 0010 0011} {1.0 1x5 2.0} {code 0010 has the residual '1x5'}
+} {
+    harness::refuses largest.$case $pattern [list refit::largest_residual $codes $residuals]
+}
+
 puts "-- gate-ron output"
 set gate_ron_text "r0_mux1_ohm = 3.192983e+03\nr0_mux2_ohm = 2.582729e+03\nr1_mux1_ohm = 3.513395e+03\nr1_mux2_ohm = 4.763900e+03"
 set figures [harness::accepts gate_ron.good [list refit::read_gate_ron $gate_ron_text]]
@@ -582,5 +694,5 @@ if {[catch {refit::run [file join bench codebook.csv] $built [file join $out ref
     }
 }
 
-harness::expect 134
+harness::expect 156
 harness::finish
