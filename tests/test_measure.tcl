@@ -347,6 +347,13 @@ proc judge {name result expected} {
     harness::holds $name [expr {![llength $problems]}] [join $problems {; }]
 }
 
+# Segment windows
+puts "-- segment windows"
+foreach {case times start end kept} $within_cases {
+    set got [measure::within $times $start $end]
+    harness::holds within.$case [expr {$got eq $kept}] "kept '$got' of '$times' in \[$start, $end), expected '$kept'"
+}
+
 write_codebook [file join $out codebook.csv]
 
 # Delay runs
@@ -676,5 +683,5 @@ if {[catch {
     harness::holds ngspice.edges_differ [expr {abs($meas_rise - $meas_fall) >= 3.0}] "rise and fall differ by less than 3 ps"
 }
 
-harness::expect 152
+harness::expect 158
 harness::finish

@@ -210,6 +210,18 @@ set swing_cases {
     }
 }
 
+# Each window case has a name, the edge times in ps, the start and end of a
+# segment and the times kept. A segment keeps an edge at its start and leaves
+# out an edge at its end. The files resolve time to 1e-6 ps.
+set within_cases {
+    at_start         {100.0}         100.0 200.0 {100.0}
+    before_start     {99.999999}     100.0 200.0 {}
+    at_end           {200.0}         100.0 200.0 {}
+    before_end       {199.999999}    100.0 200.0 {199.999999}
+    both_edges       {99.999999 100.0 150.0 199.999999 200.0} 100.0 200.0 {100.0 150.0 199.999999}
+    segment_at_zero  {0.0 0.5}       0.0   0.5   {0.0}
+}
+
 # Each input failure has a name, a bench, the damage to a good run and the pattern of its message
 set failure_cases {
     file_missing       delay {delete delay_0110}              {no waveform file \S*delay_0110$}
