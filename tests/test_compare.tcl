@@ -50,11 +50,17 @@ proc changed {figures changes} {
     concat {*}[lmap line $lines {lrange $line 0 1}]
 }
 
-# Run the comparison and give its status and last line
-proc compare {arguments} {
+# Run the comparison and give its status and output lines
+proc report {arguments} {
     set failed [catch {exec tclsh bench/compare_figures.tcl {*}$arguments 2>@1} output options]
     set lines [lsearch -all -inline -not -exact [split [string trim $output] \n] "child process exited abnormally"]
-    list [harness::status $failed $options] [lindex $lines end]
+    list [harness::status $failed $options] $lines
+}
+
+# Run the comparison and give its status and last line
+proc compare {arguments} {
+    lassign [report $arguments] status lines
+    list $status [lindex $lines end]
 }
 
 puts "-- comparisons"
@@ -77,5 +83,16 @@ foreach {case options changes status pattern} $compare_cases {
     }
 }
 
-harness::expect 39
+# Name a figure of one file only on its own side
+puts "-- figures of one file only"
+set files [lmap name $side_files {file join tests cases $name}]
+foreach {case options status wanted} $side_cases {
+    lassign [report [list {*}$options {*}$files]] got lines
+    harness::holds compare.$case.status [expr {$got == $status}] "exit status $got, expected $status"
+    foreach {name line} $wanted {
+        harness::holds compare.$case.$name [expr {$line in $lines}] "no line '$line' in '[join $lines { / }]'"
+    }
+}
+
+harness::expect 48
 harness::finish

@@ -38,3 +38,22 @@ set compare_cases {
     bad_tolerance    {--ps x}        {}                              2 {^compare: --ps needs a tolerance, not 'x'$}
     unknown_option   {--fast}        {}                              2 {^compare: usage: }
 }
+
+# Figure files of two runs where each holds a figure the other lacks
+set side_files {compare_sides_first.figures compare_sides_second.figures}
+
+# Each one-sided case has a name, the options, the exit status expected and
+# the lines the report must hold, each under a name
+set side_cases {
+    one_side {} 1 {
+        only_first  {MISS   span_ps is only in the first}
+        only_second {MISS   stuck_codes is only in the second}
+        order       {equal  rise_1g_0101 400.60 against 400.62, 0.020 ps}
+        count       {compare: 2 figures differ by more than 0.05 ps or 0.1 %}
+    }
+    one_side_common {--common} 0 {
+        only_first  {only   span_ps in the first}
+        only_second {only   stuck_codes in the second}
+        count       {compare: 0 figures differ by more than 0.05 ps or 0.1 %}
+    }
+}
