@@ -119,14 +119,16 @@ namespace eval check_rings {
         return $i
     }
 
-    # For each gate box, the number of the closed region of the plane that
-    # holds it, or -1 when its region reaches the border. The plane is cut
-    # along every edge of the material, so a gap of one grid step is its own
-    # column of free cells. Each closed region is the hole of one ring.
+    # For each gate, given as its rectangles, the number of the closed
+    # region of the plane that holds it, or -1 when its region reaches the
+    # border. The plane is cut along every edge of the material, so a gap of
+    # one grid step is its own column of free cells. Each closed region is
+    # the hole of one ring.
     proc enclosed {gates material} {
+        set seeds [concat {*}$gates]
         set xs {}
         set ys {}
-        foreach box [concat $gates $material] {
+        foreach box [concat $seeds $material] {
             lassign $box x0 y0 x1 y1
             lappend xs $x0 $x1
             lappend ys $y0 $y1
@@ -153,12 +155,15 @@ namespace eval check_rings {
             }
         }
 
-        # fill the region of each gate, once for gates that share one
+        # Fill the region of each gate rectangle, once for rectangles that
+        # share one. The fill starts in a corner of the rectangle itself,
+        # never of a gate's bounding box, because a bent gate's box can have
+        # that corner in ring material beside a hole it does not lie in.
         set region [dict create]
         set open_regions {}
-        set results {}
+        set seed_numbers {}
         set count 0
-        foreach box $gates {
+        foreach box $seeds {
             lassign $box x0 y0
             set start [lsearch -sorted -integer -exact $xs $x0],[lsearch -sorted -integer -exact $ys $y0]
             if {![dict exists $region $start]} {
@@ -183,8 +188,22 @@ namespace eval check_rings {
                     }
                 }
             }
-            set number [dict get $region $start]
-            lappend results [expr {$number in $open_regions ? -1 : $number}]
+            lappend seed_numbers [dict get $region $start]
+        }
+
+        # Enclose a gate only when every rectangle of it is enclosed
+        set results {}
+        set first 0
+        foreach rectangles $gates {
+            set last [expr {$first + [llength $rectangles] - 1}]
+            set number [lindex $seed_numbers $first]
+            foreach other [lrange $seed_numbers $first $last] {
+                if {$other in $open_regions} {
+                    set number -1
+                }
+            }
+            lappend results $number
+            set first [expr {$last + 1}]
         }
         return $results
     }
@@ -231,7 +250,8 @@ namespace eval check_rings {
             if {![dict exists $found $type]} {
                 continue
             }
-            set boxes [groups [dict get $found $type]]
+            set gate_groups [groups [dict get $found $type] 1]
+            set boxes [lmap group $gate_groups {lindex $group 0}]
             set material {}
             foreach material_type $material_types {
                 if {[dict exists $found $material_type]} {
@@ -277,7 +297,7 @@ namespace eval check_rings {
                     incr index
                     lassign $box x0 y0 x1 y1
                     if {$x0 > $ox0 && $y0 > $oy0 && $x1 < $ox1 && $y1 < $oy1 && [lindex $holes $index] < 0} {
-                        lappend inside $box
+                        lappend inside [lindex $gate_groups $index 1]
                         lappend indexes $index
                     }
                 }

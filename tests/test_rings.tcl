@@ -27,6 +27,7 @@ set expected {
     ring_nested_both_contacts pass {1 gates, 1 inside closed rings, 1 rings checked, 1 gates expected}
     ring_nested_gate_between pass {2 gates, 2 inside closed rings, 2 rings checked, 2 gates expected}
     ring_gate_on_outline_edge fail {2 gates, 1 inside closed rings, 1 rings checked, 2 gates expected; nmos gate at \(-0\.510, -0\.280\) um has no closed p\+ ring$}
+    ring_bent_gate_corner fail {2 gates, 1 inside closed rings, 1 rings checked, 2 gates expected; nmos gate at \(-0\.410, -0\.280\) um has no closed p\+ ring$}
     gds_missing           fail {no GDS}
     gds_empty             fail {empty GDS}
     gds_truncated         fail {truncated GDS}
@@ -74,5 +75,5 @@ set status [harness::status $failed $options]
 harness::holds rings.all.status [expr {$status == 1}] "exit status $status"
 harness::holds rings.all.no_count [regexp {declares no transistor count} $output] "a script without a count was not refused"
 
-harness::expect 42
+harness::expect 44
 harness::finish
