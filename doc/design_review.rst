@@ -203,6 +203,35 @@ A second simulation of the extracted cell, with every enable net held stiff, tra
      - Every enable and complement that reaches a transmission gate is driven by an inverter of 1.6/3.2 um in two fingers. The delay bench runs the alias 0100 beside 0101 at every corner and fails the run above 0.1 ps apart, and ``make codebook`` refuses a code book whose aliases differ from their paths by more than 0.1 ps.
      - Exists: the enable bounce costs at most 0.69 ps against every enable net held by 10 pF at tt (0101 rising at 2 GHz, ``make codebook`` run of 2026-12-21 and its held copy). Every alias in bench/codebook.csv equals its path within 0.001 ps, and the sign-off run of ``make check`` of 2026-12-21 prints alias_spread_ps = 0.00 at every corner. ``make test-measure`` passes an alias 0.09 ps off its path and fails one 0.11 ps off, slower and faster, and fails a missing or stuck alias run (report Delay cell sizing, section Decode).
 
+Own checks
+----------
+
+The project's own checks (the measurement, the figure comparison, the ring check, the model check and the refit) were tested twice by a draw of 40 random mutants of their Tcl code, each applied to a copy of the project with its covering make target run. A mutant survives when that target still passes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Draw
+     - Result
+     - What each survivor got
+   * - seed 3141
+     - five mutants that change what a check reports survived
+     - a test count in every test file, so that a guard that runs the whole check and exits early fails (``harness::expect``); cases for the model's onset and RC part; nested-ring cases, which also found and mended a ring check that reported a contacted ring inside an uncontacted one as having no contact; a case of a garbled capacitance line; cases of paths outside the project
+   * - seed 2718, on commit "Eight-core CI time ..."
+     - 31 killed, 9 survived, of which two change nothing the checks report (the ``&&`` of the wiring resistance sum and ``min`` for ``max`` in the refit's start point)
+     - see below
+
+The seven survivors of the second draw that change behaviour got these cases:
+
+* An edge exactly on a segment's start (``>=`` to ``>`` in measure::within): ``make test-measure`` holds times at, just before and just after both ends of a segment, and an edge at time zero.
+* The two figure files of the comparison swapped: ``make test-compare`` runs bench/compare_figures.tcl on two files that each hold a figure the other lacks, and requires each to be named on its own side and the two values in order.
+* A gate box on a ring outline's inner edge (``>`` to ``>=`` in the ring check): a case of a bent gate whose box starts on the outline's edge killed it, and the same layout with the gate moved 100 nm inside showed a false pass. The ring check filled from the lower left corner of a gate's bounding box, which for a bent gate can lie in ring material beside a hole, so a gate outside every ring was credited with the ring beside it. The fill now starts in a rectangle of the gate itself, and a gate is enclosed only when every rectangle of it is. After that fix the mutant changes no verdict, because a gate rectangle that starts on the outline's edge touches the free border in every form of the test, so it stands as a third survivor that changes nothing. ``make check-rings`` gives the same result on every built cell before and after the fix.
+* The fastest pole sized on the slower multiplexer (``min`` to ``max`` in the model check): ``make test-model`` reads the time step back from the written deck, with either multiplexer the faster, and requires the faster pole over 25.
+* An entry of the refit's R1/R0 list doubled or halved: ``make test-model`` requires seven ratios from 1 to 4 in steps of 0.5, in increasing order.
+* The largest residual picked backwards (``>`` to ``<``): ``make test-model`` feeds residuals with the largest first, last, in the middle, negative and tied, and requires the greatest magnitude with its sign and code.
+
+The two relative-path helpers of the code book generator and the refit are one procedure in bench/paths.tcl, which gives the root and every path outside it normalized, with cases for paths inside, outside, leaving and entering the root again, and relative inputs.
+
 Faults of the specification
 ---------------------------
 

@@ -6,7 +6,7 @@ CI runs ``make check``, which ends in the whole sign-off run, and it must finish
 Bench forms
 -----------
 
-The fifteen non-zero codes decode onto ten distinct paths (bench/decode.csv), and an aliased code drives the same devices as its path. Each bench therefore runs one transient for each path, named by its enables, and checks at an operating point of each of the fifteen codes that the cell decodes it onto the enables and holds of the decode table. The full fifteen-code code book is measured by ``make codebook`` outside CI.
+The fifteen non-zero codes decode onto ten distinct paths (bench/decode.csv), and an aliased code drives the same devices as its path, because every enable of a transmission gate comes from an inverter. Each bench therefore runs one transient for each path, named by its enables, and checks at an operating point of each of the fifteen codes that the cell decodes it onto the enables and holds of the decode table. The delay bench also runs the alias 0100 beside 0101 and fails the run when the two differ by more than 0.1 ps. The full fifteen-code code book is measured by ``make codebook`` outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -20,8 +20,8 @@ The fifteen non-zero codes decode onto ten distinct paths (bench/decode.csv), an
    * - swing
      - 2 GHz from 100 ps to 3.2 ns
      - OUT's own cycles after three settling periods, at least two of them
-   * - swing, zero test
-     - 1.2 ns at 2 GHz to find a high phase of INT2, then 3.5 ns with the switch to 0000
+   * - swing, zero test from 1011 and from 0101
+     - for each, 1.2 ns at 2 GHz to find a high phase of INT2, then 3.5 ns with the switch to 0000
      - OUT from two periods after the switch
 
 The longest 1.2 V delay at any corner, 517.9 ps (0101 rising at ss_hot, 1 GHz, sign-off run of 2026-12-20), puts the last counted 2 GHz falling edge's OUT edge at about 5.94 ns, inside the 6 ns transient.

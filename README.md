@@ -177,7 +177,7 @@ signoff/pending lists, one row each with its reason, what is not built or not me
 | lib/ | primitive procedures and the SG13G2 rule values |
 | layout/ | one Magic Tcl script for each cell |
 | xschem/ | schematics, symbols, the primitive symbols in xschem/prim/ and the netlist script |
-| bench/ | testbench schematics, the decode table and its operating-point check, the measurement post script, the code book and its generator, and the figure comparison |
+| bench/ | testbench schematics, the decode table and its operating-point check, the measurement post script, the code book and its generator, the figure comparison, the wiring report and the shared path helper (paths.tcl) |
 | model/ | Tcl model of equation system (2) and its ideal ngspice netlist |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
 | doc/ | design review table, sizing report and other reports |
