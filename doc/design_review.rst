@@ -23,7 +23,7 @@ Findings
      - At tt, codes 0010 and 1011 pass four inverters and one fast gate. A first estimate, scaled from a slow-input inverter, gave 243 to 272 ps. A tapered path gave 171 ps rising and 164 ps falling as probe figures, and 205 ps and 196 ps with 2 to 3 fF added on each node.
      - high
      - The fast path is sized first, to at most 170 ps on the schematic and 190 ps extracted, with at most 8 fF of wiring. V2, V4, multiplexer 2 and the output stage are placed together, and the hold device is of minimum size. If the extracted figure stays over 200 ps after three recorded attempts, the row stays unmet with its best figure.
-     - Exists on the extracted cell: the delay bench of the sign-off run of 2026-12-20 gives 189.7 ps for the fastest code at tt (code 1010 rising), under the 200 ps row and the plan's 190 ps budget, with 16.7 fF of wiring on the fast path against the plan's 8 fF. The same sizes give 147.6 ps on the schematic. Five attempts of layout and sizing, from 238.2 ps down, are recorded in the report Delay cell sizing, section Fastest code.
+     - Exists on the extracted cell: the delay bench of the sign-off run of ``make check`` of 2026-12-21 on the two-row cell gives 181.8 ps for the fastest code at tt (code 1010 rising), under the 200 ps row and the plan's 190 ps budget, with 16.1 fF of wiring on the fast path against the plan's 8 fF. The first layout gave 189.7 ps in the sign-off run of 2026-12-20. The same sizes give 147.6 ps on the schematic. Five attempts of layout and sizing, from 238.2 ps down, are recorded in the report Delay cell sizing, section Fastest code.
    * - 2
      - Test cells without a device fail LVS
      - The sign-off LVS fails an analog cell whose schematic holds no device, so a bare ring, a bare tap strip or frame_array as four empty frames fails every run. The two outer VSS rails of a 2 by 2 frame array are also separate nets.
@@ -41,7 +41,7 @@ Findings
      - The locked rows read power.max_uw and duty.worst_pct, which no bench printed, so the stretch rows were never measured.
      - medium
      - The rows read delay.power_max_uw and delay.duty_distortion_pct, and the delay bench gives the cell a supply source of its own.
-     - Exists: the delay bench prints power_max_uw and duty_distortion_pct, and the sign-off run of 2026-12-21 reports power_1g at 162.7 uW (tt), power_corners from 161.7 to 168.7 uW and duty_cycle from 0.43 to 5.68% on the extracted cell. ``make test-measure`` compares the power with a hand calculation of a switched 1 pF load (1439.7 uW against C V^2 f = 1440 uW).
+     - Exists: the delay bench prints power_max_uw and duty_distortion_pct, and the sign-off run of ``make check`` of 2026-12-21 on the two-row cell reports power_1g at 145.2 uW (tt), power_corners from 144.1 to 150.9 uW and duty_cycle from 0.55 to 3.20% on the extracted cell. ``make test-measure`` compares the power with a hand calculation of a switched 1 pF load (1439.7 uW against C V^2 f = 1440 uW).
    * - 5
      - Model check blind to R and C, and a refit of rank 2
      - With the Table I values of the delay-cell paper, R0 C is 0.6 ps against 49 ps of delay. A model without R or C passes a 10% test on crossing times, and so does one with C up to 5.6 times too large. R and C enter only as products, so a fit of R0, R1 and C has rank 2.
@@ -53,7 +53,7 @@ Findings
      - 1,590 to 2,235 transients at 3 to 5.4 s each take 40 to 100 minutes on 2 cores, against 60 minutes for CI. As probe figures, a 1 ps step cost 4.7 s a transient and a 5 ps step 0.8 s, with delays within 0.1 ps of each other.
      - high
      - The benches use a 5 ps step. Monte Carlo runs the ten distinct paths and checks the decode of all fifteen codes with an operating point each. The sign-off run is budgeted at 30 minutes on 2 cores, and its time is printed on every CI run.
-     - Exists: ``make check`` prints the wall time of each own test target and of the sign-off run, ``signoff run`` prints the time of each check, and the CI script prints the time of ``make check``. The benches run the ten decoded paths, 1 GHz and 2 GHz in one transient, with the KLU solver, and check the decode of all fifteen codes at an operating point each. A clean clone pinned to two cores ran .ci/run in 20 min 23 s on 2026-12-21, of which the sign-off run took 1117 s and its spec check 1031 s. The delay bench used 12.8 processor minutes and the swing bench 21.1. The report Sign-off run time gives the budget table. To be written: the Monte Carlo, the span fault and the ring bench, which the same rate puts at about 43 minutes on two cores before the ring bench.
+     - Exists: ``make check`` prints the wall time of each own test target and of the sign-off run, ``signoff run`` prints the time of each check, and the CI script prints the time of ``make check``. The benches run the ten decoded paths, 1 GHz and 2 GHz in one transient, with the KLU solver, and check the decode of all fifteen codes at an operating point each. A clean clone pinned to two cores ran .ci/run in 20 min 23 s on 2026-12-21, of which the sign-off run took 1117 s and its spec check 1031 s. The delay bench used 12.8 processor minutes and the swing bench 21.1. The report Sign-off run time gives the budget table. On the two-row cell with the inverter-driven decode the same run took 39 min 38 s on 2026-12-21, over the 30 minutes budgeted before the Monte Carlo, because a transient of the larger netlist costs about twice as much. To be written: the Monte Carlo, the span fault and the ring bench, which do not fit at this rate.
    * - 7
      - Coarse order on a knife edge
      - With the first targets, R1/R0 is pinned near 1.35, where the gap between codes 0111 and 1001 moves 52 ps per unit of the ratio. At ss_cold the ratio of slow to fast gate delay drops by 20% and the gap goes to about -10 ps. At tt and 1.08 V, a mismatch sigma of 4 ps gives about 2.8 swaps in 40 samples.
@@ -109,7 +109,7 @@ Second reading and probe
      - The probe gave d(1101) 3.5 ps under d(1001) at tt on the rising edge, so corners or mismatch can swap them.
      - high
      - Every adjacent coarse pair at least 15 ps apart at tt and 10 ps at every corner.
-     - Exists on the extracted cell: the 1001 to 1101 gap is 29.3 ps rising and 28.5 ps falling at tt and at least 22.0 ps at every corner in the sign-off run of 2026-12-20. To be written: the 40-sample Monte Carlo.
+     - Exists on the extracted cell: the 1001 to 1101 gap is 20.9 ps rising and 21.8 ps falling at tt and at least 16.8 ps at every corner in the sign-off run of ``make check`` of 2026-12-21 on the two-row cell (29.3 ps at tt and 22.0 ps at every corner on the first layout, 2026-12-20). To be written: the 40-sample Monte Carlo.
 
 Work on the schematic found one more case, against the specification's fault list, and the extracted cell two more.
 
@@ -162,7 +162,7 @@ The revised plan was reviewed again, and its findings are numbered from 17 after
      - 1,082 transients (delay 220, swing 242, Monte Carlo 400, span fault 220) at 6.9 s each take 62 minutes on two cores before the builds and the ring bench, and the revised cell holds more devices than the 86 that were timed.
      - high
      - Both frequencies in one transient, ten paths with an operating-point decode check of all fifteen codes, and KLU. The budget is the count of transients times the time of one, timed again on each new netlist, with short forms in CI until it fits 50 minutes.
-     - Exists for the delay and swing benches: 374 transients, 5.0 to 6.6 s each for the delay bench and 3.9 to 6.3 s for the swing bench on one thread, and 20 min 23 s for .ci/run on two cores (report Sign-off run time, run of 2026-12-21). ``make solver-check`` finds every figure of both benches at tt and ss_cold equal with KLU and SPARSE. To be timed: the Monte Carlo, the span fault and the ring bench, and the revised cell.
+     - Exists for the delay and swing benches: 374 transients, 5.0 to 6.6 s each for the delay bench and 3.9 to 6.3 s for the swing bench on one thread, and 20 min 23 s for .ci/run on two cores (report Sign-off run time, run of 2026-12-21). ``make solver-check`` finds every figure of both benches at tt and ss_cold equal with KLU and SPARSE. The two-row cell, timed again, runs 429 transients in 39 min 38 s on two cores (delay 24.2 and swing 44.9 processor minutes), over the budget. To be timed: the Monte Carlo, the span fault and the ring bench.
    * - 19
      - Long paths break the cycle bookkeeping
      - At ss_cold, 1.08 V and 2 GHz path 0101 takes 501 to 525 ps, over the period. A short first pulse fails a swinging path, and a lost first pulse shifts the pairing so that 0101 reads about 930 ps and the span row passes.

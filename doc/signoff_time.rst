@@ -46,29 +46,25 @@ The long forms ran each of the fifteen codes in two transients, 4 ns at 1 GHz an
 Budget
 ------
 
-A CI budget is the count of transients times the measured time of one. The table gives the benches as they now stand. The time of one transient was measured on one thread at tt (above), and the processor time of each bench is the sum of its runs' times in the two-core CI run below, where signoff ran two runs at a time. The operating points of the decode check take 0.2 to 0.5 s each.
+A CI budget is the count of transients times the measured time of one. The table gives the benches as they now stand, on the two-row cell with the inverter-driven decode, whose extracted netlist holds 114 transistors, 1,328 resistors and 1,180 capacitors against 86, 917 and 998 in the first layout. The processor time of each bench is the sum over its runs of the time from each run's deck to its post log, in the two-core CI run below, where signoff ran two runs at a time. The operating points of the decode check take 0.2 to 0.5 s each.
 
 .. list-table::
    :header-rows: 1
 
    * - Item
      - Transients in one CI run
-     - Time of one (s)
      - Processor time in CI (min)
-   * - delay bench: ten paths, both frequencies in one transient, 11 corners
-     - 110, and 165 operating points
-     - 5.0 to 6.6
-     - 12.8 (59 to 83 s a corner)
-   * - swing bench: ten paths and the zero test (two transients), 11 corners, 1.08 V and 1.0 V
-     - 264, and 330 operating points
-     - 3.9 to 6.3, zero test 2.0 and 4.5
-     - 21.1 (43 to 97 s a corner and supply)
+   * - delay bench: ten paths and the alias 0100, both frequencies in one transient, 11 corners
+     - 121, and 165 operating points
+     - 24.2 (114 to 171 s a corner)
+   * - swing bench: ten paths and the zero test from 1011 and from 0101 (two transients each), 11 corners, 1.08 V and 1.0 V
+     - 308, and 330 operating points
+     - 44.9 (86 to 158 s a corner and supply)
    * - Monte Carlo, widened-slow-gate fault, ring bench
      - not built
      -
-     -
 
-At the same rate, the plan's 400 Monte Carlo transients add about 35 processor minutes and the span fault's 110 about 11, so on two cores they would take the run to about 43 minutes before the ring bench, inside the plan's 50 minutes only if the ring bench stays under about 7.
+The same benches took 12.8 and 21.1 processor minutes on the first layout with ten paths and one zero test. A transient now costs about twice as much, because the netlist is about 40% larger and the second row and the decode add resistor networks on every net. The two-core run is therefore over the plan's 30 minutes before the Monte Carlo, the span fault and the ring bench, and the plan's 400 Monte Carlo transients would not fit the 60 minutes of CI at this rate. The decode nets are static while the cell runs, so extracting them without wire resistance is the first lever to try.
 
 Measured runs
 -------------
@@ -103,5 +99,20 @@ Each ``make check`` prints the wall time of every own test target and of the sig
      - 334 s
      - 285 s
      - 47 s
+   * - clean clone of the inverter-driven decode, two cores (``taskset -c 0,1 bash .ci/run``, commit "Enables of the transmission gates driven by ...")
+     - 32 min 28 s
+     - 1812 s
+     - 1699 s
+     - 111 s
+   * - clean clone of the two-row cell, two cores (``taskset -c 0,1 bash .ci/run``, commit "Sizing report and review rows for the two-row cell ...")
+     - 39 min 38 s
+     - 2239 s
+     - 2102 s
+     - 137 s
+   * - clean clone of the two-row cell, six cores (``taskset -c 2-7 bash .ci/run``, commit "Review section on the own checks ...")
+     - 15 min 38 s
+     - 794 s
+     - 721 s
+     - 71 s
 
-In the two-core run the own test targets took 95 s together (test-rings 26 s, test-measure 28 s, check-model 27 s, check-rings 10 s, test-lib 3 s, test-compare 1 s), and DRC, LVS and extraction 69 s. The whole CI used 38.0 processor minutes.
+In the first two-core run the own test targets took 95 s together (test-rings 26 s, test-measure 28 s, check-model 27 s, check-rings 10 s, test-lib 3 s, test-compare 1 s), and DRC, LVS and extraction 69 s. The whole CI used 38.0 processor minutes. In the two-core run of the two-row cell the own targets took 125 s (test-measure 52 s, check-model 27 s, test-rings 26 s, check-rings 15 s, test-lib 4 s, test-compare 1 s), and the whole CI used 74.1 processor minutes. The two-core runs of 2026-12-21 ran beside other jobs on the six other cores, which share the memory, so they may read a little slow.
