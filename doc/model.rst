@@ -135,7 +135,7 @@ Refit to the cell
 
 ``make refit`` runs model/refit.tcl on the committed code book and on the extracted netlist of the delay cell, build/extracted/delay_cell.spice. The target first runs ``signoff extract signoff/delay_cell.toml delay_cell`` whenever the cell's GDS or schematic netlist is newer than that netlist. ``make codebook`` measures the code book on the same extracted cell at tt, so the delays and the capacitances come from one layout. You can pass another code book with ``--codebook`` and another netlist with ``--netlist``, such as the schematic netlist build/xschem/delay_cell.spice. The fit uses the mean of the rise and fall delays of each of the fifteen non-zero codes, each code weighted equally, because the ideal model has no edge of its own. The crossings are those of the decoded codes.
 
-The code book was measured again on 2026-12-21, after every enable of the cell came to be driven by an inverter (report Delay cell sizing, section Decode). ``make refit`` on it gives, in the cell form, tau0 = 60.41 ps, 2 tau3 + tau5 = 86.82 ps, R0 of 10.08 and 6.39 kohm, R1 of 7.02 kohm and an rms residual of 4.98 ps, with 10.93 and 10.53 fF on INT1 and INT2. Every figure lies within 1% of the run of 2026-12-20 that the tables below give, and the fast gate of multiplexer 1 remains the listed miss.
+The code book was measured again on 2026-12-21, after every enable of the cell came to be driven by an inverter (report Delay cell sizing, section Decode). ``make refit`` on it gives, in the cell form, tau0 = 60.41 ps, 2 tau3 + tau5 = 86.82 ps, R0 of 10.08 and 6.39 kohm, R1 of 7.02 kohm and an rms residual of 4.98 ps, with 10.93 and 10.53 fF on INT1 and INT2. Every figure lies within 1% of the run of 2026-12-20 that the tables below give, and the fast gate of multiplexer 1 remains the listed miss. The committed code book is now that of the two-row cell (``make codebook``, 2026-12-21), whose INT1 and INT2 carry 9.78 and 9.58 fF. On it the cell form gives tau0 = 50.06 ps, 2 tau3 + tau5 = 93.53 ps, R0 of 9.61 and 6.13 kohm, R1 of 6.82 kohm and an rms residual of 3.54 ps (``make check-model`` in the CI run of commit "Review section on the own checks ..."). The fast gate of multiplexer 1 stays the listed miss at 1.36 times gate-ron and driver, and the other three gates agree within 30%.
 
 R and C enter the crossings only as products, and tau3 and tau5 only as 2 tau3 + tau5, written late below. The fit is a Levenberg-Marquardt least-squares fit in three forms:
 
