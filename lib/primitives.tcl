@@ -101,8 +101,8 @@ namespace eval lib {
 
     # Centre to centre space of Metal2 lines of different nets that run side
     # by side through a stacked primitive. The kit's thick Metal2 couples
-    # about 0.15 fF per um at M2.b and 0.08 fF per um at this space, and
-    # a wider space gains little more than it adds in longer tracks.
+    # about 0.15 fF per um at 0.31 um edge to edge and 0.08 fF per um at
+    # this pitch, and a wider one gains less than it adds in longer tracks.
     proc line_pitch {} { return 720 }
 
     # Size checks shared by the stacked primitives

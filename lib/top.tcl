@@ -79,17 +79,14 @@ namespace eval top {
     # wider than its cells. Returns {instance {cell x y orientation} ...}.
     proc row {height rail items {y 0} {orientation R0} {width 0}} {
         set height_nm [expr {round($height * 1000)}]
-        set right [row_width $height $items]
+        lassign [row_places $height $items] xs right
         set right [expr {max($right, $width)}]
-        set x 0
-        set overlap [expr {2 * [frame::margin side] + [ring::min_width]}]
         set placed {}
-        foreach {instance cell} $items {
+        foreach {instance cell} $items x $xs {
             if {[dict exists $placed $instance]} {
                 error "instance $instance is placed twice"
             }
             dict set placed $instance [list $cell $x $y $orientation]
-            set x [expr {$x + [lindex [lib::fact $cell box] 2] - $overlap}]
         }
         set frame [lib::frame [list width [lib::um_text $right] height $height rail $rail]]
         top::place $frame 0 $y $orientation
@@ -111,19 +108,26 @@ namespace eval top {
 
     # Width of a row of cells that share their ring edges
     proc row_width {height items} {
+        lindex [row_places $height $items] 1
+    }
+
+    # x of each cell of a row, and the row's right edge
+    proc row_places {height items} {
         set height_nm [expr {round($height * 1000)}]
         set overlap [expr {2 * [frame::margin side] + [ring::min_width]}]
         set x 0
         set right 0
+        set xs {}
         foreach {instance cell} $items {
             lassign [lib::fact $cell box] x0 y0 width cell_height
             if {$cell_height != $height_nm} {
                 error "cell $cell of $instance is [lib::um_text $cell_height] um high, not $height um"
             }
+            lappend xs $x
             set right [expr {$x + $width}]
             set x [expr {$right - $overlap}]
         }
-        return $right
+        list $xs $right
     }
 
     # Position of an instance's port in a row
