@@ -169,3 +169,6 @@ build/xschem/delay_pair.spice: xschem/delay_cell.sch
 # The stack places the built delay cell
 build/gds/delay_stack.gds: build/gds/delay_cell.gds
 build/xschem/delay_stack.spice: xschem/delay_cell.sch
+
+# The delay cell's layout takes its sizes from the schematic
+build/gds/delay_cell.gds: xschem/delay_cell.sch

@@ -7,51 +7,30 @@ layout delay_cell {
     set height 9.0
     set rail 0.48
 
-    # Widths are per finger here, half the schematic's totals on
-    # two-finger inverters
-    set decoder {wn 0.6 wp 1.2 l 0.13 fingers 1}
-    set driver {wn 0.8 wp 1.6 l 0.13 fingers 2}
-    set gate {wn 0.9 wp 0.9 l 0.13}
+    # Every size comes from the schematic, which holds them once
+    set sizes [sch::sizes [file join [file dirname [info script]] .. xschem delay_cell.sch]]
 
     # Upper row: C0B and N0A for the decode below, the decode of
     # multiplexer 1, then V0 beside V1A above V2 so that IN stays short,
     # V1 into the slow gate, and INT1 between the gates and V3
-    set upper [subst {
-        xc0b inverter {$decoder}  xn0a nand2 {$gate}
-        xc2b inverter {$driver}  xc3b inverter {$decoder}  xn3 nand2 {$gate}  xe3n nand2 {$gate}
-        xe3b inverter {$driver}  xe3 inverter {$driver}  xhn1 nand2 {$gate}  xhold1 inverter {$decoder}
-        xe2 inverter {$driver}
-        xv0 inverter {wn 0.3 wp 0.625 l 0.13 fingers 2}
-        xv1a inverter {wn 0.3 wp 0.6 l 0.13 fingers 1}
-        xv1b inverter {wn 0.6 wp 1.2 l 0.13 fingers 1}
-        xv1c inverter {wn 0.8 wp 1.6 l 0.13 fingers 1}
-        xt1s tgate {wn 0.6 wp 1.2 l 0.13}
-        xv3 inverter {wn 0.8 wp 1.6 l 0.13 fingers 1}
-        xh1 pulldown {wn 0.3 l 0.13}
-        xt1f tgate {wn 0.72 wp 1.2 l 0.13}
-    }]
+    set upper {
+        xc0b xn0a xc2b xc3b xn3 xe3n xe3b xe3 xhn1 xhold1 xe2
+        xv0 xv1a xv1b xv1c xt1s xv3 xh1 xt1f
+    }
 
     # Lower row: decode of multiplexer 2, then the fast path with
     # multiplexer 2 and the output stage
-    set lower [subst {
-        xc1b inverter {$driver}  xnlo nand2 {$gate}
-        xza inverter {$decoder}  xzb inverter {$decoder}  xhn2 nand2 {$gate}  xhold2 inverter {$decoder}
-        xn0b nand2 {$gate}  xe0n nand2 {$gate}  xe0b inverter {$driver}  xe0 inverter {$driver}
-        xe1 inverter {$driver}
-        xv2 inverter {wn 0.4 wp 0.8 l 0.13 fingers 2}
-        xv4 inverter {wn 0.5 wp 1.0 l 0.13 fingers 2}
-        xt2f tgate {wn 0.8 wp 1.6 l 0.13}
-        xh2 pulldown {wn 0.3 l 0.13}
-        xt2s tgate {wn 0.45 wp 0.9 l 0.13}
-        xo1 inverter {wn 0.3 wp 0.6 l 0.13 fingers 2}
-        xo2 inverter {wn 0.6 wp 1.2 l 0.13 fingers 2}
-    }]
+    set lower {
+        xc1b xnlo xza xzb xhn2 xhold2 xn0b xe0n xe0b xe0 xe1
+        xv2 xv4 xt2f xh2 xt2s xo1 xo2
+    }
+    sch::all_placed $sizes [list $upper $lower]
 
     # Draw each row's cells at the frame height
     foreach row {upper lower} {
         set items {}
-        foreach {instance primitive sizes} [set $row] {
-            lappend items $instance [lib::$primitive [dict replace $sizes height $height]]
+        foreach {instance primitive given} [sch::row $sizes [set $row]] {
+            lappend items $instance [lib::$primitive [dict replace $given height $height]]
         }
         set ${row}_items $items
     }

@@ -218,6 +218,40 @@ puts $channel "ports \{"
 close $channel
 harness::refuses import.garbled {holds no ports and outline} [list top::import $facts garbled]
 
+# sizes read from a schematic
+puts "-- schematic sizes"
+set cases [file join $root tests cases sizes]
+set found [harness::accepts sizes.good [list sch::sizes [file join $cases good.sch]]]
+harness::holds sizes.good.count [expr {[dict size $found] == 4}] "read [dict size $found] instances, expected 4"
+if {[dict size $found] == 4} {
+    harness::holds sizes.inverter.per_finger \
+        [expr {[dict get $found xa sizes] eq {wn 0.3 wp 0.625 l 0.13 fingers 2}}] [dict get $found xa sizes]
+    harness::holds sizes.tgate [expr {[dict get $found xt] eq {primitive tgate sizes {wn 0.72 wp 1.2 l 0.25}}}] \
+        [dict get $found xt]
+    harness::holds sizes.nmos_pulldown \
+        [expr {[dict get $found xh] eq {primitive pulldown sizes {wn 0.3 l 0.13}}}] [dict get $found xh]
+    harness::holds sizes.nand2 [expr {[dict get $found xn sizes] eq {wn 0.9 wp 0.9 l 0.13}}] [dict get $found xn sizes]
+}
+harness::refuses sizes.missing "cannot read it" [list sch::sizes [file join $cases nofile.sch]]
+foreach {case pattern} {
+    garbled {xa has wn = '0.6x', not a positive number}
+    no_length {xt has no l}
+    fraction {xa has ng = '1.5', not a whole number}
+    twice {instance xa appears twice}
+    unknown {unknown primitive symbol nor2}
+    empty {no primitive instance}
+    unclosed {no attribute block}
+    zero {xn has wp = '0', not a positive number}
+} {
+    harness::refuses sizes.$case $pattern [list sch::sizes [file join $cases $case.sch]]
+}
+harness::refuses sizes.row_missing "no instance xz" [list sch::row $found {xa xz}]
+harness::refuses sizes.unplaced {instances not placed: xh, xn} [list sch::all_placed $found {{xa} {xt}}]
+harness::refuses sizes.placed_twice "instance xa is placed twice" [list sch::all_placed $found {{xa xt} {xa xn xh}}]
+harness::accepts sizes.all_placed [list sch::all_placed $found {{xa xt} {xn xh}}]
+set real [harness::accepts sizes.delay_cell [list sch::sizes [file join $root xschem delay_cell.sch]]]
+harness::holds sizes.delay_cell.count [expr {[dict size $real] == 37}] "read [dict size $real] instances, expected 37"
+
 # layout scripts that fail must exit non-zero and write no GDS
 puts "-- layout scripts"
 set out [file join $root build tests layout]
@@ -232,5 +266,5 @@ foreach {case expected} {layout_ok 0 layout_error 1 layout_unknown_cell 1} {
     harness::holds script.$case.gds [expr {$written == ($expected == 0)}] "GDS written: $written"
 }
 
-harness::expect 267
+harness::expect 288
 harness::finish
