@@ -14,7 +14,7 @@ SYMBOLS := $(wildcard xschem/*.sym xschem/prim/*.sym)
 BENCHES := $(patsubst bench/%.sch,%,$(wildcard bench/*.sch))
 LIBRARY := $(wildcard lib/*.tcl)
 
-.PHONY: all layouts netlists signoff check test-lib check-rings test-rings test-measure test-compare codebook gate-ron check-model test-model refit clean wiring test-wiring solver-check
+.PHONY: all layouts netlists signoff check test-lib check-rings test-rings test-measure test-compare codebook gate-ron test-gate-ron check-model test-model refit clean wiring test-wiring solver-check
 
 all: layouts netlists signoff
 
@@ -65,6 +65,7 @@ check: layouts netlists
 	$(call timed,test-measure)
 	$(call timed,test-compare)
 	$(call timed,test-wiring)
+	$(call timed,test-gate-ron)
 	$(call timed,check-model)
 	$(run_signoff)
 
@@ -116,11 +117,13 @@ solver-check: netlists
 	  done; \
 	done; exit $$status
 
-# Mean on-resistance of the fast and slow gates at tt
+# Mean on-resistance of the fast and slow gates at tt, with the sizes of the
+# schematic; exits 1 when R1/R0 of a multiplexer is outside its band
 gate-ron:
-	@mkdir -p build/gate_ron
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/gate_ron/
-	cd build/gate_ron && OMP_NUM_THREADS=1 ngspice -b ../../bench/gate_ron.sp
+	tclsh bench/gate_ron.tcl
+
+test-gate-ron:
+	tclsh tests/test_gate_ron.tcl
 
 # Tcl model against the ideal ngspice deck, then the model's own tests
 # The tests run even when the check fails, so that both report.

@@ -59,7 +59,7 @@ Findings
      - With the first targets, R1/R0 is pinned near 1.35, where the gap between codes 0111 and 1001 moves 52 ps per unit of the ratio. At ss_cold the ratio of slow to fast gate delay drops by 20% and the gap goes to about -10 ps. At tt and 1.08 V, a mismatch sigma of 4 ps gives about 2.8 swaps in 40 samples.
      - high
      - R1/R0 is about 2.4, the fast gate is about twice minimum width, both gates have the same length, and the gap d(1001) - d(0111) is at least 15 ps at every corner.
-     - Exists on the extracted cell: coarse_swaps is 0 at every corner and both frequencies in the sign-off run of 2026-12-20, and every adjacent coarse pair is at least 22.0 ps apart, 37.3 ps rising for 0111 to 1001 at tt. ``make gate-ron`` gives R1/R0 of 1.84 in multiplexer 2 and 1.10 in multiplexer 1 for the resized gates, all at l = 0.13 um, below the 2.4 of the fix, because the slow gates had to grow to swing the wired nodes. The gaps now come from the later arrival of V1 and V3. The ratio sweep of ``make refit`` puts the extracted cell at an effective R1/R0 of 1.10 in multiplexer 2, where the model's gap d(1001) - d(0111) of 43.4 ps moves 160 to 275 ps per unit of the ratio (make refit of 2026-12-20). To be written: the 40-sample Monte Carlo.
+     - Exists on the extracted cell: coarse_swaps is 0 at every corner and both frequencies in the sign-off run of 2026-12-20, and every adjacent coarse pair is at least 22.0 ps apart, 37.3 ps rising for 0111 to 1001 at tt. ``make gate-ron`` gives R1/R0 by mean conductance of 1.82 in multiplexer 2 and 1.12 in multiplexer 1 for the resized gates, all at l = 0.13 um, below the 2.4 of the fix, because the slow gates had to grow to swing the wired nodes. The gaps now come from the later arrival of V1 and V3. The ratio sweep of ``make refit`` puts the extracted cell at an effective R1/R0 of 1.10 in multiplexer 2, where the model's gap d(1001) - d(0111) of 43.4 ps moves 160 to 275 ps per unit of the ratio (make refit of 2026-12-20). To be written: the 40-sample Monte Carlo.
    * - 8
      - Own checks pass on missing input
      - Magic creates an empty cell for a missing one and exits 0 after a missing GDS, and ngspice exits 0 after a failed measure. A ring check over zero primitives finds zero open rings.

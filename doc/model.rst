@@ -321,7 +321,7 @@ The largest residual is code 1111, 16.18 ps under the code book in the cell form
 Gates against gate-ron
 ----------------------
 
-The refit compares its R0 and R1 with ``make gate-ron`` (bench/gate_ron.sp, run by the refit in build/model/refit/gate_ron). The bench gives each of the four gates its own sources and prints r0_mux1_ohm, r0_mux2_ohm, r1_mux1_ohm and r1_mux2_ohm. The two measure different things. gate-ron gives the small-signal resistance of a gate alone at zero drain-source voltage, averaged over its common mode. The fitted R is all the resistance that charges INT1 or INT2 in the ideal model, so it also holds the driving inverter's output resistance and the part of the inverters' edges that the pure delays leave out. The refit therefore adds the driver's equivalent resistance, the mean V/I of its pull-down and pull-up over the half of the swing that a 50% delay spends (build/model/refit/driver_ron.sp, with the kit's models at tt and the drivers' fingers as extracted), and compares the fitted value with the sum within 30%, so that a factor of 2 fails. A fit with one R1 is compared with each slow gate and its own driver.
+The refit compares its R0 and R1 with ``make gate-ron``. It writes the gate-ron deck with the schematic's sizes in build/model/refit/gate_ron and runs it. The deck gives each of the four gates its own sources and prints r0_mux1_ohm, r0_mux2_ohm, r1_mux1_ohm and r1_mux2_ohm. The two measure different things. gate-ron gives the resistance of a gate alone with 10 mV across it, by mean conductance over its common mode. The fitted R is all the resistance that charges INT1 or INT2 in the ideal model, so it also holds the driving inverter's output resistance and the part of the inverters' edges that the pure delays leave out. The refit therefore adds the driver's equivalent resistance, the mean V/I of its pull-down and pull-up over the half of the swing that a 50% delay spends (build/model/refit/driver_ron.sp, with the kit's models at tt and the drivers' fingers as extracted), and compares the fitted value with the sum within 30%, so that a factor of 2 fails. A fit with one R1 is compared with each slow gate and its own driver. The table below was made while gate-ron averaged resistance, which gives each gate 1.42 to 1.46 times the resistance by mean conductance (3.19 kohm against 2.19 kohm for the fast gate of multiplexer 1).
 
 .. list-table:: Gate resistances, cell form (make refit of 2026-12-20 on the extracted code book)
    :header-rows: 1

@@ -45,7 +45,7 @@ Each term maps onto a group of devices:
      - the gates, drains and hold device on INT1 and INT2
      - every RC part
 
-``make gate-ron`` measures the mean on-resistance of each gate over a common-mode sweep from 0 to 1.2 V at tt, 27 C (bench/gate_ron.sp, run on 2026-12-20). For the present sizes, R0 is 3.19 kohm in multiplexer 1 and 2.58 kohm in multiplexer 2, and R1 is 3.51 kohm in multiplexer 1 and 4.76 kohm in multiplexer 2, so R1/R0 is 1.10 and 1.84. The first sizes had R1 of 7.93 kohm in both and ratios of 2.48 and 3.07. Both gates of a multiplexer have 0.13 um channels, so the ratio tracks over the corners. The ratio is now below the plan's 2.4, because the slow gates had to grow to swing the wired nodes at 2 GHz, and the coarse gaps come from the later arrival of V1 and V3 more than from the gate ratio.
+``make gate-ron`` (bench/gate_ron.tcl) reads the sizes of the four gates from the schematic and gives the on-resistance of each by mean conductance, that is the number of levels over the summed conductance, with 10 mV across the gate at 13 common-mode levels from 0.005 to 1.185 V, at tt, 27 C. It exits 1 when R1/R0 of a multiplexer lies outside 3.2 to 3.5, both ends included. For the present sizes, R0 is 2.19 kohm in multiplexer 1 and 1.82 kohm in multiplexer 2, and R1 is 2.45 and 3.30 kohm, so R1/R0 is 1.12 and 1.82 (``make gate-ron`` on the commit "gate-ron reads the gate sizes from the schematic ..."). The earlier bench averaged resistance, and gave 3.19, 2.58, 3.51 and 4.76 kohm with ratios of 1.10 and 1.84. By that average the first sizes had R1 of 7.93 kohm in both and ratios of 2.48 and 3.07. Both gates of a multiplexer have 0.13 um channels, so the ratio tracks over the corners. The ratio is now below the band, because the slow gates had to grow to swing the wired nodes at 2 GHz, and the coarse gaps come from the later arrival of V1 and V3 more than from the gate ratio.
 
 Sizes
 -----

@@ -4,6 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root model delay_model.tcl]
 source [file join $root model ngspice.tcl]
 source [file join $root bench paths.tcl]
+source [file join $root bench gate_ron.tcl]
 package require math::linearalgebra
 
 namespace eval refit {
@@ -579,7 +580,7 @@ proc refit::fit {book variant c_int1 c_int2} {
         rms [expr {sqrt($sum / [llength $residuals])}]
 }
 
-# Read the gate resistances that bench/gate_ron.sp prints, in ohm
+# Read the gate resistances that the gate-ron deck prints, in ohm
 proc refit::read_gate_ron {text} {
     variable gate_ron_figures
     set figures {}
@@ -599,12 +600,14 @@ proc refit::read_gate_ron {text} {
     return $figures
 }
 
-# Run bench/gate_ron.sp as make gate-ron does and read its figures
+# Write the gate-ron deck with the schematic's sizes, as make gate-ron
+# does, run it and read its figures
 proc refit::gate_ron {dir} {
     global root
     file mkdir $dir
-    file copy -force [file join $root bench gate_ron.sp] $dir
-    read_gate_ron [ngspice [file join $dir gate_ron.sp]]
+    set deck [file join $dir gate_ron.sp]
+    gate_ron::write_deck $deck [gate_ron::sizes [file join $root xschem delay_cell.sch]]
+    read_gate_ron [ngspice $deck]
 }
 
 # Whether a fit resolves R1 of each multiplexer: the larger of the two

@@ -147,7 +147,8 @@ You run every command from the repository root. The kit must be in $PDK_ROOT/ihp
 | `make codebook` | measures the code book of all fifteen codes on the extracted cell at tt and rewrites bench/codebook.csv |
 | `make check-model` | the model against the ideal ngspice deck and Table I, and the model's tests |
 | `make refit` | fits the model to the code book on the extracted cell |
-| `make gate-ron` | mean on-resistance of the fast and slow gates at tt |
+| `make gate-ron` | reads the sizes of the fast and slow gates from the schematic, gives their on-resistance at tt by mean conductance over the common mode, and fails when R1/R0 of a multiplexer is outside the band given in the report Delay cell sizing, section Equations |
+| `make test-gate-ron` | the tests of gate-ron's verdicts, its reading of the schematic and of the ngspice output, and one hand comparison with ngspice |
 | `make wiring` | extracts the delay cell and checks the wiring capacitance of every delay-path net and of the fast path against the budget, and fails when one is over |
 | `make test-wiring` | the tests of the wiring report and its budget check on small netlists in tests/cases/ |
 | `make clean` | removes build/ |
