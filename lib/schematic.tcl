@@ -132,3 +132,21 @@ namespace eval sch {
         }
     }
 }
+
+# Instances of a bench that copy instances of the cell, such as the
+# driver and the load, as {copy original} pairs. Returns one line for
+# each copy whose primitive or sizes differ from its original.
+proc sch::copies {cell bench pairs} {
+    set differences {}
+    foreach {copy original} $pairs {
+        foreach {found name} [list $bench $copy $cell $original] {
+            if {![dict exists $found $name]} {
+                error "schematic: no instance $name"
+            }
+        }
+        if {[dict get $bench $copy] ne [dict get $cell $original]} {
+            lappend differences "$copy is [dict get $bench $copy sizes], $original is [dict get $cell $original sizes]"
+        }
+    }
+    return $differences
+}

@@ -252,6 +252,23 @@ harness::accepts sizes.all_placed [list sch::all_placed $found {{xa xt} {xn xh}}
 set real [harness::accepts sizes.delay_cell [list sch::sizes [file join $root xschem delay_cell.sch]]]
 harness::holds sizes.delay_cell.count [expr {[dict size $real] == 37}] "read [dict size $real] instances, expected 37"
 
+# benches drive and load the cell with copies of its own stages
+set copies {xd1 xo1 xd2 xo2 xl0 xv0 xl1a xv1a xl2 xv2}
+foreach bench {delay swing} {
+    set found [harness::accepts sizes.bench_$bench [list sch::sizes [file join $root bench $bench.sch]]]
+    if {$found ne {}} {
+        set differences [sch::copies $real $found $copies]
+        harness::holds sizes.copies.$bench [expr {$differences eq {}}] [join $differences {; }]
+    }
+}
+set changed [dict replace $real xo1 [dict replace [dict get $real xo1] sizes {wn 0.3 wp 0.6 l 0.13 fingers 3}]]
+harness::holds sizes.copies.original_differs [expr {[llength [sch::copies $changed $found {xd1 xo1 xd2 xo2}]] == 1}] \
+    "a changed original was not reported"
+set changed [dict replace $found xd2 [dict replace [dict get $found xd2] sizes {wn 0.3 wp 0.6 l 0.13 fingers 3}]]
+harness::holds sizes.copies.copy_differs [expr {[llength [sch::copies $real $changed {xd1 xo1 xd2 xo2}]] == 1}] \
+    "a changed copy was not reported"
+harness::refuses sizes.copies.missing "no instance xq" [list sch::copies $real $real {xq xo1}]
+
 # layout scripts that fail must exit non-zero and write no GDS
 puts "-- layout scripts"
 set out [file join $root build tests layout]
@@ -266,5 +283,5 @@ foreach {case expected} {layout_ok 0 layout_error 1 layout_unknown_cell 1} {
     harness::holds script.$case.gds [expr {$written == ($expected == 0)}] "GDS written: $written"
 }
 
-harness::expect 288
+harness::expect 295
 harness::finish
