@@ -55,12 +55,12 @@ N 200 690 200 670 {lab=c1}
 N 200 750 200 770 {lab=0}
 N 200 870 200 850 {lab=c0}
 N 200 930 200 950 {lab=0}
-C {prim/inverter.sym} -240 0 0 0 {name=xd1 wn=0.6 wp=1.2 l=0.13 ng=2 spiceprefix=X}
+C {prim/inverter.sym} -240 0 0 0 {name=xd1 wn=1.3 wp=2.6 l=0.13 ng=2 spiceprefix=X}
 C {lab_pin.sym} -300 0 0 0 {name=l1 sig_type=std_logic lab=src}
 C {lab_pin.sym} -240 -60 3 1 {name=l2 sig_type=std_logic lab=vdrv}
 C {gnd.sym} -240 60 0 0 {name=l3 lab=0}
 C {lab_pin.sym} -160 0 0 1 {name=l4 sig_type=std_logic lab=inb}
-C {prim/inverter.sym} -80 0 0 0 {name=xd2 wn=1.2 wp=2.4 l=0.13 ng=2 spiceprefix=X}
+C {prim/inverter.sym} -80 0 0 0 {name=xd2 wn=2.4 wp=4.8 l=0.13 ng=4 spiceprefix=X}
 C {lab_pin.sym} -80 -60 3 1 {name=l5 sig_type=std_logic lab=vdrv}
 C {gnd.sym} -80 60 0 0 {name=l6 lab=0}
 C {lab_pin.sym} 0 0 0 1 {name=l7 sig_type=std_logic lab=in}
@@ -72,16 +72,16 @@ C {lab_pin.sym} 420 120 3 0 {name=l11 sig_type=std_logic lab=c0}
 C {lab_pin.sym} 400 -120 3 1 {name=l12 sig_type=std_logic lab=vddc}
 C {gnd.sym} 500 120 0 0 {name=l13 lab=0}
 C {lab_pin.sym} 600 0 0 1 {name=l14 sig_type=std_logic lab=out}
-C {prim/inverter.sym} 800 -200 0 0 {name=xl0 wn=0.6 wp=1.25 l=0.13 ng=2 spiceprefix=X}
+C {prim/inverter.sym} 800 -200 0 0 {name=xl0 wn=0.5 wp=0.85 l=0.13 ng=1 spiceprefix=X}
 C {lab_pin.sym} 740 -200 0 0 {name=l15 sig_type=std_logic lab=out}
 C {lab_pin.sym} 860 -200 0 1 {name=l16 sig_type=std_logic lab=load0}
 C {lab_pin.sym} 800 -260 3 1 {name=l17 sig_type=std_logic lab=vdrv}
 C {gnd.sym} 800 -140 0 0 {name=l18 lab=0}
-C {prim/inverter.sym} 800 0 0 0 {name=xl1a wn=0.3 wp=0.6 l=0.13 ng=1 spiceprefix=X}
+C {prim/inverter.sym} 800 0 0 0 {name=xl1a wn=1.2 wp=2.4 l=0.13 ng=2 spiceprefix=X}
 C {lab_pin.sym} 860 0 0 1 {name=l19 sig_type=std_logic lab=load1a}
 C {lab_pin.sym} 800 -60 3 1 {name=l20 sig_type=std_logic lab=vdrv}
 C {gnd.sym} 800 60 0 0 {name=l21 lab=0}
-C {prim/inverter.sym} 800 200 0 0 {name=xl2 wn=0.8 wp=1.6 l=0.13 ng=2 spiceprefix=X}
+C {prim/inverter.sym} 800 200 0 0 {name=xl2 wn=0.7 wp=1.4 l=0.13 ng=2 spiceprefix=X}
 C {lab_pin.sym} 740 200 0 0 {name=l22 sig_type=std_logic lab=out}
 C {lab_pin.sym} 860 200 0 1 {name=l23 sig_type=std_logic lab=load2}
 C {lab_pin.sym} 800 140 3 1 {name=l24 sig_type=std_logic lab=vdrv}

@@ -3,12 +3,12 @@
 namespace eval gate_ron {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # Figure, schematic instance and deck suffix of each gate
+    # Figure, schematic instances in parallel and deck suffix of each gate
     variable gates {
-        r0_mux1 {instance xt1f suffix f1}
-        r0_mux2 {instance xt2f suffix f2}
-        r1_mux1 {instance xt1s suffix s1}
-        r1_mux2 {instance xt2s suffix s2}
+        r0_mux1 {instances xt1f suffix f1}
+        r0_mux2 {instances {xt2f xt2fb} suffix f2}
+        r1_mux1 {instances xt1s suffix s1}
+        r1_mux2 {instances xt2s suffix s2}
     }
 
     # Common-mode levels in V and the drop across each gate
@@ -26,20 +26,22 @@ source [file join $gate_ron::root lib schematic.tcl]
 source [file join $gate_ron::root model ngspice.tcl]
 source [file join $gate_ron::root bench paths.tcl]
 
-# Sizes of the four gates in the schematic: figure -> {instance wn wp l}
+# Sizes of the four gates in the schematic: figure -> list of
+# {instance wn wp l}, one for each instance in parallel
 proc gate_ron::sizes {path} {
     variable gates
     set found [sch::sizes $path]
     set sizes {}
     dict for {figure gate} $gates {
-        set instance [dict get $gate instance]
-        if {![dict exists $found $instance]} {
-            error "schematic $path has no gate $instance"
+        foreach instance [dict get $gate instances] {
+            if {![dict exists $found $instance]} {
+                error "schematic $path has no gate $instance"
+            }
+            if {[dict get $found $instance primitive] ne "tgate"} {
+                error "schematic $path: $instance is the primitive [dict get $found $instance primitive], not tgate"
+            }
+            dict lappend sizes $figure [dict merge [dict create instance $instance] [dict get $found $instance sizes]]
         }
-        if {[dict get $found $instance primitive] ne "tgate"} {
-            error "schematic $path: $instance is the primitive [dict get $found $instance primitive], not tgate"
-        }
-        dict set sizes $figure [dict merge [dict create instance $instance] [dict get $found $instance sizes]]
     }
     return $sizes
 }
@@ -59,10 +61,15 @@ proc gate_ron::write_deck {path sizes} {
         "* Gates fully on, each with its own pair of sources" "vdd vdd 0 $supply"]
     dict for {figure gate} $gates {
         set suffix [dict get $gate suffix]
-        dict with sizes $figure {
-            lappend lines "va$suffix a$suffix 0 {vcm}" "vb$suffix b$suffix 0 {vcm+vstep}" \
-                "x${suffix}n a$suffix vdd b$suffix 0 sg13_lv_nmos w=${wn}u l=${l}u ng=1 m=1" \
-                "x${suffix}p a$suffix 0 b$suffix vdd sg13_lv_pmos w=${wp}u l=${l}u ng=1 m=1"
+        lappend lines "va$suffix a$suffix 0 {vcm}" "vb$suffix b$suffix 0 {vcm+vstep}"
+        set part 0
+        foreach size [dict get $sizes $figure] {
+            set device x$suffix[expr {$part ? $part : {}}]
+            dict with size {
+                lappend lines "${device}n a$suffix vdd b$suffix 0 sg13_lv_nmos w=${wn}u l=${l}u ng=1 m=1" \
+                    "${device}p a$suffix 0 b$suffix vdd sg13_lv_pmos w=${wp}u l=${l}u ng=1 m=1"
+            }
+            incr part
         }
     }
 
@@ -177,9 +184,11 @@ proc gate_ron::main {arguments} {
     # Read the sizes
     puts "gate-ron: sizes from [paths::relative $schematic], in um"
     set sizes [sizes $schematic]
-    dict for {figure size} $sizes {
-        dict with size {
-            puts [format "%-8s %-5s wn %s wp %s l %s" $figure $instance $wn $wp $l]
+    dict for {figure group} $sizes {
+        foreach size $group {
+            dict with size {
+                puts [format "%-8s %-5s wn %s wp %s l %s" $figure $instance $wn $wp $l]
+            }
         }
     }
 

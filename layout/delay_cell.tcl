@@ -3,7 +3,7 @@
 source [file join [file dirname [info script]] .. lib library.tcl]
 
 layout delay_cell {
-    top::expect transistors 114
+    top::expect transistors 126
     set height 9.0
     set rail 0.48
 
@@ -22,7 +22,7 @@ layout delay_cell {
     # multiplexer 2 and the output stage
     set lower {
         xc1b xnlo xza xzb xhn2 xhold2 xn0b xe0n xe0b xe0 xe1
-        xv2 xv4 xt2f xh2 xt2s xo1 xo2
+        xv2 xv4 xt2f xt2fb xh2 xt2s xo1 xo2
     }
     sch::all_placed $sizes [list $upper $lower]
 
@@ -44,8 +44,8 @@ layout delay_cell {
 
     # Route the fast path nearest the middle, then the delay path, then the decode
     top::route $placed $height {
-        INT2 {xt2f B xh2 D xt2s B xo1 IN}
-        V4 {xv4 OUT xt2f A}
+        INT2 {xt2f B xt2fb B xh2 D xt2s B xo1 IN}
+        V4 {xv4 OUT xt2f A xt2fb A}
         V2 {xv2 OUT xv4 IN}
         OB {xo1 OUT xo2 IN}
         IN {xv2 IN xv1a IN xv0 IN}
@@ -55,8 +55,8 @@ layout delay_cell {
         V1 {xv1c OUT xt1s A}
         V1B {xv1b OUT xv1c IN}
         V1A {xv1a OUT xv1b IN}
-        E1 {xe1 OUT xt2f EN}
-        C1B {xc1b OUT xn0b A xnlo A xe1 IN xt2f ENB}
+        E1 {xe1 OUT xt2f EN xt2fb EN}
+        C1B {xc1b OUT xn0b A xnlo A xe1 IN xt2f ENB xt2fb ENB}
         E0 {xe0 OUT xt2s EN}
         E0B {xe0b OUT xe0 IN xt2s ENB}
         E0N {xe0n Y xe0b IN}

@@ -75,8 +75,9 @@ foreach {case changed pattern} [list \
 puts "-- schematic"
 set sizes [harness::accepts sizes.good [list gate_ron::sizes [file join $cases in_band.sch]]]
 harness::holds sizes.values [expr {[dict size $sizes] == 4
-    && [dict get $sizes r0_mux1] eq {instance xt1f wn 1.2 wp 2.0 l 0.13}
-    && [dict get $sizes r1_mux2] eq {instance xt2s wn 0.31 wp 0.515 l 0.13}}] $sizes
+    && [dict get $sizes r0_mux1] eq {{instance xt1f wn 1.2 wp 2.0 l 0.13}}
+    && [llength [dict get $sizes r0_mux2]] == 2
+    && [dict get $sizes r1_mux2] eq {{instance xt2s wn 0.31 wp 0.515 l 0.13}}}] $sizes
 harness::refuses sizes.missing_gate {has no gate xt2s} [list gate_ron::sizes [file join $cases missing_gate.sch]]
 harness::refuses sizes.not_tgate {xt1s is the primitive inverter, not tgate} \
     [list gate_ron::sizes [file join $cases not_tgate.sch]]

@@ -250,7 +250,7 @@ harness::refuses sizes.unplaced {instances not placed: xh, xn} [list sch::all_pl
 harness::refuses sizes.placed_twice "instance xa is placed twice" [list sch::all_placed $found {{xa xt} {xa xn xh}}]
 harness::accepts sizes.all_placed [list sch::all_placed $found {{xa xt} {xn xh}}]
 set real [harness::accepts sizes.delay_cell [list sch::sizes [file join $root xschem delay_cell.sch]]]
-harness::holds sizes.delay_cell.count [expr {[dict size $real] == 37}] "read [dict size $real] instances, expected 37"
+harness::holds sizes.delay_cell.count [expr {[dict size $real] == 38}] "read [dict size $real] instances, expected 38"
 
 # benches drive and load the cell with copies of its own stages
 set copies {xd1 xo1 xd2 xo2 xl0 xv0 xl1a xv1a xl2 xv2}

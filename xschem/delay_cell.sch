@@ -182,35 +182,35 @@ C {iopin.sym} -380 -420 0 1 {name=p13 lab=VDD}
 C {lab_pin.sym} -340 -420 0 1 {name=l14 sig_type=std_logic lab=VDD}
 C {iopin.sym} -380 -370 0 1 {name=p15 lab=VSS}
 C {lab_pin.sym} -340 -370 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {prim/inverter.sym} 200 -720 0 0 {name=xv0 wn=0.6 wp=1.25 l=0.13 ng=2 spiceprefix=X}
+C {prim/inverter.sym} 200 -720 0 0 {name=xv0 wn=0.5 wp=0.85 l=0.13 ng=1 spiceprefix=X}
 C {lab_pin.sym} 140 -720 0 0 {name=l17 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 200 -780 3 1 {name=l18 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 200 -660 3 0 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 -720 0 1 {name=l20 sig_type=std_logic lab=V0}
-C {prim/inverter.sym} 200 -500 0 0 {name=xv1a wn=0.3 wp=0.6 l=0.13 ng=1 spiceprefix=X}
+C {prim/inverter.sym} 200 -500 0 0 {name=xv1a wn=1.2 wp=2.4 l=0.13 ng=2 spiceprefix=X}
 C {lab_pin.sym} 140 -500 0 0 {name=l21 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 200 -560 3 1 {name=l22 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 200 -440 3 0 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 -500 0 1 {name=l24 sig_type=std_logic lab=V1A}
-C {prim/inverter.sym} 400 -500 0 0 {name=xv1b wn=0.6 wp=1.2 l=0.13 ng=1 spiceprefix=X}
+C {prim/inverter.sym} 400 -500 0 0 {name=xv1b wn=2.4 wp=4.8 l=0.13 ng=2 spiceprefix=X}
 C {lab_pin.sym} 400 -560 3 1 {name=l25 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 -440 3 0 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 -500 0 1 {name=l27 sig_type=std_logic lab=V1B}
-C {prim/inverter.sym} 600 -500 0 0 {name=xv1c wn=0.8 wp=1.6 l=0.13 ng=1 spiceprefix=X}
+C {prim/inverter.sym} 600 -500 0 0 {name=xv1c wn=2.4 wp=4.8 l=0.13 ng=2 spiceprefix=X}
 C {lab_pin.sym} 600 -560 3 1 {name=l28 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 600 -440 3 0 {name=l29 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 680 -500 0 1 {name=l30 sig_type=std_logic lab=V1}
-C {prim/inverter.sym} 200 -280 0 0 {name=xv2 wn=0.8 wp=1.6 l=0.13 ng=2 spiceprefix=X}
+C {prim/inverter.sym} 200 -280 0 0 {name=xv2 wn=0.7 wp=1.4 l=0.13 ng=2 spiceprefix=X}
 C {lab_pin.sym} 140 -280 0 0 {name=l31 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 200 -340 3 1 {name=l32 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 200 -220 3 0 {name=l33 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 -280 0 1 {name=l34 sig_type=std_logic lab=V2}
-C {prim/tgate.sym} 900 -720 0 0 {name=xt1f wn=0.72 wp=1.2 l=0.13 spiceprefix=X}
+C {prim/tgate.sym} 900 -720 0 0 {name=xt1f wn=1.4 wp=2.4 l=0.13 spiceprefix=X}
 C {lab_pin.sym} 880 -660 3 0 {name=l35 sig_type=std_logic lab=E3}
 C {lab_pin.sym} 880 -780 3 1 {name=l36 sig_type=std_logic lab=E3B}
 C {lab_pin.sym} 920 -780 3 1 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 -660 3 0 {name=l38 sig_type=std_logic lab=VSS}
-C {prim/tgate.sym} 900 -500 0 0 {name=xt1s wn=0.6 wp=1.2 l=0.13 spiceprefix=X}
+C {prim/tgate.sym} 900 -500 0 0 {name=xt1s wn=0.5 wp=0.9 l=0.18 spiceprefix=X}
 C {lab_pin.sym} 880 -440 3 0 {name=l39 sig_type=std_logic lab=E2}
 C {lab_pin.sym} 880 -560 3 1 {name=l40 sig_type=std_logic lab=C2B}
 C {lab_pin.sym} 920 -560 3 1 {name=l41 sig_type=std_logic lab=VDD}
@@ -221,20 +221,20 @@ C {lab_pin.sym} 1120 -520 3 1 {name=l44 sig_type=std_logic lab=INT1}
 C {lab_pin.sym} 1040 -460 0 0 {name=l45 sig_type=std_logic lab=HOLD1}
 C {lab_pin.sym} 1120 -400 3 0 {name=l46 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1160 -460 0 1 {name=l47 sig_type=std_logic lab=VSS}
-C {prim/inverter.sym} 1150 -720 0 0 {name=xv3 wn=0.8 wp=1.6 l=0.13 ng=1 spiceprefix=X}
+C {prim/inverter.sym} 1150 -720 0 0 {name=xv3 wn=2.4 wp=4.8 l=0.13 ng=2 spiceprefix=X}
 C {lab_pin.sym} 1150 -780 3 1 {name=l48 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1150 -660 3 0 {name=l49 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1230 -720 0 1 {name=l50 sig_type=std_logic lab=V3}
-C {prim/inverter.sym} 1150 -280 0 0 {name=xv4 wn=1.0 wp=2.0 l=0.13 ng=2 spiceprefix=X}
+C {prim/inverter.sym} 1150 -280 0 0 {name=xv4 wn=1.1 wp=2.2 l=0.13 ng=2 spiceprefix=X}
 C {lab_pin.sym} 1150 -340 3 1 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1150 -220 3 0 {name=l52 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1230 -280 0 1 {name=l53 sig_type=std_logic lab=V4}
-C {prim/tgate.sym} 1450 -720 0 0 {name=xt2s wn=0.45 wp=0.9 l=0.13 spiceprefix=X}
+C {prim/tgate.sym} 1450 -720 0 0 {name=xt2s wn=0.82 wp=1.54 l=0.18 spiceprefix=X}
 C {lab_pin.sym} 1430 -660 3 0 {name=l54 sig_type=std_logic lab=E0}
 C {lab_pin.sym} 1430 -780 3 1 {name=l55 sig_type=std_logic lab=E0B}
 C {lab_pin.sym} 1470 -780 3 1 {name=l56 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1470 -660 3 0 {name=l57 sig_type=std_logic lab=VSS}
-C {prim/tgate.sym} 1450 -280 0 0 {name=xt2f wn=0.8 wp=1.6 l=0.13 spiceprefix=X}
+C {prim/tgate.sym} 1450 -280 0 0 {name=xt2f wn=1.2 wp=2.0 l=0.13 spiceprefix=X}
 C {lab_pin.sym} 1430 -220 3 0 {name=l58 sig_type=std_logic lab=E1}
 C {lab_pin.sym} 1430 -340 3 1 {name=l59 sig_type=std_logic lab=C1B}
 C {lab_pin.sym} 1470 -340 3 1 {name=l60 sig_type=std_logic lab=VDD}
@@ -245,11 +245,11 @@ C {lab_pin.sym} 1640 -300 3 1 {name=l63 sig_type=std_logic lab=INT2}
 C {lab_pin.sym} 1560 -240 0 0 {name=l64 sig_type=std_logic lab=HOLD2}
 C {lab_pin.sym} 1640 -180 3 0 {name=l65 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1680 -240 0 1 {name=l66 sig_type=std_logic lab=VSS}
-C {prim/inverter.sym} 1700 -500 0 0 {name=xo1 wn=0.6 wp=1.2 l=0.13 ng=2 spiceprefix=X}
+C {prim/inverter.sym} 1700 -500 0 0 {name=xo1 wn=1.3 wp=2.6 l=0.13 ng=2 spiceprefix=X}
 C {lab_pin.sym} 1700 -560 3 1 {name=l67 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1700 -440 3 0 {name=l68 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1780 -500 0 1 {name=l69 sig_type=std_logic lab=OB}
-C {prim/inverter.sym} 1900 -500 0 0 {name=xo2 wn=1.2 wp=2.4 l=0.13 ng=2 spiceprefix=X}
+C {prim/inverter.sym} 1900 -500 0 0 {name=xo2 wn=2.4 wp=4.8 l=0.13 ng=4 spiceprefix=X}
 C {lab_pin.sym} 1960 -500 0 1 {name=l70 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1900 -560 3 1 {name=l71 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1900 -440 3 0 {name=l72 sig_type=std_logic lab=VSS}
@@ -364,3 +364,10 @@ C {lab_pin.sym} 1260 900 0 0 {name=l158 sig_type=std_logic lab=NLO}
 C {lab_pin.sym} 1340 900 0 1 {name=l159 sig_type=std_logic lab=ZB}
 C {lab_pin.sym} 1300 860 3 1 {name=l160 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1300 940 3 0 {name=l161 sig_type=std_logic lab=VSS}
+C {prim/tgate.sym} 1450 -100 0 0 {name=xt2fb wn=1.2 wp=2.0 l=0.13 spiceprefix=X}
+C {lab_pin.sym} 1390 -100 0 0 {name=l310 sig_type=std_logic lab=V4}
+C {lab_pin.sym} 1510 -100 0 1 {name=l311 sig_type=std_logic lab=INT2}
+C {lab_pin.sym} 1430 -60 3 0 {name=l312 sig_type=std_logic lab=E1}
+C {lab_pin.sym} 1430 -140 3 1 {name=l313 sig_type=std_logic lab=C1B}
+C {lab_pin.sym} 1470 -140 3 1 {name=l314 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1470 -60 3 0 {name=l315 sig_type=std_logic lab=VSS}

@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {tg_slow: transmission gate, narrow devices} -20 -200 0 0 0.4 0.4 {}
+T {tg_slow: transmission gate, long channel} -20 -200 0 0 0.4 0.4 {}
 N 0 -100 40 -100 {lab=A}
 N 0 -60 40 -60 {lab=B}
 N 0 -20 40 -20 {lab=EN}
@@ -33,8 +33,8 @@ C {lab_pin.sym} 40 20 0 1 {name=p10 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 40 60 0 1 {name=p11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 40 100 0 1 {name=p12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MN
-l=0.13u
-w=0.3u
+l=0.18u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -45,8 +45,8 @@ C {lab_pin.sym} 160 0 0 0 {name=p14 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 220 60 3 0 {name=p15 sig_type=std_logic lab=A}
 C {lab_pin.sym} 300 0 0 1 {name=p16 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=MP
-l=0.13u
-w=0.5u
+l=0.18u
+w=0.9u
 ng=1
 m=1
 model=sg13_lv_pmos

@@ -82,7 +82,7 @@ The primitive test cells below pass the kit's DRC, LVS and extraction in the sig
 |---|---|---|
 | inv_f2 | inverter, 2 fingers | wn 0.5 and wp 1.0 per finger, l 0.13 |
 | tg_fast | fast transmission gate | wn 0.72, wp 1.2, l 0.13 |
-| tg_slow | slow transmission gate | wn 0.3, wp 0.5, l 0.13 |
+| tg_slow | slow transmission gate | wn 0.5, wp 0.9, l 0.18 |
 | ring_n | p+ guard ring around one nMOS | w 1.0, l 0.13 |
 | tap_strip | p+ and n+ tap strips beside an inverter, strapped to its rings | each strip as tall as the ring beside it |
 | frame_array | four frames in R0, MX, MY and R180, an inverter in each | frame height 6.6, rails 0.48 |
