@@ -14,7 +14,7 @@ SYMBOLS := $(wildcard xschem/*.sym xschem/prim/*.sym)
 BENCHES := $(patsubst bench/%.sch,%,$(wildcard bench/*.sch))
 LIBRARY := $(wildcard lib/*.tcl)
 
-.PHONY: all layouts netlists signoff check test-lib check-rings test-rings test-measure test-compare codebook gate-ron test-gate-ron check-model test-model refit clean wiring test-wiring solver-check
+.PHONY: all layouts netlists signoff check full-forms test-lib check-rings test-rings test-measure test-compare codebook gate-ron test-gate-ron check-model test-model refit clean wiring test-wiring solver-check
 
 all: layouts netlists signoff
 
@@ -86,7 +86,7 @@ test-compare:
 # with the delay deck run on every non-zero code in place of the ten paths.
 # The delay bench's post reads the committed book, so a missing one makes
 # that sim end with an error; its waveforms are still written.
-build/bench/delay_codebook.spice: build/bench/delay.spice bench/decode.csv bench/decode.tcl
+build/bench/delay_codebook.spice: build/bench/delay_full.spice bench/decode.csv bench/decode.tcl
 	codes=$$(echo 'source bench/decode.tcl; puts [decode::codes]' | tclsh) && \
 	sed "s/^foreach path .*/foreach path $$codes/" $< > $@
 	@grep -q "^foreach path 0001 " $@ || { echo "codebook: no path loop in $<"; rm -f $@; exit 1; }
@@ -95,6 +95,30 @@ codebook: layouts netlists build/bench/delay_codebook.spice
 	rm -rf build/codebook
 	-signoff sim $(CONFIG) delay --corner tt -D delay_deck=delay_codebook --out build/codebook
 	tclsh bench/codebook.tcl build/codebook/spec/delay/tt bench/codebook.csv
+
+# Full forms of the benches: CI runs each transient with a 10 ps step to
+# fit its time budget, and these run the same decks with the 5 ps step
+build/bench/%_full.spice: build/bench/%.spice
+	sed 's/^\( *tran \)10p /\15p /' $< > $@
+	@grep -q "^ *tran 5p " $@ && ! grep -q "^ *tran 10p " $@ || { echo "full form: no 10 ps step in $<"; rm -f $@; exit 1; }
+
+# Every figure of the last sign-off run at tt and ss_cold, against the
+# full forms with the 5 ps step. A delay may move by up to 1 ps and any
+# other figure by up to 2%, which a wrong step or a factor of 2 exceeds.
+FULL_CORNERS := tt ss_cold
+full-forms: netlists build/bench/delay_full.spice build/bench/swing_full.spice
+	@mkdir -p build/full
+	for corner in $(FULL_CORNERS); do \
+	  rm -rf build/full/$$corner; \
+	  signoff sim $(CONFIG) delay swing --corner $$corner -D delay_deck=delay_full -D swing_deck=swing_full --out build/full/$$corner; \
+	done
+	@status=0; for corner in $(FULL_CORNERS); do \
+	  for run in build/full/$$corner/spec/*/$$corner build/full/$$corner/spec/*/$${corner}_vdd_*; do \
+	    signed=build/signoff/delay_cell/spec/$${run#build/full/$$corner/spec/}; \
+	    echo "== $$signed (10 ps) against $$run (5 ps)"; \
+	    tclsh bench/compare_figures.tcl --ps 1.0 --pct 2 $$signed/post.log $$run/post.log || status=1; \
+	  done; \
+	done; exit $$status
 
 # Every figure of the last sign-off run at tt and ss_cold, against the same
 # benches run with ngspice's default solver (SPARSE) in place of KLU. signoff

@@ -72,7 +72,7 @@ C {lab_pin.sym} 420 120 3 0 {name=l11 sig_type=std_logic lab=c0}
 C {lab_pin.sym} 400 -120 3 1 {name=l12 sig_type=std_logic lab=vddc}
 C {gnd.sym} 500 120 0 0 {name=l13 lab=0}
 C {lab_pin.sym} 600 0 0 1 {name=l14 sig_type=std_logic lab=out}
-C {prim/inverter.sym} 800 -200 0 0 {name=xl0 wn=0.5 wp=0.85 l=0.13 ng=1 spiceprefix=X}
+C {prim/inverter.sym} 800 -200 0 0 {name=xl0 wn=1.0 wp=2.0 l=0.13 ng=2 spiceprefix=X}
 C {lab_pin.sym} 740 -200 0 0 {name=l15 sig_type=std_logic lab=out}
 C {lab_pin.sym} 860 -200 0 1 {name=l16 sig_type=std_logic lab=load0}
 C {lab_pin.sym} 800 -260 3 1 {name=l17 sig_type=std_logic lab=vdrv}
@@ -129,7 +129,7 @@ foreach path 0010 0100 0101 0110 0111 1001 1010 1011 1101 1110 1111
  alterparam b1=$b1v
  alterparam b0=$b0v
  reset
- tran 5p 6n
+ tran 10p 6n
  wrdata delay_$path v(in) v(out) i(vdut)
  destroy all
 end

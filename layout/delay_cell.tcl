@@ -3,7 +3,7 @@
 source [file join [file dirname [info script]] .. lib library.tcl]
 
 layout delay_cell {
-    top::expect transistors 126
+    top::expect transistors 128
     set height 9.0
     set rail 0.48
 

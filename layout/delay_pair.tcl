@@ -3,7 +3,7 @@
 source [file join [file dirname [info script]] .. lib library.tcl]
 
 layout delay_pair {
-    top::expect transistors 252
+    top::expect transistors 256
     set cell [top::import build/gds delay_cell]
     lassign [lib::fact $cell box] x0 y0 width
 

@@ -182,7 +182,7 @@ C {iopin.sym} -380 -420 0 1 {name=p13 lab=VDD}
 C {lab_pin.sym} -340 -420 0 1 {name=l14 sig_type=std_logic lab=VDD}
 C {iopin.sym} -380 -370 0 1 {name=p15 lab=VSS}
 C {lab_pin.sym} -340 -370 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {prim/inverter.sym} 200 -720 0 0 {name=xv0 wn=0.5 wp=0.85 l=0.13 ng=1 spiceprefix=X}
+C {prim/inverter.sym} 200 -720 0 0 {name=xv0 wn=1.0 wp=2.0 l=0.13 ng=2 spiceprefix=X}
 C {lab_pin.sym} 140 -720 0 0 {name=l17 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 200 -780 3 1 {name=l18 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 200 -660 3 0 {name=l19 sig_type=std_logic lab=VSS}
