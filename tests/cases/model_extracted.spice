@@ -5,12 +5,14 @@
 * the kit's pre-layout default, and V3 and the first output stage stay one
 * device each with ng=2, because pre_layout=0 lowers the overlap capacitance
 * and single fingers raise the fringe capacitance. Nets are cut into pieces
-* as Magic names them, the drivers V1 and V4 are split into fingers, some
+* as Magic names them, the drivers V0, V1 and V4 are split into fingers, some
 * with drain and source swapped, and wiring resistors and capacitors are
 * added. INT1 carries 1.45 fF and 24.5 ohm of wiring, INT2 1.35 fF and 10 ohm.
 .subckt delay_cell IN OUT C3 C2 C1 C0 VDD VSS
 X0 v0__a_5522_2291t2 IN__label3xt5 VSS__label7xt61 VSS__label7xt14 sg13_lv_nmos ad=0.17p pd=1.68u as=0.17p ps=1.68u w=0.5u l=0.13u pre_layout=0
-X1 v0__a_5522_2291t1 IN__label3xt3 VDD__label8xt41 VDD__label8xt0 sg13_lv_pmos ad=0.289p pd=2.38u as=0.289p ps=2.38u w=0.85u l=0.13u pre_layout=0
+X60 VSS__label7xt62 IN__label3xt5 v0__a_5522_2291t2 VSS__label7xt14 sg13_lv_nmos ad=0.17p pd=1.68u as=0.095p ps=0.88u w=0.5u l=0.13u pre_layout=0
+X1 v0__a_5522_2291t1 IN__label3xt3 VDD__label8xt41 VDD__label8xt0 sg13_lv_pmos ad=0.19p pd=1.38u as=0.34p ps=2.68u w=1u l=0.13u pre_layout=0
+X61 VDD__label8xt42 IN__label3xt3 v0__a_5522_2291t1 VDD__label8xt0 sg13_lv_pmos ad=0.34p pd=2.68u as=0.19p ps=1.38u w=1u l=0.13u pre_layout=0
 X2 v1__a_6773_1981t0 v1b VSS__label7xt4 VSS__label7xt3 sg13_lv_nmos ad=0.228p pd=1.58u as=0.408p ps=3.08u w=1.2u l=0.13u pre_layout=0
 X3 VSS__label7xt5 v1b v1__a_6773_1981t0 VSS__label7xt3 sg13_lv_nmos ad=0.408p pd=3.08u as=0.228p ps=1.58u w=1.2u l=0.13u pre_layout=0
 X4 v1__a_6773_1981t1 v1b__a_6322_1981t2 VDD__label8xt6 VDD__label8xt0 sg13_lv_pmos ad=0.456p pd=2.78u as=0.816p ps=5.48u w=2.4u l=0.13u pre_layout=0
