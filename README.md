@@ -51,7 +51,7 @@ INT1 and INT2 are labelled on Metal2 at the output lines of the fast gates, with
 
 ### Benches
 
-The two benches are drawn in xschem (bench/delay.sch and bench/swing.sch) and netlisted by make into build/bench/, each a deck with a title line that `signoff` runs with the kit's models at every corner, with ngspice's KLU solver set in signoff/delay_cell.toml. IN is driven through two inverters sized like the cell's output stage, OUT is loaded by one copy of the cell's input stage (V0, the first V1 inverter and V2), and the cell has its own supply source (vdut) so that its power is measured alone. Each of the ten paths is its own transient in one deck, with a 5 ps step, and the delay deck runs the alias 0100 as an eleventh. The deck writes IN, OUT and the supply current of each run into its run folder, and bench/measure.tcl, the post script, computes the figures from those files.
+The two benches are drawn in xschem (bench/delay.sch and bench/swing.sch) and netlisted by make into build/bench/, each a deck with a title line that `signoff` runs with the kit's models at every corner, with ngspice's KLU solver set in signoff/delay_cell.toml. IN is driven through two inverters sized like the cell's output stage, OUT is loaded by one copy of the cell's input stage (V0, the first V1 inverter and V2), and the cell has its own supply source (vdut) so that its power is measured alone. Each of the ten paths is its own transient in one deck, and the delay deck runs the alias 0100 as an eleventh. In CI every transient takes a 10 ps step, which halves its time. `make full-forms` runs both benches with a 5 ps step at tt and ss_cold and compares every figure with those of the last sign-off run, within 1 ps for a delay and 2% for any other figure. The deck writes IN, OUT and the supply current of each run into its run folder, and bench/measure.tcl, the post script, computes the figures from those files.
 
 Both decks first include bench/decode_points.spice, which finds the operating point of each of the fifteen non-zero codes and writes the enables, their complements and the two holds. The post script compares each code with the decode table, a level above 90% of VDD reading 1 and one below 10% reading 0, and exits with an error that names the code when any net is between the two or differs from the table. A wrong decode therefore voids the run and fails every row that the bench feeds, because the ten paths stand for the fifteen codes only while the decode is right.
 
@@ -64,7 +64,7 @@ At 1 GHz a delay pairs the k-th IN crossing of VDD/2 with the k-th OUT crossing 
 
 A path passes the swing test when OUT, after three periods of settling, swings on its own cycles. Each cycle runs from one rising OUT crossing to the next, must last the period within 20%, must rise above 90% of VDD, fall below 10% of VDD and cross VDD/2 falling exactly once, and at least two whole cycles must lie in the settled span, with no more than 1.2 periods before the first and after the last. A cycle is thus never split by a delay near a whole number of periods. A failing path counts in failing_codes once for each code that decodes onto it. The last two runs of the swing bench are the zero test. Each holds an origin code, first 1011 and then 0101, finds the middle of a high phase of INT2 after 700 ps, switches the code to 0000 there while IN keeps toggling, and then requires OUT to stay below 10% of VDD from two periods after the switch to the end. Both origins are needed because hold2 depends on all four bits while C1 alone enables the fast gate of multiplexer 2, so INT2 floats differently after a switch from 1011 (C1 set) and from 0101 (C1 clear). A test also fails when INT2 was not above 90% of VDD at its switch, and the post script exits with an error when a zero file is missing, garbled or starts at another code. zero_pass is 1 only when both tests pass. Code 0000 counts once in failing_codes when either test fails, because no other bench drives the hold device on INT2.
 
-The report Delay cell sizing gives the measured figures at each corner, each with the run that made it, and the report Sign-off run time gives the time of each bench in CI and the runs that showed the short forms and the KLU solver to give the figures of the long forms and of ngspice's default solver. `make codebook` runs the delay deck at tt on the extracted cell with every non-zero code in place of the ten paths, and rewrites bench/codebook.csv from its waveforms. The delay bench reads the coarse and fine order from the committed file. The code book is not measured in CI.
+The report Delay cell sizing gives the measured figures at each corner, each with the run that made it, and the report Sign-off run time gives the time of each bench in CI and the runs that showed the short forms and the KLU solver to give the figures of the long forms and of ngspice's default solver. `make codebook` runs the delay deck at tt with the 5 ps step on the extracted cell with every non-zero code in place of the ten paths, and rewrites bench/codebook.csv from its waveforms. The delay bench reads the coarse and fine order from the committed file. The code book is not measured in CI.
 
 ### Hand-over views still to be written
 
@@ -144,6 +144,7 @@ You run every command from the repository root. The kit must be in $PDK_ROOT/ihp
 | `make test-measure` | the tests of the bench measurement and of the decode table on synthetic waveforms, and its two comparisons with ngspice |
 | `make test-compare` | the tests of bench/compare_figures.tcl, which compares the figures that two bench runs printed |
 | `make solver-check` | runs the delay and swing benches at tt and ss_cold with ngspice's default solver and compares every figure with the last sign-off run, which used KLU |
+| `make full-forms` | runs the delay and swing benches at tt and ss_cold with the 5 ps step and compares every figure with the last sign-off run, which used the 10 ps step of CI |
 | `make codebook` | measures the code book of all fifteen codes on the extracted cell at tt and rewrites bench/codebook.csv |
 | `make check-model` | the model against the ideal ngspice deck and Table I, and the model's tests |
 | `make refit` | fits the model to the code book on the extracted cell |
