@@ -22,8 +22,8 @@ Findings
      - Fastest code near the 200 ps limit
      - At tt, codes 0010 and 1011 pass four inverters and one fast gate. A first estimate, scaled from a slow-input inverter, gave 243 to 272 ps. A tapered path gave 171 ps rising and 164 ps falling as probe figures, and 205 ps and 196 ps with 2 to 3 fF added on each node.
      - high
-     - The fast path is sized first, to at most 170 ps on the schematic and 190 ps extracted, with at most 8 fF of wiring. V2, V4, multiplexer 2 and the output stage are placed together, and the hold device is of minimum size. If the extracted figure stays over 200 ps after three recorded attempts, the row stays unmet with its best figure.
-     - Exists on the extracted cell: the delay bench of the sign-off run of ``make check`` of 2026-12-21 on the two-row cell gives 181.8 ps for the fastest code at tt (code 1010 rising), under the 200 ps row and the plan's 190 ps budget, with 16.1 fF of wiring on the fast path against the plan's 8 fF. The first layout gave 189.7 ps in the sign-off run of 2026-12-20. The same sizes give 147.6 ps on the schematic. Five attempts of layout and sizing, from 238.2 ps down, are recorded in the report Delay cell sizing, section Fastest code.
+     - The fast path is sized first, to at most 170 ps on the schematic and 190 ps extracted, with at most 8 fF of wiring. V2, V4, multiplexer 2 and the output stage are placed together, and the hold device is of minimum size. In the resized cell the fast gate of multiplexer 2 is two gates in parallel, because one gate primitive fits at most about 1.4/2.4 um in the frame. If the extracted figure stays over 200 ps after three recorded attempts, the row stays unmet with its best figure.
+     - Exists on the extracted cell: the delay bench of the sign-off run of 2026-12-21 on commit ccfb1cd gives 190.73 ps for the fastest code at tt (rising, 1 GHz), under the 200 ps row and 0.7 ps over the plan's 190 ps budget. ``make wiring`` on the resized cell gives 20.9 fF on the fast path against the plan's 8 fF. Before the resizing the two-row cell gave 181.8 ps with 16.1 fF. The report Delay cell sizing gives the recorded attempts of the resizing in its section Attempts.
    * - 2
      - Test cells without a device fail LVS
      - The sign-off LVS fails an analog cell whose schematic holds no device, so a bare ring, a bare tap strip or frame_array as four empty frames fails every run. The two outer VSS rails of a 2 by 2 frame array are also separate nets.
@@ -58,8 +58,8 @@ Findings
      - Coarse order on a knife edge
      - With the first targets, R1/R0 is pinned near 1.35, where the gap between codes 0111 and 1001 moves 52 ps per unit of the ratio. At ss_cold the ratio of slow to fast gate delay drops by 20% and the gap goes to about -10 ps. At tt and 1.08 V, a mismatch sigma of 4 ps gives about 2.8 swaps in 40 samples.
      - high
-     - R1/R0 is about 2.4, the fast gate is about twice minimum width, both gates have the same length, and the gap d(1001) - d(0111) is at least 15 ps at every corner.
-     - Exists on the extracted cell: coarse_swaps is 0 at every corner and both frequencies in the sign-off run of 2026-12-20, and every adjacent coarse pair is at least 22.0 ps apart, 37.3 ps rising for 0111 to 1001 at tt. ``make gate-ron`` gives R1/R0 by mean conductance of 1.82 in multiplexer 2 and 1.12 in multiplexer 1 for the resized gates, all at l = 0.13 um, below the 2.4 of the fix, because the slow gates had to grow to swing the wired nodes. The gaps now come from the later arrival of V1 and V3. The ratio sweep of ``make refit`` puts the extracted cell at an effective R1/R0 of 1.10 in multiplexer 2, where the model's gap d(1001) - d(0111) of 43.4 ps moves 160 to 275 ps per unit of the ratio (make refit of 2026-12-20). To be written: the 40-sample Monte Carlo.
+     - The revised plan sets R1/R0 between 3.2 and 3.5 in each multiplexer by mean conductance, with the slow gate drawn at a longer channel than the fast gate, and every adjacent coarse pair at least 15 ps apart at tt and 10 ps at every corner.
+     - Partly met on the extracted cell: ``make gate-ron`` gives R1/R0 of 3.32 in multiplexer 1 and 3.32 in multiplexer 2 on the schematic of commit ccfb1cd, with slow gates at 0.18 um and fast gates at 0.13 um. coarse_swaps is 0 at every corner and both frequencies in the sign-off run of 2026-12-21 on ccfb1cd. The least adjacent coarse gap is 1.4 ps (sf_hot, 1001 to 0111, falling, 2 GHz) and 3.0 ps at tt, under the 10 ps and 15 ps targets (report Delay cell sizing, section Corners). To be written: the 40-sample Monte Carlo.
    * - 8
      - Own checks pass on missing input
      - Magic creates an empty cell for a missing one and exits 0 after a missing GDS, and ngspice exits 0 after a failed measure. A ring check over zero primitives finds zero open rings.
@@ -102,14 +102,14 @@ Second reading and probe
      - Slow node stops the 2 GHz swing at ss
      - With 0.2 um slow gates and minimum V1 inverters, INT2 rose 10 to 90% in 258 ps at ss and 1.08 V, and codes 0101 and 1001 stopped swinging at 2 GHz.
      - high
-     - The span comes from V1's channel length (0.2 um in its first two inverters), the slow gates are 0.3/0.5 um, and every node should settle within 200 ps at ss and 1.08 V.
-     - Open on the extracted cell: in the sign-off run of ``make check`` of 2026-12-21 on the two-row cell the paths 0111 and 1001 fail rail to rail at 2 GHz and 1.08 V at ss_cold (OUT reaches 64.7% and 89.7% of VDD), and every path swings at ss_hot, against 8 failing codes at both ss corners on the one-row cell. The row stays in the pending list, and the report Delay cell sizing, section Rail to rail at 1.08 V, gives four attempts and the analysis (finding 15).
+     - The revised plan replaced this fix after finding 14. The span comes from the multiplexers, and every internal node must cross VDD/2 in every half period at ss, 1.08 V and 2 GHz, with OUT rail to rail.
+     - Open on the extracted cell: the swing bench of the sign-off run of 2026-12-21 on commit ccfb1cd counts, at 1.08 V and 2 GHz, 3 failing codes at ss_cold and ss_hot (path 0101 and the zero test from 0101), 2 at fs_cold (path 0101) and 1 at tt_hot, fs_hot and sf_hot (the zero test from 0101, whose INT2 peaks under 90% of VDD). Before the resizing it counted 5 at ss_cold and 1 at ss_hot. The row stays in the pending list, and the report Delay cell sizing gives the counts in its section Rail to rail at 1.08 V and the attempts in its section Attempts.
    * - 13
      - Coarse pair 1001 and 1101 on a knife edge
      - The probe gave d(1101) 3.5 ps under d(1001) at tt on the rising edge, so corners or mismatch can swap them.
      - high
      - Every adjacent coarse pair at least 15 ps apart at tt and 10 ps at every corner.
-     - Exists on the extracted cell: the 1001 to 1101 gap is 20.9 ps rising and 21.8 ps falling at tt and at least 16.8 ps at every corner in the sign-off run of ``make check`` of 2026-12-21 on the two-row cell (29.3 ps at tt and 22.0 ps at every corner on the first layout, 2026-12-20). To be written: the 40-sample Monte Carlo.
+     - Open on the extracted cell: coarse_swaps is 0 at every corner and both frequencies in the sign-off run of 2026-12-21 on commit ccfb1cd, and the coarse codes keep the paper's order, but the 1001 to 1101 gap is 3.0 ps rising at tt and the least adjacent gap anywhere is 1.4 ps (sf_hot). Before the resizing the 1001 to 1101 gap was 20.9 ps at tt and at least 16.8 ps at every corner. At R1/R0 of 3.3 code 1101 is only a divider's worth slower than 1001, and a weak V0, which gives wider gaps in another order, leaves V0 and INT1 unsettled at 2 GHz (report Delay cell sizing, sections Corners and Attempts). To be written: the 40-sample Monte Carlo.
 
 Work on the schematic found one more case, against the specification's fault list, and the extracted cell two more.
 
@@ -127,8 +127,8 @@ Work on the schematic found one more case, against the specification's fault lis
      - The widened slow gate cannot drop the span
      - The specification's fault widens the slow transmission gate until the span drops under 80 ps. The plan takes the span from V1's extra inverters (finding 12), and a wide slow gate only loads the small inverters that drive it. Both slow gates at 2.0/4.0 um raise the span at ff_cold from 147.9 to at least 183.9 ps, so no patch of this kind can fail the span row.
      - medium
-     - None in the design, which must not be made weaker for a fault. The fault stays unbuilt in the pending list with this reason, until the specification's owner rules on it.
-     - The patched runs at ff_cold on the schematic (slow gates 2.0/4.0 um) and on the extracted cell (1.2/2.4 um, span 162.4 ps down to 142.8 ps), in the report Delay cell sizing, sections Slow gate fault.
+     - The revised plan takes the span from the multiplexers, with R1/R0 of 3.2 to 3.5 and slow gates at a longer channel, and holds the structure span at ff_cold to at most 65 ps with both slow gates widened at their own channel length. The fault is tests/faults/slow_tg_widened.patch, an entry of the sign-off configuration that must fail the span row.
+     - Exists: in the sign-off run of 2026-12-21 on commit ccfb1cd the patched cell, with a second gate at 0.18 um beside each slow gate, gives a span of 64.2 ps at ff_cold, 76.7 ps at tt and 73.7 ps at tt_cold, so the span row fails there and the fault is caught. The 65 ps structure-span target is met on the rising edge and missed on the falling edge (69.3 ps at ff_cold), in the report Delay cell sizing, section Slow gate fault.
    * - 15
      - Wiring of the drawn cell stops the slow paths at ss and 1.08 V
      - Every node of the drawn cell carries 1 to 5.5 fF of wiring, as much as its devices. With the schematic's sizes the fastest code rose from 149 to 238 ps and the slowest from 344 to 786 ps, and the slow codes stopped at 2 GHz even at tt. After resizing, the paths through the slow gate of multiplexer 2 and the blending codes still lose their swing at ss and 1.08 V. Code 1001 needs a strong slow gate there, and code 0111 a weak one.
@@ -145,7 +145,7 @@ Work on the schematic found one more case, against the specification's fault lis
 Review of the revised plan
 --------------------------
 
-The revised plan was reviewed again, and its findings are numbered from 17 after the project's own. Findings 18 and 20 belong to the resizing of the cell and are still to be covered.
+The revised plan was reviewed again, and its findings are numbered from 17 after the project's own. Findings 18 and 20 belong to the resizing of the cell. The fault of finding 20 is now caught, and the targets of finding 18 are not met.
 
 .. list-table::
    :header-rows: 1
@@ -163,12 +163,24 @@ The revised plan was reviewed again, and its findings are numbered from 17 after
      - high
      - Both frequencies in one transient, ten paths with an operating-point decode check of all fifteen codes, and KLU. The budget is the count of transients times the time of one, timed again on each new netlist, with short forms in CI until it fits 50 minutes.
      - Exists for the delay and swing benches: 374 transients, 5.0 to 6.6 s each for the delay bench and 3.9 to 6.3 s for the swing bench on one thread, and 20 min 23 s for .ci/run on two cores (report Sign-off run time, run of 2026-12-21). ``make solver-check`` finds every figure of both benches at tt and ss_cold equal with KLU and SPARSE. The two-row cell, timed again, runs 429 transients in 39 min 38 s on two cores (delay 24.2 and swing 44.9 processor minutes), over the budget. To be timed: the Monte Carlo, the span fault and the ring bench.
+   * - 18
+     - Sizing evidence misses the plan's own targets
+     - The probe's half-wiring point has a coarse gap of 14.0 ps at tt, against the target of 15 ps, and 11.0 ps at ff_cold. The lumped deck reads the slow paths 4 to 5.5% slow and was never checked at half wiring.
+     - high
+     - The plan states the real room. The wiring is taken as low as the layout allows, below half where it can, and the sizes are tuned on the extracted layout only.
+     - Open: the sign-off run of 2026-12-21 on commit ccfb1cd gives the coarse gaps per corner on the extracted cell, with a least gap of 3.0 ps at tt and 1.4 ps anywhere (sf_hot), so neither the 15 ps nor the 10 ps target is met. ``make wiring`` on the resized cell exits with status 1, with INT1, V3 and INT2 at 5.04, 3.48 and 6.42 fF against 2.7 fF each and the fast path at 20.9 fF against 8 fF. The sizes were tuned on extracted copies of the cell (report Delay cell sizing, sections Corners, Wiring and Attempts).
    * - 19
      - Long paths break the cycle bookkeeping
      - At ss_cold, 1.08 V and 2 GHz path 0101 takes 501 to 525 ps, over the period. A short first pulse fails a swinging path, and a lost first pulse shifts the pairing so that 0101 reads about 930 ps and the span row passes.
      - high
      - Three periods settle before counting, each swing cycle is judged on OUT's own crossings, and the whole periods of each 2 GHz pairing come from the same path's 1 GHz delay.
      - Exists: ``make test-measure`` passes a path delayed by 1.05 periods that swings, with its first pulse short or lost, and fails the same path with a top at 89.9% of VDD or a pulse lost after settling; at 2 GHz it reads the true 525 ps delay of a path that lost its first pulse, and counts as stuck one that loses a later pulse. In the sign-off run of 2026-12-21, codes 0100 and 0101 at tt_hot and fs_cold, which failed on their first pulse after the start in the run of 2026-12-20, pass.
+   * - 20
+     - The planted fault is not the specified fault
+     - Copying the fast gate also shortens the slow gate's channel. Widened at its own 0.25 um to the same resistance, the gate adds about 11 fF to INT1 and V1 and 7 fF to INT2 and V3, or 10 to 15 ps on 0101 at ff_cold, and leaves the fault only 2 to 7 ps under 80 ps.
+     - medium
+     - The fault widens each slow gate at its own channel length, and the 65 ps structure-span target holds for that widened cell.
+     - Exists for the fault, with the structure-span target met on the rising edge only. The slow_tg_widened fault of ``signoff run`` puts a second gate at the slow gate's own 0.18 um beside each slow gate, each pair within 1% of its fast gate's resistance by mean conductance (1070.7 against 1072.8 ohm, 635.5 against 638.5 ohm). In the sign-off run of 2026-12-21 on commit ccfb1cd the patched span is 64.2 ps at ff_cold and 76.7 ps at tt, and the span row fails. At ff_cold the patched span is 64.2 to 64.5 ps rising and 68.9 to 69.3 ps falling, against the 65 ps target.
    * - 21
      - Three gate delays cannot hold INT2 at 0000
      - hold2 is true only at 0000 and needs about five gate levels from the pins, while the fast gate of multiplexer 2 is enabled by C1 itself. From 1011 INT2 floats four levels before hold2 rises, from 0101 one level, and the bench switched from one code only.
@@ -235,4 +247,4 @@ The two relative-path helpers of the code book generator and the refit are one p
 Faults of the specification
 ---------------------------
 
-Four faults of the specification are entries of the sign-off configuration, and all four were caught in the sign-off run of 2026-12-20. The poly spacing cut is planted in a primitive and must fail DRC. The removed guard ring drops the n+ ring of the transmission gate and must fail ``make check-rings``. The INT1 to INT2 short routes INT1 onto the input of the first output inverter, and the open output drain leaves out the Via2 between the output inverter's drain and the OUT pin, and both must fail LVS of the delay cell. The two model faults of the model check are caught there too. The widened slow gate is not built, because on this cell it does not bring the span under 80 ps (finding 14).
+Five faults of the specification are entries of the sign-off configuration. The first four below were caught in the sign-off run of 2026-12-20. The poly spacing cut is planted in a primitive and must fail DRC. The removed guard ring drops the n+ ring of the transmission gate and must fail ``make check-rings``. The INT1 to INT2 short routes INT1 onto the input of the first output inverter, and the open output drain leaves out the Via2 between the output inverter's drain and the OUT pin, and both must fail LVS of the delay cell. The two model faults of the model check are caught there too. The widened slow gate widens both slow gates at their own 0.18 um channel and must fail the span row, which it does at ff_cold, tt and tt_cold in the sign-off run of 2026-12-21 on commit ccfb1cd (findings 14 and 20).
