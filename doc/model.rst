@@ -135,7 +135,7 @@ Refit to the cell
 
 ``make refit`` runs model/refit.tcl on the committed code book and on the extracted netlist of the delay cell, build/extracted/delay_cell.spice. The target first runs ``signoff extract signoff/delay_cell.toml delay_cell`` whenever the cell's GDS or schematic netlist is newer than that netlist. ``make codebook`` measures the code book on the same extracted cell at tt, so the delays and the capacitances come from one layout. You can pass another code book with ``--codebook`` and another netlist with ``--netlist``, such as the schematic netlist build/xschem/delay_cell.spice. The fit uses the mean of the rise and fall delays of each of the fifteen non-zero codes, each code weighted equally, because the ideal model has no edge of its own. The crossings are those of the decoded codes.
 
-The code book was measured again on 2026-12-21, after every enable of the cell came to be driven by an inverter (report Delay cell sizing, section Decode). ``make refit`` on it gives, in the cell form, tau0 = 60.41 ps, 2 tau3 + tau5 = 86.82 ps, R0 of 10.08 and 6.39 kohm, R1 of 7.02 kohm and an rms residual of 4.98 ps, with 10.93 and 10.53 fF on INT1 and INT2. Every figure lies within 1% of the run of 2026-12-20 that the tables below give, and the fast gate of multiplexer 1 remains the listed miss. The committed code book is now that of the two-row cell (``make codebook``, 2026-12-21), whose INT1 and INT2 carry 9.78 and 9.58 fF. On it the cell form gives tau0 = 50.06 ps, 2 tau3 + tau5 = 93.53 ps, R0 of 9.61 and 6.13 kohm, R1 of 6.82 kohm and an rms residual of 3.54 ps (``make check-model`` in the CI run of commit "Review section on the own checks ..."). The fast gate of multiplexer 1 stays the listed miss at 1.36 times gate-ron and driver, and the other three gates agree within 30%.
+The figures below are from ``make refit`` of 2026-12-21 on commit 2aa241b. Its code book is that of the resized cell, measured by ``make codebook`` on commit ccfb1cd of 2026-12-21.
 
 R and C enter the crossings only as products, and tau3 and tau5 only as 2 tau3 + tau5, written late below. The fit is a Levenberg-Marquardt least-squares fit in three forms:
 
@@ -143,7 +143,7 @@ R and C enter the crossings only as products, and tau3 and tau5 only as 2 tau3 +
 * The cell form fits tau0, late, R0 of each multiplexer and one R1, with the capacitances of INT1 and INT2 taken from the netlist.
 * The separate form fits R1 of each multiplexer as well.
 
-Every gate of the cell has a 0.13 um channel. The fast gates are 0.72/1.2 um in multiplexer 1 and 0.8/1.6 um in multiplexer 2, driven by V0 and V4. The slow gates are 0.6/1.2 um and 0.45/0.9 um, driven by the third V1 inverter and by V3. The refit compares the gates with gate-ron and runs the ratio study on the separate form when the code book resolves both R1, that is when the larger of their standard errors is at most 25% of its value. Otherwise it uses the cell form, and it prints which.
+The fast gates have a 0.13 um channel. That of multiplexer 1 is 1.4/2.4 um, and that of multiplexer 2 is two gates of 1.2/2.0 um in parallel. They are driven by V0 and V4. The slow gates have a 0.18 um channel, 0.5/0.9 um in multiplexer 1 and 0.82/1.54 um in multiplexer 2, driven by the third V1 inverter and by V3. The refit compares the gates with gate-ron and runs the ratio study on the separate form when the code book resolves both R1, that is when the larger of their standard errors is at most 25% of its value. Otherwise it uses the cell form, and it prints which.
 
 The model's V1 is 3 tau0, and the cell's V1 branch has three inverters against V0's one. The fit gives the gates' RC parts and the inverters' delays different shares than the cell does, so the fitted tau0 is half of V1's delay over V0 as the model sees it, not the delay of one inverter, and late takes up the rest of the four inverters on the fast path. Only tau0 + late and 2 tau0 are delays of the cell.
 
@@ -152,9 +152,9 @@ C of each node is the devices' own capacitance plus its wiring:
 * Devices. The mean, over 13 levels of the node from 0 to 1.2 V, of the capacitance in an ac run at 1 GHz with the kit's models at tt. Every device with a terminal on any piece of the node is placed as in the netlist, with the diffusion areas and perimeters (ad, as, pd, ps) and the pre_layout=0 that the extraction writes. Each gate on the node conducts with its far side at the node's level, the hold device is off, and the output of the inverter whose gate is on the node is held by a source, so the Miller charge of V3 and of the first output inverter is left out.
 * Wiring. Every capacitor with one end on a piece of the node and the other end elsewhere. Those to switching nets (V0, V1, V3 and the enables on INT1, V3, V4, OB and the enables on INT2) are counted as if they went to ground. A piece is named by the net and a suffix after a double underscore (int1__label0xt2). Capacitors between two pieces of the node are ignored.
 
-The wiring resistors between the pieces are left out. They add up to 446 ohm on INT1 and 505 ohm on INT2 over all pieces, which bounds the resistance between any two of them, against 2.6 to 4.8 kohm in a gate alone. An ac run was chosen over a hand estimate because the kit's overlap capacitance alone is about 0.6 fF per um of gate width. pre_layout=0 takes out the overlap allowance that the kit's models add for a schematic, because the extraction holds that capacitance as wiring. The same devices therefore give less in the extracted netlist than in the schematic.
+The wiring resistors between the pieces are left out. They add up to 407 ohm on INT1 and 488 ohm on INT2 over all pieces, which bounds the resistance between any two of them, against 2.80 to 4.53 kohm in a gate and its driver. An ac run was chosen over a hand estimate because the kit's overlap capacitance alone is about 0.6 fF per um of gate width. pre_layout=0 takes out the overlap allowance that the kit's models add for a schematic, because the extraction holds that capacitance as wiring. The same devices therefore give less in the extracted netlist than in the schematic.
 
-.. list-table:: Node capacitance (make refit of 2026-12-20 on the extracted code book)
+.. list-table:: Node capacitance (make refit of 2026-12-21 on 2aa241b)
    :header-rows: 1
 
    * - Node
@@ -165,20 +165,20 @@ The wiring resistors between the pieces are left out. They add up to 446 ohm on 
      - C (fF)
    * - INT1
      - both gates of multiplexer 1, the hold device, V3
-     - 5.612
-     - 5.549 to 5.716
-     - 5.354
-     - 10.966
+     - 11.700
+     - 11.519 to 12.023
+     - 5.037
+     - 16.737
    * - INT2
-     - both gates of multiplexer 2, the hold device, the first output inverter
-     - 5.028
-     - 4.950 to 5.114
-     - 5.500
-     - 10.528
+     - the three gates of multiplexer 2, the hold device, the first output inverter
+     - 11.432
+     - 11.167 to 11.791
+     - 6.417
+     - 17.849
 
-The same devices in the schematic give 7.429 fF on INT1 and 6.347 fF on INT2 (make check-model of 2026-12-20). At 0.6 V the ac value of INT1 in the schematic, 7.651 fF, lies within 0.03% of the sum of the devices' own capacitances read from the operating point (7.648 fF), which tests/test_model.tcl compares within 2%.
+The same devices in the schematic give 14.962 fF on INT1 and 14.386 fF on INT2 (model/refit.tcl with ``--netlist build/xschem/delay_cell.spice`` on 2aa241b, 2026-12-21). At 0.6 V the ac value of INT1 in the schematic, 15.538 fF, lies within 0.03% of the sum of the devices' own capacitances read from the operating point (15.534 fF), which tests/test_model.tcl compares within 2% (make test-model on 2aa241b, 2026-12-21).
 
-.. list-table:: Fitted values (make refit of 2026-12-20 on the extracted code book)
+.. list-table:: Fitted values (make refit of 2026-12-21 on 2aa241b, code book of ccfb1cd)
    :header-rows: 1
 
    * - Form
@@ -190,49 +190,49 @@ The same devices in the schematic give 7.429 fF on INT1 and 6.347 fF on INT2 (ma
      - R1 (kohm)
      - rms residual (ps)
    * - paper
-     - 56.21 +- 5.62
-     - 57.21 +- 21.08
-     - 121.65 +- 20.30
-     - 105.91 +- 6.47
-     - 11.32 at C = 10.747 fF
-     - 9.85 at C = 10.747 fF
-     - 8.88
+     - 36.86 +- 2.71
+     - 112.61 +- 6.58
+     - 56.49 +- 6.11
+     - 65.55 +- 4.41
+     - 3.27 at C = 17.293 fF
+     - 3.79 at C = 17.293 fF
+     - 5.53
    * - cell, multiplexer 1
-     - 60.91 +- 2.84
-     - 87.31 +- 4.61
-     - 111.28
-     - 77.48
-     - 10.15 +- 0.54
-     - 7.07 +- 0.51
-     - 4.99
+     - 32.80 +- 1.89
+     - 101.80 +- 8.30
+     - 53.83
+     - 79.97
+     - 3.22 +- 0.37
+     - 4.78 +- 0.29
+     - 2.75
    * - cell, multiplexer 2
      -
      -
-     - 67.88
-     - 74.38
-     - 6.45 +- 0.41
-     - 7.07 +- 0.51
+     - 83.52
+     - 85.29
+     - 4.68 +- 0.64
+     - 4.78 +- 0.29
      -
    * - separate, multiplexer 1
-     - 59.90 +- 3.60
-     - 105.60 +- 48.20
-     - 131.11
-     - 97.62
-     - 11.96 +- 4.46
-     - 8.90 +- 4.50
-     - 4.45
+     - 29.85 +- 0.65
+     - 113.48 +- 2.92
+     - 65.79
+     - 102.77
+     - 3.93 +- 0.12
+     - 6.14 +- 0.17
+     - 0.78
    * - separate, multiplexer 2
      -
      -
-     - 41.19
-     - 42.14
-     - 3.91 +- 6.41
-     - 4.00 +- 7.07
+     - 67.38
+     - 62.52
+     - 3.78 +- 0.23
+     - 3.50 +- 0.17
      -
 
-The errors are one standard error from the fit's Jacobian. The separate form lowers the rms residual only from 4.99 to 4.45 ps, and R1 of multiplexer 2 has a standard error of 177% of its value, so the code book does not resolve the two slow gates. Both R1 of the separate form are given above, and the comparison and the ratio study below use the cell form. The two R0 of the cell form lie 3.7 kohm apart, about 5.5 combined standard errors, so the code book does separate the fast gates. The paper form gives both multiplexers one R0 C, although the cell form finds 111 ps in multiplexer 1 and 68 ps in multiplexer 2, and it misses the slow codes 1100 and 1101 by about 15 ps.
+The errors are one standard error from the fit's Jacobian. The separate form lowers the rms residual from 2.75 to 0.78 ps, and the larger standard error of its two R1 is 5% of the value, against the limit of 25%. The code book therefore resolves R1 of each multiplexer, and the comparison and the ratio study below use the separate form. Its two R1 lie 2.64 kohm apart, about 11 combined standard errors, while its two R0 agree within one. The cell form, held to one R1, moves that difference into its two R0 (3.22 and 4.68 kohm). The paper form gives both multiplexers one R0 C and one R1 C, and it misses the blending codes 1100 and 1101 by 12.61 ps.
 
-.. list-table:: Residuals, model crossing minus code book, in ps (make refit of 2026-12-20 on the extracted code book)
+.. list-table:: Residuals, model crossing minus code book, in ps (make refit of 2026-12-21 on 2aa241b, code book of ccfb1cd)
    :header-rows: 1
 
    * - Code
@@ -241,89 +241,89 @@ The errors are one standard error from the fit's Jacobian. The separate form low
      - Cell form
      - Separate form
    * - 0001
-     - 302.25
-     - +1.94
-     - +0.42
-     - +0.25
+     - 250.92
+     - +0.84
+     - -0.89
+     - +0.06
    * - 0010
-     - 192.31
-     - +5.43
-     - +2.95
-     - +1.74
-   * - 0011
-     - 204.09
-     - -6.35
-     - -2.47
-     - +0.39
-   * - 0100
-     - 398.94
-     - +4.64
+     - 191.51
+     - -2.88
+     - +0.99
      - -1.48
-     - -0.42
+   * - 0011
+     - 189.38
+     - -0.74
+     - -3.41
+     - +0.33
+   * - 0100
+     - 339.97
+     - -6.75
+     - -1.10
+     - -0.03
    * - 0101
-     - 398.44
-     - +5.15
-     - -0.98
-     - +0.09
+     - 339.96
+     - -6.74
+     - -1.09
+     - -0.02
    * - 0110
-     - 192.45
-     - +5.30
-     - +2.82
-     - +1.61
+     - 191.24
+     - -2.60
+     - +1.26
+     - -1.20
    * - 0111
-     - 258.51
-     - +13.27
-     - +0.80
-     - +0.38
+     - 233.32
+     - -4.98
+     - -2.91
+     - +0.12
    * - 1000
-     - 302.25
-     - +1.94
-     - +0.42
-     - +0.25
+     - 250.93
+     - +0.83
+     - -0.90
+     - +0.05
    * - 1001
-     - 301.46
-     - +2.72
-     - +1.20
-     - +1.04
+     - 250.92
+     - +0.84
+     - -0.89
+     - +0.06
    * - 1010
-     - 188.11
-     - +9.64
-     - +7.16
-     - +5.95
+     - 188.58
+     - +0.05
+     - +3.91
+     - +1.45
    * - 1011
-     - 204.06
-     - -6.31
-     - -2.43
-     - +0.42
+     - 189.38
+     - -0.74
+     - -3.41
+     - +0.33
    * - 1100
-     - 330.87
-     - -15.40
-     - +1.28
-     - -0.07
+     - 255.15
+     - +12.61
+     - +3.99
+     - -0.03
    * - 1101
-     - 330.33
-     - -14.85
-     - +1.82
-     - +0.48
+     - 255.15
+     - +12.61
+     - +3.99
+     - -0.03
    * - 1110
-     - 190.60
-     - +7.15
-     - +4.67
-     - +3.46
+     - 188.59
+     - +0.04
+     - +3.91
+     - +1.44
    * - 1111
-     - 221.71
-     - -14.26
-     - -16.18
-     - -15.56
+     - 193.50
+     - -2.39
+     - -3.45
+     - -1.05
 
-The largest residual is code 1111, 16.18 ps under the code book in the cell form. In the model, V0 reaches INT1 through the fast gate and V3 follows it early, so 1111 behaves almost like 1011 and crosses 3.9 ps after it. In the cell, the late V1 edge fights V0 on INT1 through the slow gate, and 1111 is 17.7 ps slower than 1011. The linear model gives that contention too little weight. The four codes that use only the fast gate of multiplexer 2 (0010, 0110, 1010 and 1110) lie 4.3 ps apart in the code book, and the model gives them one crossing, so their residuals spread by that much.
+The separate form fits every code within 1.48 ps. Its largest residuals are those of the four codes that use only the fast gate of multiplexer 2 (0010, 0110, 1010 and 1110). They lie 2.93 ps apart in the code book, and the model gives them one crossing, so their residuals spread by that much. The cell form misses by up to 3.99 ps (1100 and 1101).
 
 Gates against gate-ron
 ----------------------
 
-The refit compares its R0 and R1 with ``make gate-ron``. It writes the gate-ron deck with the schematic's sizes in build/model/refit/gate_ron and runs it. The deck gives each of the four gates its own sources and prints r0_mux1_ohm, r0_mux2_ohm, r1_mux1_ohm and r1_mux2_ohm. The two measure different things. gate-ron gives the resistance of a gate alone with 10 mV across it, by mean conductance over its common mode. The fitted R is all the resistance that charges INT1 or INT2 in the ideal model, so it also holds the driving inverter's output resistance and the part of the inverters' edges that the pure delays leave out. The refit therefore adds the driver's equivalent resistance, the mean V/I of its pull-down and pull-up over the half of the swing that a 50% delay spends (build/model/refit/driver_ron.sp, with the kit's models at tt and the drivers' fingers as extracted), and compares the fitted value with the sum within 30%, so that a factor of 2 fails. A fit with one R1 is compared with each slow gate and its own driver. The table below was made while gate-ron averaged resistance, which gives each gate 1.42 to 1.46 times the resistance by mean conductance (3.19 kohm against 2.19 kohm for the fast gate of multiplexer 1).
+The refit compares its R0 and R1 with ``make gate-ron``. It writes the gate-ron deck with the schematic's sizes in build/model/refit/gate_ron and runs it. The deck gives each of the four gates its own sources and prints r0_mux1_ohm, r0_mux2_ohm, r1_mux1_ohm and r1_mux2_ohm. The two measure different things. gate-ron gives the resistance of a gate alone with 10 mV across it, as the number of its 13 common-mode levels over the sum of its conductance at them (R = count / sum of G). The conductances of the two fast gates of multiplexer 2 are summed. The fitted R is all the resistance that charges INT1 or INT2 in the ideal model, so it also holds the driving inverter's output resistance and the part of the inverters' edges that the pure delays leave out. The refit therefore adds the driver's equivalent resistance, the mean V/I of its pull-down and pull-up over the half of the swing that a 50% delay spends (build/model/refit/driver_ron.sp, with the kit's models at tt and the drivers' fingers as extracted), and compares the fitted value with the sum within 30%, so that a factor of 2 fails. A fit with one R1 is compared with each slow gate and its own driver.
 
-.. list-table:: Gate resistances, cell form (make refit of 2026-12-20 on the extracted code book)
+.. list-table:: Gate resistances, separate form (make refit of 2026-12-21 on 2aa241b, code book of ccfb1cd)
    :header-rows: 1
 
    * - Gate
@@ -333,40 +333,44 @@ The refit compares its R0 and R1 with ``make gate-ron``. It writes the gate-ron 
      - Fitted / gate-ron
      - Fitted / (gate-ron + driver)
    * - Multiplexer 1, fast
-     - 10.15
-     - 3.19
-     - 3.86 (V0)
-     - 3.18
-     - 1.439, outside 30%
+     - 3.93
+     - 1.07
+     - 2.38 (V0)
+     - 3.66
+     - 1.138, within 30%
    * - Multiplexer 2, fast
-     - 6.45
-     - 2.58
-     - 2.38 (V4)
-     - 2.50
-     - 1.299, within 30%
+     - 3.78
+     - 0.64 (two gates)
+     - 2.16 (V4)
+     - 5.91
+     - 1.348, outside 30%
    * - Multiplexer 1, slow
-     - 7.07
-     - 3.51
-     - 2.94 (V1)
-     - 2.01
-     - 1.095, within 30%
+     - 6.14
+     - 3.57
+     - 0.97 (V1)
+     - 1.72
+     - 1.355, outside 30%
    * - Multiplexer 2, slow
-     - 7.07
-     - 4.76
-     - 2.94 (V3)
-     - 1.48
-     - 0.917, within 30%
+     - 3.50
+     - 2.12
+     - 0.97 (V3)
+     - 1.65
+     - 1.135, within 30%
 
-Both slow gates agree with their own gate and driver, although the fit gives them one R1. The fast gate of multiplexer 2 agrees too, but at 1.2985 it lies only 0.0015 inside the limit, so a small change of the code book can move it out again. The wiring capacitance matters here. The same code book refitted on the schematic netlist, whose nodes carry 7.43 and 6.35 fF and no wiring, gives all four gates 1.41 to 2.19 times gate-ron plus driver, outside 30% (model/refit.tcl with ``--netlist build/xschem/delay_cell.spice`` on 2026-12-20). A copy with the model's capacitance doubled (tests/faults/model_double_c.patch), refitted on 2026-12-20, fails the slow gates at 0.547 and 0.458 and the fast gate of multiplexer 2 at 0.649, but passes the fast gate of multiplexer 1 at 0.719.
+``make gate-ron`` on its own gives the same four values (1072.84, 638.54, 3565.62 and 2117.76 ohm) and R1/R0 of 3.32 in each multiplexer, inside its band of 3.2 to 3.5 (make gate-ron of 2026-12-21).
 
-The fast gate of multiplexer 1 does not agree, and tests/test_model.tcl keeps it as a listed miss (refit.gate_ron.r0_mux1). Its R0 is set by the blending codes of multiplexer 1, above all 1101, where V0 and V1 fight on INT1 through both gates. Code 1101 is 28.9 ps slower than 1001 in the code book, and the linear model reproduces that with R1/R0 near 0.70 in multiplexer 1, so that INT1 first settles at 41% of V0's swing before V1 arrives. gate-ron with the drivers gives a ratio of 0.92. The fitted R0 of multiplexer 1 is an effective value of the blending codes, and a factor of 2 in it is not caught by this comparison.
+The fast gate of multiplexer 1 and the slow gate of multiplexer 2 agree with their gates and drivers. The other two comparisons fail. R0 of multiplexer 2 is 1.348 times its two gates and V4, and R1 of multiplexer 1 is 1.355 times its gate and V1. make test-model reports both as misses (make test-model on 2aa241b, 2026-12-21), and they are open items in signoff/pending (rows tests:miss:refit.gate_ron.r0_mux2 and tests:miss:refit.gate_ron.r1_mux1). Those rows put the misses down to the refit's one tau0 for every inverter of the grid and one late for the rest, while the resized inverters range from 0.7/1.4 um (V2) to 2.4/4.8 um (V1C and V3). That cause has not been tested.
+
+The wiring capacitance matters here. The same code book refitted on the schematic netlist, whose nodes carry 14.96 and 14.39 fF and no wiring, gives the four gates 1.27 to 1.67 times gate-ron plus driver, three of them outside 30% (model/refit.tcl with ``--netlist build/xschem/delay_cell.spice`` on 2aa241b, 2026-12-21). A copy with the model's capacitance doubled (tests/faults/model_double_c.patch), refitted on the extracted netlist (model/refit.tcl on a patched copy of 2aa241b, 2026-12-21), fails all four gates at 0.568 to 0.677.
 
 Ratio study
 -----------
 
-``make refit`` also sweeps R1/R0 of multiplexer 2 from 1 to 4 in the form it uses, the cell form on this code book, and prints the gap d(1001) - d(0111), once holding R0 of both multiplexers at the fit and raising R1, and once holding R1 and lowering both R0 by the same factor. R1/R0 of multiplexer 1 is 0.64 times that of multiplexer 2 throughout.
+``make refit`` also sweeps R1/R0 of multiplexer 2 from the fitted ratio to 4 in the form it uses, the separate form on this code book, and prints the gap d(1001) - d(0111). It does so once holding both R0 at the fit and raising both R1, and once holding both R1 and lowering both R0 by the same factor. R1/R0 of multiplexer 1 is 1.68 times that of multiplexer 2 throughout. Each delay is the mean of the rising and falling edge, as in the column Code book mean of the residuals table.
 
-.. list-table:: Gap d(1001) - d(0111) in ps, cell form (make refit of 2026-12-20 on the extracted code book)
+The ratio is the fit's own. Each fitted R includes the gate's driver, and V4 (2.16 kohm) outweighs the two fast gates of multiplexer 2 (0.64 kohm). The fit therefore gives R1/R0 = 0.93 in multiplexer 2, where gate-ron gives 3.32 for the gates alone and 1.10 with the drivers added. You should read the cell at the first rows of the table, not at 3.32.
+
+.. list-table:: Gap d(1001) - d(0111) in ps, separate form (make refit of 2026-12-21 on 2aa241b, code book of ccfb1cd)
    :header-rows: 1
 
    * - R1/R0, multiplexer 2
@@ -376,69 +380,69 @@ Ratio study
      - 1001, R1 held
      - 0111, R1 held
      - Gap, R1 held
+   * - 0.93 (fit)
+     - 250.98
+     - 233.45
+     - 17.54
+     - 250.98
+     - 233.45
+     - 17.54
    * - 1.00
-     - 296.62
-     - 280.66
-     - 15.96
-     - 310.83
-     - 283.48
-     - 27.35
-   * - 1.10 (fit)
-     - 302.66
-     - 259.31
-     - 43.35
-     - 302.66
-     - 259.31
-     - 43.35
+     - 255.08
+     - 231.00
+     - 24.08
+     - 247.01
+     - 227.58
+     - 19.43
    * - 1.50
-     - 326.97
-     - 221.19
-     - 105.77
-     - 278.80
-     - 201.52
-     - 77.27
+     - 281.97
+     - 214.40
+     - 67.57
+     - 229.09
+     - 188.14
+     - 40.95
    * - 2.00
-     - 355.08
-     - 210.95
-     - 144.13
-     - 261.55
-     - 182.59
-     - 78.97
+     - 307.24
+     - 205.57
+     - 101.66
+     - 219.37
+     - 172.22
+     - 47.15
    * - 2.50
-     - 381.76
-     - 206.59
-     - 175.17
-     - 250.58
-     - 173.80
-     - 76.78
+     - 331.59
+     - 201.28
+     - 130.32
+     - 213.20
+     - 164.84
+     - 48.37
    * - 3.00
-     - 407.48
-     - 204.15
-     - 203.33
-     - 242.91
-     - 168.64
-     - 74.27
+     - 355.41
+     - 198.85
+     - 156.56
+     - 208.92
+     - 160.50
+     - 48.42
    * - 3.50
-     - 432.52
-     - 202.57
-     - 229.95
-     - 237.22
-     - 165.23
-     - 71.99
+     - 378.90
+     - 197.29
+     - 181.61
+     - 205.78
+     - 157.63
+     - 48.14
    * - 4.00
-     - 457.07
-     - 201.48
-     - 255.59
-     - 232.82
-     - 162.81
-     - 70.02
+     - 402.19
+     - 196.20
+     - 205.99
+     - 203.37
+     - 155.59
+     - 47.78
 
-At the fit the model gives a gap of 43.35 ps against 42.95 ps in the code book. With R0 held, the gap grows by about 180 ps per unit of the ratio between 1 and 1.5 and by about 54 ps per unit above 2.5, mostly because 1001 slows with R1. With R1 held, the gap rises by about 100 ps per unit between 1 and 1.5, stays within 2 ps of 78 ps between 1.5 and 2.5 and falls by about 4.5 ps per unit above that, which is the shape of the design review's finding 7. In the model's terms the cell sits at 1.10, on the steep part, where the gap moves between 160 and 275 ps per unit of the ratio, because its effective R0 carries the contention of 0111. The spread of the gap over the corners is given by the corner runs of the sizing report, not by this model.
+At the fit the model gives a gap of 17.54 ps. The code book gives 17.60 ps on the mean, from 1001 at 258.40/243.45 ps and 0111 at 236.27/230.38 ps (rise/fall), so 22.13 ps on the rising edge and 13.07 ps on the falling edge. With R0 held, the gap grows by about 90 ps per unit of the ratio from the fit to 1.5 and by 49 to 57 ps per unit from 2.0 to 4.0, mostly because 1001 slows with R1. With R1 held, the gap rises to 47.15 ps at 2.0 and stays between 47.8 and 48.4 ps from 2.5 to 4.0. The cell sits on the steep start of both columns. The spread of the gap over the corners is given by the corner runs of the report Delay cell sizing (section Extracted cell, Corners), not by this model.
 
 What is not covered
 -------------------
 
-* The code book does not resolve R1 of each multiplexer, so the cell form gives both slow gates one R1.
-* The fit uses the mean of the two edges, so it says nothing about the rise and fall difference of code 0111 (265.99 and 251.03 ps).
-* The node capacitance leaves out the Miller charge of V3 and of the first output inverter and the wiring resistance. It counts wiring to switching nets as wiring to ground, although only 1.37 fF of the 5.35 fF of wiring on INT1 and 1.81 fF of the 5.50 fF on INT2 go to the supplies in the extracted netlist of 2026-12-20.
+* R0 of multiplexer 2 and R1 of multiplexer 1 miss the comparison with gate-ron by about 35%, and the refit holds one tau0 and one late for inverters from 0.7/1.4 um to 2.4/4.8 um.
+* The fit uses the mean of the two edges, so it says nothing about the rise and fall difference (14.95 ps in code 1001 and 5.89 ps in code 0111 of the code book).
+* The node capacitance leaves out the Miller charge of V3 and of the first output inverter and the wiring resistance. It counts wiring to switching nets as wiring to ground, although only 2.08 fF of the 5.04 fF of wiring on INT1 and 2.38 fF of the 6.42 fF on INT2 go to the supplies in the extracted netlist of 2aa241b (read on 2026-12-21).
 * The refit covers tt only.
