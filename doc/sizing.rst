@@ -160,6 +160,21 @@ tests/faults/slow_tg_widened.patch widens both slow gates at their own 0.18 um c
 
 The span row fails at ff_cold, tt and tt_cold, so ``signoff run`` catches the fault in that row. The patched span is 64.2 ps at ff_cold and 76.7 ps at tt. The plan's structure-span target of 65 ps at ff_cold is met on the rising edge (64.5 ps at 1 GHz and 64.2 ps at 2 GHz) and missed on the falling edge (69.3 ps at 1 GHz).
 
+Crossings
+---------
+
+The supply was also lowered at the two extreme corners outside CI, with ``signoff sim signoff/delay_cell.toml delay swing --corner ss_cold,ff_hot --at vdd=1.08,1.0`` and the 5 ps forms of both benches (run of 2026-12-21 on commit 38836b4, folder build/cross). The delay figures are the greatest fastest_ps and the least span_ps over both edges.
+
+.. csv-table::
+   :header: "Corner and supply", "Fastest, 1 GHz (ps)", "Least span, 1 GHz (ps)", "2 GHz", "Coarse swaps", "Swing failing codes"
+
+   "ss_cold, 1.08 V", "316.0", "229.4", "path 0101 stuck, span 0", "0 at 1 GHz, 1 and 2 at 2 GHz", "3"
+   "ss_cold, 1.0 V", "408.0", "290.0", "six to eight codes stuck, span 0", "0 at 1 GHz, 3 at 2 GHz", "9"
+   "ff_hot, 1.08 V", "185.7", "151.0", "every path swings, least span 140.0", "0", "0"
+   "ff_hot, 1.0 V", "214.8", "174.1", "every path swings, least span 156.7", "0", "1"
+
+At ss_cold the cell works at 1 GHz at both supplies and loses the slow paths at 2 GHz, as in the swing bench. At ff_hot every delay figure holds at both supplies, and at 1.0 V only the zero test from 0101 fails.
+
 Power and area
 --------------
 
