@@ -105,12 +105,14 @@ build/bench/%_full.spice: build/bench/%.spice
 # Every figure of the last sign-off run at tt and ss_cold, against the
 # full forms with the 5 ps step. A delay may move by up to 1 ps and any
 # other figure by up to 2%, which a wrong step or a factor of 2 exceeds.
+# signoff sim exits non-zero when a row is missed, so only the comparison
+# decides, and a run that printed nothing fails it for want of a post log.
 FULL_CORNERS := tt ss_cold
 full-forms: netlists build/bench/delay_full.spice build/bench/swing_full.spice
 	@mkdir -p build/full
 	for corner in $(FULL_CORNERS); do \
 	  rm -rf build/full/$$corner; \
-	  signoff sim $(CONFIG) delay swing --corner $$corner -D delay_deck=delay_full -D swing_deck=swing_full --out build/full/$$corner; \
+	  signoff sim $(CONFIG) delay swing --corner $$corner -D delay_deck=delay_full -D swing_deck=swing_full --out build/full/$$corner || :; \
 	done
 	@status=0; for corner in $(FULL_CORNERS); do \
 	  for run in build/full/$$corner/spec/*/$$corner build/full/$$corner/spec/*/$${corner}_vdd_*; do \
@@ -131,7 +133,7 @@ solver-check: netlists
 	@! grep -q klu build/solver/sparse.toml || { echo "solver-check: KLU is still set"; exit 1; }
 	for corner in $(SOLVER_CORNERS); do \
 	  rm -rf build/solver/$$corner; \
-	  signoff sim build/solver/sparse.toml delay swing --corner $$corner --out build/solver/$$corner; \
+	  signoff sim build/solver/sparse.toml delay swing --corner $$corner --out build/solver/$$corner || :; \
 	done
 	@status=0; for corner in $(SOLVER_CORNERS); do \
 	  for run in build/solver/$$corner/spec/*/$$corner build/solver/$$corner/spec/*/$${corner}_vdd_*; do \
