@@ -1,7 +1,7 @@
 Sign-off run time
 =================
 
-CI runs ``make check``, which ends in the whole sign-off run, and it must finish within 60 minutes on a machine that may have only two cores. Nearly all of that time goes into the delay and swing benches on the extracted cell. Three choices keep the run short without moving a figure: ngspice's KLU solver, the ten distinct decoded paths in place of the fifteen codes, and short transients that hold only the cycles that the figures need.
+CI runs ``make check``, which ends in the whole sign-off run, and it must finish within 60 minutes on a machine that may have only two cores. Nearly all of that time goes into the delay and swing benches on the extracted cell. Four choices keep the run short: ngspice's KLU solver, the ten distinct decoded paths in place of the fifteen codes, short transients that hold only the cycles that the figures need, and a 10 ps time step. The first three move no figure, and the step moves a delay by under 1 ps.
 
 Bench forms
 -----------
@@ -32,6 +32,13 @@ Solver
 Every simulation of the sign-off uses KLU, set once as ``options = "klu"`` in signoff/delay_cell.toml. ``make solver-check`` runs the delay and swing benches at tt and ss_cold with that option removed, so with ngspice's default solver (SPARSE 1.3), and compares every figure they print with the last whole sign-off run, delays within 0.05 ps and other figures within 0.1%. It was run after the sign-off run of ``make check`` of 2026-12-21 (commit "Benches run the ten decoded paths with KLU, ..."): all 164 figures of the six runs (delay at 1.2 V, swing at 1.08 V and 1.0 V, at each corner) were equal as printed, to 0.01 ps and 0.01 uW. No bench misbehaved with KLU, so none keeps SPARSE.
 
 On one thread, a 6 ns delay transient of the extracted cell at tt took 5.0 to 6.6 s with KLU and 10.6 to 11.9 s with SPARSE, and a 3.2 ns swing transient at 1.08 V took 3.9 to 6.3 s with KLU (ngspice ``rusage`` on copies of the sign-off decks, 2026-12-21).
+
+Time step
+---------
+
+The resized cell extracts to 128 transistors, 1,607 resistors and 1,237 capacitors, and the widened-slow-gate fault runs the delay bench once more at every corner on one thread. With the 5 ps step the two-core CI run would take about an hour, so CI runs every transient of both benches with a 10 ps step, which halves the time of a transient (a copy of the sign-off delay deck at tt of the cell before the resizing took 4.5 s against 7.7 s for path 1010 on one thread, ngspice ``rusage``, 2026-12-21). ``make full-forms`` runs the benches with the 5 ps step at tt and ss_cold and compares every figure with the last sign-off run, delays within 1 ps and other figures within 2%.
+
+It was run after the sign-off run of 2026-12-21 on commit ccfb1cd. Every delay agreed within 0.75 ps (1111 falling at 1 GHz, tt) and every figure of the delay bench and of the swing bench at 1.08 V within its tolerance. At tt and 1.0 V three figures differ, so the target exits 1. The least swing of the stuck path 0101 is 0.40% against 0.41% of VDD, which is 2.4% of a figure near zero. The zero test from 0101 fails in both forms, because INT2 under 0101 peaks at the 90% precondition: with the 10 ps step it never reaches 90% and the code never switches, and with the 5 ps step it switches at 89.9% and fails there. failing_codes, zero_pass and every other figure of that run are equal.
 
 Short forms against the long forms
 ----------------------------------
