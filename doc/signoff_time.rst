@@ -121,5 +121,12 @@ Each ``make check`` prints the wall time of every own test target and of the sig
      - 794 s
      - 721 s
      - 71 s
+   * - clean clone of the resized cell with the widened-slow-gate fault and the 10 ps step, two cores (``taskset -c 0,1 bash .ci/run``, commit 2aa241b "Fixture V0 in two fingers ...")
+     - 48 min 3 s
+     - 2735 s
+     - 1392 s
+     - 1342 s
 
 In the first two-core run the own test targets took 95 s together (test-rings 26 s, test-measure 28 s, check-model 27 s, check-rings 10 s, test-lib 3 s, test-compare 1 s), and DRC, LVS and extraction 69 s. The whole CI used 38.0 processor minutes. In the two-core run of the two-row cell the own targets took 125 s (test-measure 52 s, check-model 27 s, test-rings 26 s, check-rings 15 s, test-lib 4 s, test-compare 1 s), and the whole CI used 74.1 processor minutes. The two-core runs of 2026-12-21 ran beside other jobs on the six other cores, which share the memory, so they may read a little slow.
+
+In the two-core run of the resized cell the whole CI took 48 min 3 s. That is within the 60 minutes of CI and the plan's 50 minutes for every bench, but over its 30 minutes for the benches before Monte Carlo, the span fault and the ring bench. The span fault alone took most of the 1342 s of the faults check, because signoff runs the span row of the patched cell at all eleven corners on one thread (the delay bench, 121 transients). The own test targets took 131 s (test-measure 51 s, check-model 28 s, test-rings 28 s, check-rings 18 s, test-lib 3 s, test-gate-ron 2 s), and DRC, LVS and extraction 92 s. The 400 transients of the 40-sample Monte Carlo will not fit beside these benches on two cores without a further cut, which the Monte Carlo issue must make and measure.
