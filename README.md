@@ -30,7 +30,7 @@ The decode turns C[3:0] into the gate enables e3 to e0 and their complements, wi
 
 Every non-zero code therefore drives INT1 or INT2 from a branch, and a minimum nMOS on each node holds it low when neither of its gates conducts. Every enable and complement that reaches a transmission gate is the output of an inverter of 1.6/3.2 um in two fingers (C2B, E2, C1B, E1, E3B, E3, E0B and E0), never of a nand2, because the pull-up of a nand2 is one or two devices depending on the code. The channel of a conducting gate couples each edge onto its enables, and with a drive that depends on the code, aliased codes would differ by up to 1.6 ps. Code 0000 holds both nodes low, so OUT stays low. hold2 is true only at 0000, so it is built as not (C3 or C2) and not (C1 or C0), five gate levels from the pins, and after a switch to 0000 it rises within 500 ps at every corner. The decode table bench/decode.csv gives, for each of the sixteen codes, the enables, the two holds and the class (blocked, coarse or fine). It is the only copy of the decode in the project: the model, the bench measurement and the benches' decode check all read it through bench/decode.tcl. Aliased codes decode to the same enables and drive the same devices, so the fifteen non-zero codes form ten distinct paths, each named by its enables (0010, 0101, 0110, 0111, 1001, 1010, 1011, 1101, 1110 and 1111).
 
-The measured code book bench/codebook.csv lists, for each of the sixteen codes, the enables, the class, the rise and fall delay at tt, 1.2 V, 27 C and 1 GHz, and the rank. It is measured on the extracted cell. The coarse codes are 0111, 1001, 1101 and 0101, in that order, and the fine codes, fastest first, are 1010, 1110, 1011, 0110, 0010 and 1111, within 4.4 ps of each other at tt. In the code book every aliased code equals its path to 0.01 ps, and `make codebook` refuses to write a book in which an alias differs from its path by more than 0.1 ps.
+The measured code book bench/codebook.csv lists, for each of the sixteen codes, the enables, the class, the rise and fall delay at tt, 1.2 V, 27 C and 1 GHz, and the rank. It is measured on the extracted cell. The coarse codes are 0111, 1001, 1101 and 0101, in that order, and the fine codes, fastest first, are 1010, 1110, 1011, 0110, 0010 and 1111, within 5.5 ps of each other on each edge at tt. In the code book every aliased code equals its path to 0.01 ps, and `make codebook` refuses to write a book in which an alias differs from its path by more than 0.1 ps.
 
 ### Layout
 
