@@ -96,6 +96,18 @@ codebook: layouts netlists build/bench/delay_codebook.spice
 	-signoff sim $(CONFIG) delay --corner tt -D delay_deck=delay_codebook --out build/codebook
 	tclsh bench/codebook.tcl build/codebook/spec/delay/tt bench/codebook.csv
 
+# Compare every post log of build/$(1) at the corners $(2) with the last
+# sign-off run's, with compare_figures.tcl options $(3)
+define against_signoff
+	@status=0; for corner in $(2); do \
+	  for run in build/$(1)/$$corner/spec/*/$$corner build/$(1)/$$corner/spec/*/$${corner}_vdd_*; do \
+	    signed=build/signoff/delay_cell/spec/$${run#build/$(1)/$$corner/spec/}; \
+	    echo "== $$signed against $$run"; \
+	    tclsh bench/compare_figures.tcl $(3) $$signed/post.log $$run/post.log || status=1; \
+	  done; \
+	done; exit $$status
+endef
+
 # Full forms of the benches: CI runs each transient with a 10 ps step to
 # fit its time budget, and these run the same decks with the 5 ps step
 build/bench/%_full.spice: build/bench/%.spice
@@ -114,13 +126,7 @@ full-forms: netlists build/bench/delay_full.spice build/bench/swing_full.spice
 	  rm -rf build/full/$$corner; \
 	  signoff sim $(CONFIG) delay swing --corner $$corner -D delay_deck=delay_full -D swing_deck=swing_full --out build/full/$$corner || :; \
 	done
-	@status=0; for corner in $(FULL_CORNERS); do \
-	  for run in build/full/$$corner/spec/*/$$corner build/full/$$corner/spec/*/$${corner}_vdd_*; do \
-	    signed=build/signoff/delay_cell/spec/$${run#build/full/$$corner/spec/}; \
-	    echo "== $$signed (10 ps) against $$run (5 ps)"; \
-	    tclsh bench/compare_figures.tcl --ps 1.0 --pct 2 $$signed/post.log $$run/post.log || status=1; \
-	  done; \
-	done; exit $$status
+	$(call against_signoff,full,$(FULL_CORNERS),--ps 1.0 --pct 2)
 
 # Every figure of the last sign-off run at tt and ss_cold, against the same
 # benches run with ngspice's default solver (SPARSE) in place of KLU. signoff
@@ -135,13 +141,7 @@ solver-check: netlists
 	  rm -rf build/solver/$$corner; \
 	  signoff sim build/solver/sparse.toml delay swing --corner $$corner --out build/solver/$$corner || :; \
 	done
-	@status=0; for corner in $(SOLVER_CORNERS); do \
-	  for run in build/solver/$$corner/spec/*/$$corner build/solver/$$corner/spec/*/$${corner}_vdd_*; do \
-	    signed=build/signoff/delay_cell/spec/$${run#build/solver/$$corner/spec/}; \
-	    echo "== $$signed (KLU) against $$run (SPARSE)"; \
-	    tclsh bench/compare_figures.tcl $$signed/post.log $$run/post.log || status=1; \
-	  done; \
-	done; exit $$status
+	$(call against_signoff,solver,$(SOLVER_CORNERS),)
 
 # Mean on-resistance of the fast and slow gates at tt, with the sizes of the
 # schematic; exits 1 when R1/R0 of a multiplexer is outside its band

@@ -101,16 +101,7 @@ proc gate_ron::write_deck {path sizes} {
 
 # Run the deck with ngspice in its folder beside the kit's .spiceinit
 proc gate_ron::simulate {deck} {
-    global env
-    if {![info exists env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set init [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-    if {![file isfile $init]} {
-        error "no kit .spiceinit $init"
-    }
-    file copy -force $init [file dirname $deck]
-    ngspice::run $deck [file rootname $deck].log {PDK=ihp-sg13g2}
+    ngspice::run_kit $deck [file rootname $deck].log
 }
 
 # Read the four resistances from ngspice's output, in ohm. A report of

@@ -27,3 +27,18 @@ proc ngspice::run {path log {extra {}}} {
     }
     return $text
 }
+
+# Run a deck that uses the kit's models: copy the kit's .spiceinit beside
+# it, which puts the model folder on the source path, and run it there
+proc ngspice::run_kit {path log} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set init [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    if {![file isfile $init]} {
+        error "no kit .spiceinit $init"
+    }
+    file copy -force $init [file dirname $path]
+    run $path $log {PDK=ihp-sg13g2}
+}

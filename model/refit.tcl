@@ -272,18 +272,8 @@ proc refit::write_capacitance_deck {path netlist node} {
 
 # Run a kit deck with ngspice in its folder and give its output
 proc refit::ngspice {path} {
-    global env
-    if {![info exists env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set init [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-    if {![file isfile $init]} {
-        error "no kit .spiceinit $init"
-    }
-    set dir [file dirname $path]
-    file copy -force $init $dir
-    set log [file join $dir ngspice_[file rootname [file tail $path]].log]
-    set text [ngspice::run $path $log {PDK=ihp-sg13g2}]
+    set log [file join [file dirname $path] ngspice_[file rootname [file tail $path]].log]
+    set text [ngspice::run_kit $path $log]
     foreach line [split $text \n] {
         if {[regexp -nocase {error|warning|ignored|failed|abort|singular|could not} $line]} {
             error "ngspice reports on $path: [string trim $line]"
