@@ -30,7 +30,7 @@ The decode turns C[3:0] into the gate enables e3 to e0 and their complements, wi
 
 Every non-zero code therefore drives INT1 or INT2 from a branch, and a minimum nMOS on each node holds it low when neither of its gates conducts. Every enable and complement that reaches a transmission gate is the output of an inverter of 1.6/3.2 um in two fingers (C2B, E2, C1B, E1, E3B, E3, E0B and E0), never of a nand2, because the pull-up of a nand2 is one or two devices depending on the code. The channel of a conducting gate couples each edge onto its enables, and with a drive that depends on the code, aliased codes would differ by up to 1.6 ps. Code 0000 holds both nodes low, so OUT stays low. hold2 is true only at 0000, so it is built as not (C3 or C2) and not (C1 or C0), five gate levels from the pins, and after a switch to 0000 it rises within 500 ps at every corner. The decode table bench/decode.csv gives, for each of the sixteen codes, the enables, the two holds and the class (blocked, coarse or fine). It is the only copy of the decode in the project: the model, the bench measurement and the benches' decode check all read it through bench/decode.tcl. Aliased codes decode to the same enables and drive the same devices, so the fifteen non-zero codes form ten distinct paths, each named by its enables (0010, 0101, 0110, 0111, 1001, 1010, 1011, 1101, 1110 and 1111).
 
-The measured code book bench/codebook.csv lists, for each of the sixteen codes, the enables, the class, the rise and fall delay at tt, 1.2 V, 27 C and 1 GHz, and the rank. It is measured on the extracted cell. The coarse codes are 0111, 1001, 1101 and 0101, in that order, and the fine codes, fastest first, are 1010, 1110, 1011, 0110, 0010 and 1111, within 5.5 ps of each other on each edge at tt. In the code book every aliased code equals its path to 0.01 ps, and `make codebook` refuses to write a book in which an alias differs from its path by more than 0.1 ps.
+The measured code book bench/codebook.csv lists, for each of the sixteen codes, the enables, the class, the rise and fall delay at tt, 1.2 V, 27 C and 1 GHz, and the rank. It is measured on the extracted cell. The coarse codes are 0111, 1001, 1101 and 0101, in that order, and the fine codes, fastest first, are 1010, 1110, 0110, 0010, 1011 and 1111, within 6.0 ps of each other on the rising edge and 7.5 ps on the falling edge at tt. In the code book every aliased code equals its path to 0.01 ps, and `make codebook` refuses to write a book in which an alias differs from its path by more than 0.1 ps.
 
 ### Layout
 
@@ -57,7 +57,7 @@ Both decks first include bench/decode_points.spice, which finds the operating po
 
 | Bench | Conditions | Transient per path | Figures |
 |---|---|---|---|
-| delay | every corner, 1.2 V | 3 cycles at 1 GHz from 100 ps, then 2 GHz from 3.1 ns to 6 ns | rise_1g_PPPP and the other per-path delays; fastest_ps, span_ps, coarse_swaps, fine_swaps and stuck_codes for each edge and frequency; power_1g_PPPP and power_max_uw at 1 GHz; duty_distortion_pct; alias_rise_1g_0100 and the other delays of the alias 0100, and alias_spread_ps |
+| delay | every corner, at 1.2 V and 1.08 V | 3 cycles at 1 GHz from 100 ps, then 2 GHz from 3.1 ns to 6 ns | rise_1g_PPPP and the other per-path delays; fastest_ps, span_ps, coarse_swaps, fine_swaps and stuck_codes for each edge and frequency; power_1g_PPPP and power_max_uw at 1 GHz; duty_distortion_pct; alias_rise_1g_0100 and the other delays of the alias 0100, and alias_spread_ps |
 | swing | every corner, 2 GHz, at 1.08 V and 1.0 V, then 1011 and 0101 each switched to 0000 | 2 GHz from 100 ps to 3.2 ns | failing_codes, swing_min_pct, zero_pass, and zero_pass_OOOO, zero_int2_at_switch_pct_OOOO and zero_out_max_pct_OOOO for each origin code |
 
 At 1 GHz a delay pairs the k-th IN crossing of VDD/2 with the k-th OUT crossing of the same direction, counted from the reset state. The first cycle is left out, every delay must be shorter than one period, and the delay is the mean over the later cycles. At 2 GHz the first three periods settle, and each later IN edge is paired with the one OUT edge of the same direction that lies within half a period of the path's 1 GHz delay after it. The whole periods between an IN edge and its OUT edge therefore come from the 1 GHz delay, so a delay longer than the 500 ps period is read correctly even when the first output pulse after the change of frequency is short or lost. An edge whose window the run cuts off is left out. An output that loses a pulse after settling, or has two edges in one window, gives no delay for that path, counts in stuck_codes once for each code that decodes onto it, sets span_ps to 0 and counts as a swap in every coarse or fine pair it belongs to, so the run fails its rows rather than giving no figure. coarse_swaps and fine_swaps count adjacent pairs whose delays are not in the code book's order. power_1g_PPPP is the mean supply power over the whole 1 GHz periods from the second rising IN crossing, and duty_distortion_pct is the greatest distance of OUT's duty cycle from 50% over the settled cycles of both frequencies. The delay deck also runs the alias 0100 beside its path 0101, and alias_spread_ps is the greatest difference between their delays over both edges and frequencies. The post script fails the run when this exceeds 0.1 ps or when only one of the two is stuck on an edge, and `make codebook` likewise fails and writes nothing when any alias differs from its path by more than 0.1 ps at 1 GHz.
