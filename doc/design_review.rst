@@ -218,7 +218,7 @@ A second simulation of the extracted cell, with every enable net held stiff, tra
 Low supply
 ----------
 
-Runs of the extracted cell at 1.08 V, with the bench's drive and in a chain of cells, found one more case.
+Runs of the extracted cell at 1.08 V, with the bench's drive and in a chain of cells, found two more cases.
 
 .. list-table::
    :header-rows: 1
@@ -236,6 +236,12 @@ Runs of the extracted cell at 1.08 V, with the bench's drive and in a chain of c
      - medium
      - V4 at 1.6/3.2 um. Delay bench at 1.08 V.
      - Exists: sign-off run of e42637f, gap at least 24.7 ps.
+   * - 24
+     - Two pending rows read too wide
+     - With a delay cell driving IN, path 1001 fails rail to rail at ss_cold, and path 0101 in mismatch samples at tt.
+     - low
+     - The pending list says so.
+     - Exists in the pending list.
 
 Own checks
 ----------

@@ -185,7 +185,7 @@ The swing bench of the sign-off run counts failing codes at 2 GHz, each failing 
    "sf_cold", "0", "0", "6", "9"
    "sf_hot", "1", "0", "1", "1"
 
-At 1.08 V the path 0101 (codes 0100 and 0101) fails at ss_cold, ss_hot and fs_cold. The zero test from 0101 fails at ss_cold, ss_hot, tt_hot, fs_hot and sf_hot, because INT2 under 0101 peaks under 90% of VDD at 2 GHz, so the bench never finds a high phase to switch in. Before the resizing the paths 0111 and 1001 failed at ss_cold, and they now pass. The row stays in the pending list with these counts. At 1.0 V ten of the eleven corners fail.
+At 1.08 V the path 0101 (codes 0100 and 0101) fails at ss_cold, ss_hot and fs_cold. The zero test from 0101 fails at ss_cold, ss_hot, tt_hot, fs_hot and sf_hot, because INT2 under 0101 peaks under 90% of VDD at 2 GHz, so the bench never finds a high phase to switch in. Before the resizing the paths 0111 and 1001 failed at ss_cold. With the bench's drive they now pass, but with a delay cell driving IN, as in a chained line, path 1001 still fails there. The row stays in the pending list with these counts. At 1.0 V ten of the eleven corners fail.
 
 Slow gate fault
 ---------------
