@@ -152,18 +152,18 @@ The delay bench drives IN through two inverters sized like the output stage. In 
 Chained drive
 ~~~~~~~~~~~~~
 
-Outside CI the delay deck was also run with an extracted delay cell at code 0010 driving IN and a whole extracted cell as the load on OUT, every other code static (run of 2026-12-21 on commit e42637f, ``signoff sim`` of that copy of the deck at 1.08 V). The table gives 1001 minus 0111 in ps.
+Outside CI the delay deck was also run with an extracted delay cell at code 0010 driving IN and a whole extracted cell as the load on OUT, every other code static, and with the transient lengthened from 6 ns to 6.6 ns, because the driving cell delays every IN edge by about 225 to 300 ps (run of 2026-12-22 on commit e42637f, ``signoff sim`` of that copy of the deck at 1.08 V). The table gives 1001 minus 0111 in ps.
 
 .. csv-table::
-   :header: "Corner, 1.08 V", "Rise, 1 GHz", "Fall, 1 GHz", "Rise, 2 GHz", "Fall, 2 GHz", "Stuck at 2 GHz"
+   :header: "Corner, 1.08 V", "Rise, 1 GHz", "Fall, 1 GHz", "Rise, 2 GHz", "Fall, 2 GHz", "Other pairs out of order"
 
-   "tt", "50.6", "42.5", "54.2", "34.7", "0101 falling"
-   "sf_cold", "59.6", "30.8", "61.2", "22.5", "0101 falling"
+   "tt", "50.6", "42.5", "54.2", "34.7", "none"
+   "sf_cold", "59.6", "30.8", "61.2", "22.5", "none"
    "sf_hot", "57.3", "32.0", "58.7", "23.1", "none"
-   "ss_cold", "64.4", "55.3", "167.3", "-31.4", "0101 both edges, 1101 falling"
-   "ss_hot", "62.9", "54.0", "90.0", "-1.0", "0101 falling"
+   "ss_cold", "64.4", "55.3", "167.1", "-31.4", "1101 ahead of 1001 rising at 2 GHz (by 66.0 ps), path 0101 stuck at 2 GHz"
+   "ss_hot", "62.9", "54.0", "90.0", "-1.0", "none"
 
-At 2 GHz the driving cell holds IN high for 243.9 ps at tt and 237.0 ps at ss_cold, against 253.1 and 253.4 ps with the bench's drive (crossings of VDD/2 under code 1001), so the slow nodes of the driven cell, which do not settle within a half period at ss, start each edge from another level. 0111 stays ahead of 1001 at 1 GHz at every corner of the table and at 2 GHz at tt and sf, and 1001 passes 0111 on the falling edge at 2 GHz at ss_cold and ss_hot. In the chain, path 0101 also loses its 2 GHz passage at tt and sf_cold, where the bench's drive passes it.
+At 2 GHz the driving cell holds IN high for 243.9 ps at tt and 237.0 ps at ss_cold, against 253.1 and 253.4 ps with the bench's drive (crossings of VDD/2 under code 1001), so the slow nodes of the driven cell, which do not settle within a half period at ss, start each edge from another level. 0111 stays ahead of 1001 at 1 GHz at every corner of the table and at 2 GHz at tt and sf. At ss_cold and ss_hot 1001 passes 0111 on the falling edge at 2 GHz in the chain, while with the bench's drive it stays 38.6 and 34.6 ps behind. At ss_hot path 0101 passes at 2 GHz in the chain, where it fails with the bench's drive.
 
 Rail to rail at 1.08 V
 ----------------------
