@@ -77,7 +77,7 @@ A CI budget is the count of transients times the measured time of one. The table
      - not built
      -
 
-The fault's runs took longer each than the same bench in the spec check, because they ran beside the other faults' builds and checks.
+Each of the fault's runs took longer than the same bench in the spec check, and the faults check took 614 s for 19.0 processor minutes of these runs, so signoff ran them beside one another. Why each took longer was not measured.
 
 Measured runs
 -------------
