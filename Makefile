@@ -14,7 +14,7 @@ SYMBOLS := $(wildcard xschem/*.sym xschem/prim/*.sym)
 BENCHES := $(patsubst bench/%.sch,%,$(wildcard bench/*.sch))
 LIBRARY := $(wildcard lib/*.tcl)
 
-.PHONY: all layouts netlists signoff check full-forms test-lib check-rings test-rings test-measure test-compare codebook gate-ron test-gate-ron check-model test-model refit clean wiring test-wiring solver-check
+.PHONY: all layouts netlists signoff check full-forms test-lib check-rings test-rings test-measure test-decks test-compare codebook gate-ron test-gate-ron check-model test-model refit clean wiring test-wiring solver-check
 
 all: layouts netlists signoff
 
@@ -63,6 +63,7 @@ check: layouts netlists
 	$(call timed,check-rings)
 	$(call timed,test-rings)
 	$(call timed,test-measure)
+	$(call timed,test-decks)
 	$(call timed,test-compare)
 	$(call timed,test-wiring)
 	$(call timed,test-gate-ron)
@@ -78,6 +79,9 @@ test-rings:
 
 test-measure:
 	tclsh tests/test_measure.tcl
+
+test-decks:
+	tclsh tests/test_decks.tcl
 
 test-compare:
 	tclsh tests/test_compare.tcl
@@ -96,14 +100,16 @@ codebook: layouts netlists build/bench/delay_codebook.spice
 	-signoff sim $(CONFIG) delay --corner tt -D delay_deck=delay_codebook --out build/codebook
 	tclsh bench/codebook.tcl build/codebook/spec/delay/tt bench/codebook.csv
 
-# Compare every post log of build/$(1) at the corners $(2) with the last
-# sign-off run's, with compare_figures.tcl options $(3)
+# Compare the figures of every run of build/$(1) at the corners $(2) with
+# the last sign-off run's, with compare_figures.tcl options $(3). A deck
+# bench prints them in post.log and a command bench in command.log.
 define against_signoff
 	@status=0; for corner in $(2); do \
 	  for run in build/$(1)/$$corner/spec/*/$$corner build/$(1)/$$corner/spec/*/$${corner}_vdd_*; do \
 	    signed=build/signoff/delay_cell/spec/$${run#build/$(1)/$$corner/spec/}; \
+	    log=post.log; [ -f $$run/post.log ] || log=command.log; \
 	    echo "== $$signed against $$run"; \
-	    tclsh bench/compare_figures.tcl $(3) $$signed/post.log $$run/post.log || status=1; \
+	    tclsh bench/compare_figures.tcl $(3) $$signed/$$log $$run/$$log || status=1; \
 	  done; \
 	done; exit $$status
 endef
@@ -120,11 +126,12 @@ build/bench/%_full.spice: build/bench/%.spice
 # signoff sim exits non-zero when a row is missed, so only the comparison
 # decides, and a run that printed nothing fails it for want of a post log.
 FULL_CORNERS := tt ss_cold
-full-forms: netlists build/bench/delay_full.spice build/bench/swing_full.spice
+full-forms: netlists build/bench/delay_full.spice build/bench/swing_full.spice build/bench/swing_chain_full.spice
 	@mkdir -p build/full
 	for corner in $(FULL_CORNERS); do \
 	  rm -rf build/full/$$corner; \
-	  signoff sim $(CONFIG) delay swing --corner $$corner -D delay_deck=delay_full -D swing_deck=swing_full --out build/full/$$corner || :; \
+	  signoff sim $(CONFIG) delay swing --corner $$corner -D delay_deck=delay_full -D swing_deck=swing_full \
+	    -D swing_chain_deck=swing_chain_full --out build/full/$$corner || :; \
 	done
 	$(call against_signoff,full,$(FULL_CORNERS),--ps 1.0 --pct 2)
 

@@ -8,9 +8,9 @@ proc compare::is_number {text} {
     regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
 }
 
-# Read the "name = value" lines of a post log into a dict, a repeated
-# name numbered by its place (fastest_ps#2). The measure script's own
-# notes are skipped.
+# Read the "name = value" lines of a post or command log into a dict, a
+# repeated name numbered by its place (fastest_ps#2). The notes of the
+# measure script and the deck runner are skipped.
 proc compare::read_figures {path} {
     if {![file isfile $path]} {
         error "no figure file $path"
@@ -23,7 +23,7 @@ proc compare::read_figures {path} {
     set number 0
     foreach line $lines {
         incr number
-        if {[string trim $line] eq {} || [string match "measure: *" $line]} {
+        if {[string trim $line] eq {} || [string match "measure: *" $line] || [string match "run_decks: *" $line]} {
             continue
         }
         if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![is_number $value]} {

@@ -11,8 +11,9 @@ namespace eval measure {
     variable schedules {
         delay {1g 100.0 2g 3100.0}
         swing {2g 100.0}
+        swing_chain {1g 100.0 2g 3100.0}
     }
-    variable tstops {delay 6000.0 swing 3200.0 swing_zero 3500.0}
+    variable tstops {delay 6000.0 swing 3200.0 swing_zero 3500.0 swing_chain 6600.0}
     variable tstop_slack 1.0
 
     # Cycles of a segment that settle before any is counted
@@ -28,6 +29,7 @@ namespace eval measure {
     # Files of a run
     variable delay_columns {v(in) v(out) i(vdut)}
     variable swing_columns {v(in) v(out)}
+    variable chain_class coarse
     variable zero_columns {v(in) v(out) v(xdut.int2) v(c3) v(c2) v(c1) v(c0)}
     variable code_columns {v(c3) v(c2) v(c1) v(c0)}
 
@@ -630,17 +632,17 @@ proc measure::extremes {wave column begin end} {
 # pass, the least swing in % and the reason of a failure. Each cycle runs
 # from one rising OUT crossing to the next, so a delay near a whole number
 # of periods splits no cycle.
-proc measure::swing_check {wave vdd} {
+proc measure::swing_check {wave vdd bench} {
     variable high
     variable low
     variable settle_cycles
     variable min_cycles
     variable cycle_tolerance
     set end [lindex [dict get $wave time] end]
-    lassign [lindex [segments swing $end] 0] frequency period start
+    lassign [lindex [segments $bench $end] end] frequency period start
     set starts [within [dict get [crossings $wave v(in) $vdd] rise] $start $end]
     if {![llength $starts]} {
-        return [dict create pass 0 swing 0.0 reason "IN never rises"]
+        return [dict create pass 0 swing 0.0 peak 0.0 reason "IN never rises"]
     }
     set begin [expr {[lindex $starts 0] + [dict get $settle_cycles $frequency] * $period}]
     set out [crossings $wave v(out) $vdd]
@@ -650,13 +652,15 @@ proc measure::swing_check {wave vdd} {
     # Judge an output with too few cycles on whole IN periods after settling
     if {[llength $rises] < $min_cycles + 1} {
         set swing Inf
+        set peak Inf
         for {set from $begin} {$from + $period <= $end} {set from [expr {$from + $period}]} {
             lassign [extremes $wave v(out) $from [expr {$from + $period}]] top bottom
             set swing [expr {min($swing, 100.0 * $top / $vdd, 100.0 - 100.0 * $bottom / $vdd)}]
+            set peak [expr {min($peak, 100.0 * $top / $vdd)}]
         }
         lassign [extremes $wave v(out) $begin $end] top bottom
         return [dict create pass 0 swing [expr {$swing == Inf ? 0.0 : max(0.0, $swing)}] \
-            reason [format "OUT rises %d times after settling, from %.1f %% to %.1f %% of VDD" \
+            peak [expr {$peak == Inf ? 0.0 : $peak}] reason [format "OUT rises %d times after settling, from %.1f %% to %.1f %% of VDD" \
             [llength $rises] [expr {100.0 * $bottom / $vdd}] [expr {100.0 * $top / $vdd}]]]
     }
 
@@ -664,6 +668,7 @@ proc measure::swing_check {wave vdd} {
     set pass 1
     set reason {}
     set swing Inf
+    set peak Inf
     set longest [expr {(1.0 + $cycle_tolerance) * $period}]
     set shortest [expr {(1.0 - $cycle_tolerance) * $period}]
     foreach {from to} [list $begin [lindex $rises 0] [lindex $rises end] $end] side {first last} {
@@ -677,6 +682,7 @@ proc measure::swing_check {wave vdd} {
         set top [expr {100.0 * $top / $vdd}]
         set bottom [expr {100.0 * $bottom / $vdd}]
         set swing [expr {min($swing, $top, 100.0 - $bottom)}]
+        set peak [expr {min($peak, $top)}]
         set count [llength [within $falls $from $to]]
         if {$top < 100.0 * $high || $bottom > 100.0 * $low || $count != 1
                 || $to - $from > $longest || $to - $from < $shortest} {
@@ -685,7 +691,7 @@ proc measure::swing_check {wave vdd} {
                 $from [expr {$to - $from}] $bottom $top $count]
         }
     }
-    return [dict create pass $pass swing $swing reason $reason]
+    return [dict create pass $pass swing $swing peak $peak reason $reason]
 }
 
 # Interpolate a column at a time
@@ -789,17 +795,40 @@ proc measure::swing_figures {dir vdd} {
     variable swing_columns
     variable zero_columns
     variable zero_origins
+    variable chain_class
     check_decode $dir $vdd
-    set failing 0
+    set failed {}
     set least Inf
     foreach path [paths] {
         set wave [read_wave [file join $dir swing_$path] $swing_columns [dict get $tstops swing]]
-        set result [swing_check $wave $vdd]
+        set result [swing_check $wave $vdd swing]
         if {![dict get $result pass]} {
-            incr failing [llength [aliases $path]]
+            dict set failed $path 1
             note "path $path fails the swing test: [dict get $result reason]"
         }
         set least [expr {min($least, [dict get $result swing])}]
+    }
+
+    # Run the same test with a delay cell driving IN and a whole cell as load
+    set chain_failing 0
+    set chain_least Inf
+    set chain_figures {}
+    foreach path [class_paths $chain_class] {
+        set wave [read_wave [file join $dir swing_chain_$path] $swing_columns [dict get $tstops swing_chain]]
+        set result [swing_check $wave $vdd swing_chain]
+        if {![dict get $result pass]} {
+            dict set failed $path 1
+            incr chain_failing [llength [aliases $path]]
+            note "path $path fails the swing test in the chain: [dict get $result reason]"
+        }
+        set chain_least [expr {min($chain_least, [dict get $result swing])}]
+        lappend chain_figures chain_peak_pct_$path [fixed [dict get $result peak]]
+    }
+
+    # Count each code once, whichever drive fails its path
+    set failing 0
+    foreach path [dict keys $failed] {
+        incr failing [llength [aliases $path]]
     }
 
     # Run the zero test from each origin, counting code 0000 once
@@ -825,7 +854,8 @@ proc measure::swing_figures {dir vdd} {
             zero_out_max_pct_$origin [fixed [dict get $zero out]]
     }
     incr failing $zero_failed
-    list failing_codes $failing swing_min_pct [fixed $least] zero_pass [expr {!$zero_failed}] {*}$zero_figures
+    list failing_codes $failing swing_min_pct [fixed $least] zero_pass [expr {!$zero_failed}] {*}$zero_figures \
+        chain_failing_codes $chain_failing chain_swing_min_pct [fixed $chain_least] {*}$chain_figures
 }
 
 proc measure::main {arguments} {

@@ -17,6 +17,7 @@ proc write_figures {path figures} {
         switch -- $name {
             note {puts $channel "measure: $value"}
             note2 {puts $channel "signoff: $value"}
+            note3 {puts $channel "run_decks: $value"}
             default {puts $channel "$name = $value"}
         }
     }
@@ -33,7 +34,7 @@ proc changed {figures changes} {
     foreach {name value} $changes {
         switch -- $name {
             + {lappend lines [list {*}[split $value] 0]}
-            note - note2 {lappend lines [list $name $value 0]}
+            note - note2 - note3 {lappend lines [list $name $value 0]}
             - {set lines [lsearch -all -inline -not -index 0 $lines $value]}
             default {
                 lassign [split $name #] figure place
@@ -94,5 +95,5 @@ foreach {case options status wanted} $side_cases {
     }
 }
 
-harness::expect 48
+harness::expect 50
 harness::finish

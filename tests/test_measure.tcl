@@ -65,7 +65,7 @@ proc in_cycles {spec bench tstop} {
     foreach {segment start} $segments next [lrange $segments 3 end] {
         set period [dict get $measure::periods $segment]
         set stop [expr {$next eq {} ? $tstop : $next}]
-        set first [expr {$start + $driver_delay}]
+        set first [expr {$start + [option $spec in_delay $driver_delay]}]
         if {$start == [lindex $segments 1]} {
             set first [option $spec in_start $first]
         } else {
@@ -104,6 +104,10 @@ proc out_edges {spec cycles} {
         }
         if {[lsearch -exact -real [option $spec drop {}] $t] >= 0} {
             continue
+        }
+        if {[dict exists $spec tops]} {
+            set tops [dict get $spec tops]
+            set high [expr {[lindex $tops [expr {($count - 1) % [llength $tops]}]] * $vdd}]
         }
         set rise [option $spec rise_$segment [dict get $spec rise]]
         set fall [option $spec fall_$segment [dict get $spec fall]]
@@ -260,6 +264,14 @@ proc write_swing_run {dir changes} {
     foreach path [measure::paths] {
         set columns [synth [file_spec $changes $path] swing $tstop]
         write_wave [file join $dir swing_$path] [dict remove $columns i(vdut)] $tstop
+    }
+
+    # Write one chained file for each coarse path, with its own changes only
+    set tstop [dict get $measure::tstops swing_chain]
+    foreach path [measure::class_paths coarse] {
+        set spec [dict merge [file_spec {} $path] $::chain_base [option $changes chain_$path {}]]
+        set columns [synth $spec swing_chain $tstop]
+        write_wave [file join $dir swing_chain_$path] [dict remove $columns i(vdut)] $tstop
     }
 
     # Write one zero file for each origin code
@@ -655,6 +667,23 @@ if {[catch {
         [format "%.2f uW against %.2f uW" $power $expected]
 }
 
+# Lowest OUT peak of the chained swing test against the steady state of
+# an RC low pass driven by a square wave, 1 / (1 + exp(-T / 2 tau))
+puts "-- swing peak against a hand calculation"
+set expected [expr {100.0 / (1.0 + exp(-500e-12 / (2.0 * 10e3 * 20e-15)))}]
+if {[catch {
+    set dir [ngspice measure_peak.cir]
+    set wave [measure::read_wave [file join $dir swing_chain_rc] $measure::swing_columns \
+        [dict get $measure::tstops swing_chain]]
+    dict get [measure::swing_check $wave $supply swing_chain] peak
+} peak]} {
+    harness::holds ngspice.peak 0 $peak
+} else {
+    puts [format "      peak %.2f %% of VDD, hand calculation %.2f %%" $peak $expected]
+    harness::holds ngspice.peak [expr {abs($peak - $expected) <= 0.2}] \
+        [format "%.2f %% against %.2f %%" $peak $expected]
+}
+
 # Cycle 2 delays against ngspice's meas on the same run
 puts "-- delays against ngspice meas"
 if {[catch {
@@ -683,5 +712,5 @@ if {[catch {
     harness::holds ngspice.edges_differ [expr {abs($meas_rise - $meas_fall) >= 3.0}] "rise and fall differ by less than 3 ps"
 }
 
-harness::expect 158
+harness::expect 177
 harness::finish

@@ -32,6 +32,7 @@ set compare_cases {
     garbled_value    {}              {+ {span_ps 210.9x}}            2 {line 7 is not a figure: 'span_ps = 210.9x'$}
     garbled_line     {}              {+ {span_ps: 210.95}}           2 {line 7 is not a figure}
     measure_note     {}              {note {path 0101 is stuck}}     0 {^compare: 0 figures differ}
+    runner_note      {}              {note3 {ngspice swing.sp}}      0 {^compare: 0 figures differ}
     other_note       {}              {note2 {path 0101 is stuck}}    2 {line 7 is not a figure: 'signoff: path 0101 is stuck'$}
     empty_file       {}              {empty}                         2 {holds no figure$}
     missing_file     {}              {delete}                        2 {^compare: no figure file }

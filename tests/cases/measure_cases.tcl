@@ -22,6 +22,11 @@ set base_order {1011 1010 1110 0110 1111 0010 0111 1001 1101 0101}
 # 1e-6 ps and hold every ramp corner, so an offset of 0.01 ps reads exactly.
 set base {rise 100 fall 104 step 10 high 1.0 low 0.0 out toggle current 100 charge 500}
 
+# Each chained swing file has IN delayed by a delay cell (in_delay, ps) and
+# takes only the changes of its case under chain_ and its path. A case may
+# give OUT's level at the top of each cycle in turn (tops, fractions of VDD).
+set chain_base {in_delay 300}
+
 # Each zero file switches its origin code (code) to 0000 at switch ps, or
 # later for the columns in late. INT2 follows IN by int2_delay ps at int2 of
 # VDD, and OUT goes to hold_level of VDD at hold ps and stays there. A case
@@ -151,7 +156,39 @@ set swing_cases {
         zero_pass_1011 1 zero_int2_at_switch_pct_1011 100.00 zero_out_max_pct_1011 0.00
         zero_pass_0101 1 zero_int2_at_switch_pct_0101 100.00 zero_out_max_pct_0101 0.00
         zero_int2_at_switch_pct absent zero_out_max_pct absent
+        chain_failing_codes 0 chain_swing_min_pct 100.00
+        chain_peak_pct_0101 100.00 chain_peak_pct_0111 100.00 chain_peak_pct_1001 100.00 chain_peak_pct_1101 100.00
+        chain_peak_pct_0110 absent
     }
+    chain_high_89.9 {chain_1001 {high 0.899}} {
+        failing_codes 3 swing_min_pct 100.00 chain_failing_codes 3 chain_swing_min_pct 89.90 chain_peak_pct_1001 89.90
+    }
+    chain_high_90.1 {chain_1001 {high 0.901}} {
+        failing_codes 0 chain_failing_codes 0 chain_swing_min_pct 90.10 chain_peak_pct_1001 90.10
+    }
+    chain_low_10.1 {chain_0111 {low 0.101}} {
+        failing_codes 1 chain_failing_codes 1 chain_swing_min_pct 89.90 chain_peak_pct_0111 100.00
+    }
+    chain_both_drives_fail {1001 {high 0.85} chain_1001 {high 0.88}} {
+        failing_codes 3 swing_min_pct 85.00 chain_failing_codes 3 chain_peak_pct_1001 88.00
+    }
+    chain_other_path {0101 {high 0.85} chain_1001 {high 0.88}} {failing_codes 5 chain_failing_codes 3}
+    chain_with_zero {chain_1101 {high 0.88} zero_0101 {hold_level 0.2}} {failing_codes 3 chain_failing_codes 2 zero_pass 0}
+    chain_stuck {chain_0101 {out high}} {failing_codes 2 chain_failing_codes 2 chain_swing_min_pct 0.00}
+    chain_least_first {chain_0111 {high 0.93} chain_1101 {high 0.95}} {
+        chain_swing_min_pct 93.00 chain_peak_pct_0111 93.00 chain_peak_pct_1101 95.00
+    }
+    chain_least_second {chain_0111 {high 0.95} chain_1101 {high 0.93}} {
+        chain_swing_min_pct 93.00 chain_peak_pct_0111 95.00 chain_peak_pct_1101 93.00
+    }
+    chain_low_cycle_first {chain_1001 {tops {0.92 0.96}}} {chain_failing_codes 0 chain_peak_pct_1001 92.00}
+    chain_low_cycle_second {chain_1001 {tops {0.96 0.92}}} {chain_failing_codes 0 chain_peak_pct_1001 92.00}
+    chain_one_low_cycle {chain_1001 {tops {1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 0.899}}} {
+        failing_codes 3 chain_failing_codes 3 chain_peak_pct_1001 89.90
+    }
+    chain_in_late {chain_1001 {in_delay 450}} {chain_failing_codes 0 chain_peak_pct_1001 100.00}
+    chain_three_rises {chain_1001 {in_delay 800}} {chain_failing_codes 0}
+    chain_two_rises {chain_1001 {in_delay 850}} {chain_failing_codes 3}
     swing_high_89.9 {0110 {high 0.899}} {failing_codes 1 swing_min_pct 89.90}
     swing_high_90.1 {0110 {high 0.901}} {failing_codes 0 swing_min_pct 90.10}
     swing_low_10.1 {0110 {low 0.101}} {failing_codes 1 swing_min_pct 89.90}
@@ -235,6 +272,9 @@ set failure_cases {
     swing_file_missing swing {delete swing_0111}              {no waveform file \S*swing_0111$}
     swing_file_short   swing {halve swing_1101}               {swing_1101 ends at .* before its tstop}
     column_missing     swing {drop_column swing_zero_1011 3}  {swing_zero_1011 has no column v\(xdut.int2\)}
+    chain_file_missing swing {delete swing_chain_1001}        {no waveform file \S*swing_chain_1001$}
+    chain_file_short   swing {halve swing_chain_0111}         {swing_chain_0111 ends at .* before its tstop}
+    chain_file_garbled swing {garble swing_chain_1101}        {swing_chain_1101 line 10: '0.6x' is not a number}
     zero_1011_missing  swing {delete swing_zero_1011}         {no waveform file \S*swing_zero_1011$}
     zero_0101_missing  swing {delete swing_zero_0101}         {no waveform file \S*swing_zero_0101$}
     zero_0101_garbled  swing {garble swing_zero_0101}         {swing_zero_0101 line 10: '0.6x' is not a number}

@@ -1,0 +1,7 @@
+foreign cell bench of the deck tests
+va a 0 1.2
+xdut a b divider
+.subckt ladder top mid
+r1 top mid 1k
+.ends
+.end

@@ -1,0 +1,2 @@
+* Corner header of the deck tests
+.temp 27

@@ -1,0 +1,5 @@
+* Divider of the deck tests, three quarters of its input
+.subckt divider top mid
+r1 top mid 1k
+r2 mid 0 3k
+.ends

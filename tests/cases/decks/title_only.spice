@@ -1,0 +1,1 @@
+title only bench of the deck tests

@@ -51,18 +51,18 @@ INT1 and INT2 are labelled on Metal2 at the output lines of the fast gates, with
 
 ### Benches
 
-The two benches are drawn in xschem (bench/delay.sch and bench/swing.sch) and netlisted by make into build/bench/, each a deck with a title line that `signoff` runs with the kit's models at every corner, with ngspice's KLU solver set in signoff/delay_cell.toml. IN is driven through two inverters sized like the cell's output stage, OUT is loaded by one copy of the cell's input stage (V0, the first V1 inverter and V2), and the cell has its own supply source (vdut) so that its power is measured alone. Each of the ten paths is its own transient in one deck, and the delay deck runs the alias 0100 as an eleventh. In CI every transient takes a 10 ps step, which halves its time. `make full-forms` runs both benches with a 5 ps step at tt and ss_cold and compares every figure with those of the last sign-off run, within 1 ps for a delay and 2% for any other figure. The deck writes IN, OUT and the supply current of each run into its run folder, and bench/measure.tcl, the post script, computes the figures from those files.
+The three bench decks are drawn in xschem (bench/delay.sch, bench/swing.sch and bench/swing_chain.sch) and netlisted by make into build/bench/, each a deck with a title line that `signoff` runs with the kit's models at every corner, with ngspice's KLU solver set in signoff/delay_cell.toml. In the delay and swing decks IN is driven through two inverters sized like the cell's output stage, OUT is loaded by one copy of the cell's input stage (V0, the first V1 inverter and V2), and the cell has its own supply source (vdut) so that its power is measured alone. The chained swing deck drives IN from a second delay cell at code 0010, which is fed through the same two inverters from a pulse with 40 ps edges, and loads OUT with a whole delay cell at code 0010 with 5 fF on its own OUT. Each of the three cells has its own supply there. Each path is its own transient in one deck, and the delay deck runs the alias 0100 as an eleventh. In CI every transient takes a 10 ps step, which halves its time. `make full-forms` runs both benches with a 5 ps step at tt and ss_cold and compares every figure with those of the last sign-off run, within 1 ps for a delay and 2% for any other figure. A deck writes IN, OUT and the supply current of each run into its run folder, and bench/measure.tcl computes the figures from those files. It is the post script of the delay bench. The swing bench is a sign-off command, bench/run_decks.tcl, because it runs two decks. For each deck it writes a run deck with the corner's header and the extracted cell that `signoff` gives in place of the deck's own copy of the cell, runs ngspice on it, fails on a non-zero exit or an error line in the log, and then calls bench/measure.tcl.
 
-Both decks first include bench/decode_points.spice, which finds the operating point of each of the fifteen non-zero codes and writes the enables, their complements and the two holds. The post script compares each code with the decode table, a level above 90% of VDD reading 1 and one below 10% reading 0, and exits with an error that names the code when any net is between the two or differs from the table. A wrong decode therefore voids the run and fails every row that the bench feeds, because the ten paths stand for the fifteen codes only while the decode is right.
+The delay and swing decks first include bench/decode_points.spice, which finds the operating point of each of the fifteen non-zero codes and writes the enables, their complements and the two holds. The measure script compares each code with the decode table, a level above 90% of VDD reading 1 and one below 10% reading 0, and exits with an error that names the code when any net is between the two or differs from the table. A wrong decode therefore voids the run and fails every row that the bench feeds, because the ten paths stand for the fifteen codes only while the decode is right.
 
 | Bench | Conditions | Transient per path | Figures |
 |---|---|---|---|
 | delay | every corner, at 1.2 V and 1.08 V | 3 cycles at 1 GHz from 100 ps, then 2 GHz from 3.1 ns to 6 ns | rise_1g_PPPP and the other per-path delays; fastest_ps, span_ps, coarse_swaps, fine_swaps and stuck_codes for each edge and frequency; power_1g_PPPP and power_max_uw at 1 GHz; duty_distortion_pct; alias_rise_1g_0100 and the other delays of the alias 0100, and alias_spread_ps |
-| swing | every corner, 2 GHz, at 1.08 V and 1.0 V, then 1011 and 0101 each switched to 0000 | 2 GHz from 100 ps to 3.2 ns | failing_codes, swing_min_pct, zero_pass, and zero_pass_OOOO, zero_int2_at_switch_pct_OOOO and zero_out_max_pct_OOOO for each origin code |
+| swing | every corner, 2 GHz, at 1.08 V and 1.0 V, then 1011 and 0101 each switched to 0000; then the four coarse paths in the chained deck | 2 GHz from 100 ps to 3.2 ns; chained, 3 cycles at 1 GHz from 100 ps, then 2 GHz from 3.1 ns to 6.6 ns | failing_codes, swing_min_pct, zero_pass, and zero_pass_OOOO, zero_int2_at_switch_pct_OOOO and zero_out_max_pct_OOOO for each origin code; chain_failing_codes, chain_swing_min_pct and chain_peak_pct_PPPP for each coarse path |
 
 At 1 GHz a delay pairs the k-th IN crossing of VDD/2 with the k-th OUT crossing of the same direction, counted from the reset state. The first cycle is left out, every delay must be shorter than one period, and the delay is the mean over the later cycles. At 2 GHz the first three periods settle, and each later IN edge is paired with the one OUT edge of the same direction that lies within half a period of the path's 1 GHz delay after it. The whole periods between an IN edge and its OUT edge therefore come from the 1 GHz delay, so a delay longer than the 500 ps period is read correctly even when the first output pulse after the change of frequency is short or lost. An edge whose window the run cuts off is left out. An output that loses a pulse after settling, or has two edges in one window, gives no delay for that path, counts in stuck_codes once for each code that decodes onto it, sets span_ps to 0 and counts as a swap in every coarse or fine pair it belongs to, so the run fails its rows rather than giving no figure. coarse_swaps and fine_swaps count adjacent pairs whose delays are not in the code book's order. power_1g_PPPP is the mean supply power over the whole 1 GHz periods from the second rising IN crossing, and duty_distortion_pct is the greatest distance of OUT's duty cycle from 50% over the settled cycles of both frequencies. The delay deck also runs the alias 0100 beside its path 0101, and alias_spread_ps is the greatest difference between their delays over both edges and frequencies. The post script fails the run when this exceeds 0.1 ps or when only one of the two is stuck on an edge, and `make codebook` likewise fails and writes nothing when any alias differs from its path by more than 0.1 ps at 1 GHz.
 
-A path passes the swing test when OUT, after three periods of settling, swings on its own cycles. Each cycle runs from one rising OUT crossing to the next, must last the period within 20%, must rise above 90% of VDD, fall below 10% of VDD and cross VDD/2 falling exactly once, and at least two whole cycles must lie in the settled span, with no more than 1.2 periods before the first and after the last. A cycle is thus never split by a delay near a whole number of periods. A failing path counts in failing_codes once for each code that decodes onto it. The last two runs of the swing bench are the zero test. Each holds an origin code, first 1011 and then 0101, finds the middle of a high phase of INT2 after 700 ps, switches the code to 0000 there while IN keeps toggling, and then requires OUT to stay below 10% of VDD from two periods after the switch to the end. Both origins are needed because hold2 depends on all four bits while C1 alone enables the fast gate of multiplexer 2, so INT2 floats differently after a switch from 1011 (C1 set) and from 0101 (C1 clear). A test also fails when INT2 was not above 90% of VDD at its switch, and the post script exits with an error when a zero file is missing, garbled or starts at another code. zero_pass is 1 only when both tests pass. Code 0000 counts once in failing_codes when either test fails, because no other bench drives the hold device on INT2.
+A path passes the swing test when OUT, after three periods of settling, swings on its own cycles. Each cycle runs from one rising OUT crossing to the next, must last the period within 20%, must rise above 90% of VDD, fall below 10% of VDD and cross VDD/2 falling exactly once, and at least two whole cycles must lie in the settled span, with no more than 1.2 periods before the first and after the last. A cycle is thus never split by a delay near a whole number of periods. The chained deck is judged by the same test on its 2 GHz cycles, whose settling starts at the first rising IN crossing after 3.1 ns, so after the driving cell's delay. A run whose delays leave fewer than two settled cycles before 6.6 ns fails the test. The two inverters of the swing deck hold IN high for about 253 ps of each 2 GHz period whatever the cell, while a driving delay cell gives a high phase that depends on its own edges. A path of a slow corner that only just settles can therefore fail in a chain and pass on the bench's drive. A path that fails under either drive counts in failing_codes once for each code that decodes onto it, and chain_failing_codes counts the chained failures alone. chain_peak_pct_PPPP is OUT's lowest peak over the settled cycles of a coarse path in the chain, in % of VDD. The last two runs of the swing deck are the zero test. Each holds an origin code, first 1011 and then 0101, finds the middle of a high phase of INT2 after 700 ps, switches the code to 0000 there while IN keeps toggling, and then requires OUT to stay below 10% of VDD from two periods after the switch to the end. Both origins are needed because hold2 depends on all four bits while C1 alone enables the fast gate of multiplexer 2, so INT2 floats differently after a switch from 1011 (C1 set) and from 0101 (C1 clear). A test also fails when INT2 was not above 90% of VDD at its switch, and the measure script exits with an error when a zero file is missing, garbled or starts at another code. zero_pass is 1 only when both tests pass. Code 0000 counts once in failing_codes when either test fails, because no other bench drives the hold device on INT2.
 
 The report Delay cell sizing gives the measured figures at each corner, each with the run that made it, and the report Sign-off run time gives the time of each bench in CI and the runs that showed the short forms and the KLU solver to give the figures of the long forms and of ngspice's default solver. `make codebook` runs the delay deck at tt with the 5 ps step on the extracted cell with every non-zero code in place of the ten paths, and rewrites bench/codebook.csv from its waveforms. The delay bench reads the coarse and fine order from the committed file. The code book is not measured in CI.
 
@@ -141,7 +141,8 @@ You run every command from the repository root. The kit must be in $PDK_ROOT/ihp
 | `make` | draws every layout of layout/ into build/gds/, netlists every schematic of xschem/ into build/xschem/ and every bench of bench/ into build/bench/, and runs the sign-off |
 | `make check` | builds the same views, runs the project's own tests and the ring check, then runs `signoff run signoff/delay_cell.toml` whole, and prints the wall time of each own test target and of the sign-off run |
 | `make check-rings` | the closed guard ring check on every built cell |
-| `make test-measure` | the tests of the bench measurement and of the decode table on synthetic waveforms, and its two comparisons with ngspice |
+| `make test-measure` | the tests of the bench measurement and of the decode table on synthetic waveforms, and its three comparisons with ngspice or a hand calculation |
+| `make test-decks` | the tests of bench/run_decks.tcl on small decks in tests/cases/decks/, with two ngspice runs |
 | `make test-compare` | the tests of bench/compare_figures.tcl, which compares the figures that two bench runs printed |
 | `make solver-check` | runs the delay and swing benches at tt and ss_cold with ngspice's default solver and compares every figure with the last sign-off run, which used KLU |
 | `make full-forms` | runs the delay and swing benches at tt and ss_cold with the 5 ps step and compares every figure with the last sign-off run, which used the 10 ps step of CI |
@@ -179,7 +180,7 @@ signoff/pending lists, one row each with its reason, what is not built or not me
 | lib/ | primitive procedures and the SG13G2 rule values |
 | layout/ | one Magic Tcl script for each cell |
 | xschem/ | schematics, symbols, the primitive symbols in xschem/prim/ and the netlist script |
-| bench/ | testbench schematics, the decode table and its operating-point check, the measurement post script, the code book and its generator, the figure comparison, the wiring report and the shared path helper (paths.tcl) |
+| bench/ | testbench schematics, the decode table and its operating-point check, the measurement script, the deck runner of the swing bench, the code book and its generator, the figure comparison, the wiring report and the shared path helper (paths.tcl) |
 | model/ | Tcl model of equation system (2) and its ideal ngspice netlist |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
 | doc/ | design review table, sizing report and other reports |
