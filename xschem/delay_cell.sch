@@ -225,7 +225,7 @@ C {prim/inverter.sym} 1150 -720 0 0 {name=xv3 wn=2.4 wp=4.8 l=0.13 ng=2 spicepre
 C {lab_pin.sym} 1150 -780 3 1 {name=l48 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1150 -660 3 0 {name=l49 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1230 -720 0 1 {name=l50 sig_type=std_logic lab=V3}
-C {prim/inverter.sym} 1150 -280 0 0 {name=xv4 wn=1.6 wp=3.2 l=0.13 ng=2 spiceprefix=X}
+C {prim/inverter.sym} 1150 -280 0 0 {name=xv4 wn=1.1 wp=2.2 l=0.13 ng=2 spiceprefix=X}
 C {lab_pin.sym} 1150 -340 3 1 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1150 -220 3 0 {name=l52 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1230 -280 0 1 {name=l53 sig_type=std_logic lab=V4}

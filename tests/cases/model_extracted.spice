@@ -17,11 +17,11 @@ X2 v1__a_6773_1981t0 v1b VSS__label7xt4 VSS__label7xt3 sg13_lv_nmos ad=0.228p pd
 X3 VSS__label7xt5 v1b v1__a_6773_1981t0 VSS__label7xt3 sg13_lv_nmos ad=0.408p pd=3.08u as=0.228p ps=1.58u w=1.2u l=0.13u pre_layout=0
 X4 v1__a_6773_1981t1 v1b__a_6322_1981t2 VDD__label8xt6 VDD__label8xt0 sg13_lv_pmos ad=0.456p pd=2.78u as=0.816p ps=5.48u w=2.4u l=0.13u pre_layout=0
 X5 VDD__label8xt7 v1b__a_6322_1981t2 v1__a_6773_1981t1 VDD__label8xt0 sg13_lv_pmos ad=0.816p pd=5.48u as=0.456p ps=2.78u w=2.4u l=0.13u pre_layout=0
-X6 VSS__label7xt45 v2__a_5522_591t2 v4__a_5973_551t3 VSS__label7xt44 sg13_lv_nmos ad=0.272p pd=2.28u as=0.152p ps=1.18u w=0.8u l=0.13u pre_layout=0
-X7 v4__a_5973_551t3 v2__a_5522_591t2 VSS__label7xt43 VSS__label7xt42 sg13_lv_nmos ad=0.152p pd=1.18u as=0.272p ps=2.28u w=0.8u l=0.13u pre_layout=0
-X8 v4__a_5973_551t1 v2 VDD__label8xt28 VDD__label8xt0 sg13_lv_pmos ad=0.304p pd=1.98u as=0.544p ps=3.88u w=1.6u l=0.13u pre_layout=0
+X6 VSS__label7xt45 v2__a_5522_591t2 v4__a_5973_551t3 VSS__label7xt44 sg13_lv_nmos ad=0.187p pd=1.78u as=0.1045p ps=0.93u w=0.55u l=0.13u pre_layout=0
+X7 v4__a_5973_551t3 v2__a_5522_591t2 VSS__label7xt43 VSS__label7xt42 sg13_lv_nmos ad=0.1045p pd=0.93u as=0.187p ps=1.78u w=0.55u l=0.13u pre_layout=0
+X8 v4__a_5973_551t1 v2 VDD__label8xt28 VDD__label8xt0 sg13_lv_pmos ad=0.209p pd=1.48u as=0.374p ps=2.88u w=1.1u l=0.13u pre_layout=0
 X9 VDD__label8xt29 v2 v4__a_5973_551t1 VDD__label8xt0 sg13_lv_pmos
-+ ad=0.544p pd=3.88u as=0.304p ps=1.98u w=1.6u l=0.13u pre_layout=0
++ ad=0.374p pd=2.88u as=0.209p ps=1.48u w=1.1u l=0.13u pre_layout=0
 X10 int1__label0xt4 e3 v0 VSS__label7xt84 sg13_lv_nmos ad=0.476p pd=3.48u as=0.476p ps=3.48u w=1.4u l=0.13u
 X11 int1__label0xt0 e3b__a_3224_2141t2 v0__a_5522_2291t0 VDD__label8xt0 sg13_lv_pmos
 + ad=0.816p pd=5.48u as=0.816p ps=5.48u w=2.4u l=0.13u
