@@ -135,7 +135,7 @@ Refit to the cell
 
 ``make refit`` runs model/refit.tcl on the committed code book and on the extracted netlist of the delay cell, build/extracted/delay_cell.spice. The target first runs ``signoff extract signoff/delay_cell.toml delay_cell`` whenever the cell's GDS or schematic netlist is newer than that netlist. ``make codebook`` measures the code book on the same extracted cell at tt, so the delays and the capacitances come from one layout. You can pass another code book with ``--codebook`` and another netlist with ``--netlist``, such as the schematic netlist build/xschem/delay_cell.spice. The fit uses the mean of the rise and fall delays of each of the fifteen non-zero codes, each code weighted equally, because the ideal model has no edge of its own. The crossings are those of the decoded codes.
 
-The figures below are from ``make refit`` of 2026-12-21 on e42637f, code book of e42637f.
+The figures below are from ``make refit`` of 2026-12-22 on 2237dad, code book of 2237dad.
 
 R and C enter the crossings only as products, and tau3 and tau5 only as 2 tau3 + tau5, written late below. The fit is a Levenberg-Marquardt least-squares fit in three forms:
 
@@ -152,9 +152,9 @@ C of each node is the devices' own capacitance plus its wiring:
 * Devices. The mean, over 13 levels of the node from 0 to 1.2 V, of the capacitance in an ac run at 1 GHz with the kit's models at tt. Every device with a terminal on any piece of the node is placed as in the netlist, with the diffusion areas and perimeters (ad, as, pd, ps) and the pre_layout=0 that the extraction writes. Each gate on the node conducts with its far side at the node's level, the hold device is off, and the output of the inverter whose gate is on the node is held by a source, so the Miller charge of V3 and of the first output inverter is left out.
 * Wiring. Every capacitor with one end on a piece of the node and the other end elsewhere. Those to switching nets (V0, V1, V3 and the enables on INT1, V3, V4, OB and the enables on INT2) are counted as if they went to ground. A piece is named by the net and a suffix after a double underscore (int1__label0xt2). Capacitors between two pieces of the node are ignored.
 
-The wiring resistors between the pieces are left out. They add up to 407 ohm on INT1 and 488 ohm on INT2 over all pieces, which bounds the resistance between any two of them, against 2.11 to 4.53 kohm in a gate and its driver. An ac run was chosen over a hand estimate because the kit's overlap capacitance alone is about 0.6 fF per um of gate width. pre_layout=0 takes out the overlap allowance that the kit's models add for a schematic, because the extraction holds that capacitance as wiring. The same devices therefore give less in the extracted netlist than in the schematic.
+The wiring resistors between the pieces are left out. They add up to 407 ohm on INT1 and 488 ohm on INT2 over all pieces, which bounds the resistance between any two of them, against 2.80 to 4.53 kohm in a gate and its driver. An ac run was chosen over a hand estimate because the kit's overlap capacitance alone is about 0.6 fF per um of gate width. pre_layout=0 takes out the overlap allowance that the kit's models add for a schematic, because the extraction holds that capacitance as wiring. The same devices therefore give less in the extracted netlist than in the schematic.
 
-.. list-table:: Node capacitance (make refit of 2026-12-21 on e42637f, code book of e42637f)
+.. list-table:: Node capacitance (make refit of 2026-12-22 on 2237dad, code book of 2237dad)
    :header-rows: 1
 
    * - Node
@@ -176,9 +176,9 @@ The wiring resistors between the pieces are left out. They add up to 407 ohm on 
      - 6.417
      - 17.849
 
-The same devices in the schematic give 14.962 fF on INT1 and 14.386 fF on INT2 (model/refit.tcl with ``--netlist build/xschem/delay_cell.spice`` on e42637f, 2026-12-21). At 0.6 V the ac value of INT1 in the schematic, 15.538 fF, lies within 0.03% of the sum of the devices' own capacitances read from the operating point (15.534 fF), which tests/test_model.tcl compares within 2% (make test-model on e42637f, 2026-12-21).
+The same devices in the schematic give 14.962 fF on INT1 and 14.386 fF on INT2 (model/refit.tcl with ``--netlist build/xschem/delay_cell.spice`` on 2237dad, 2026-12-22). At 0.6 V the ac value of INT1 in the schematic, 15.538 fF, lies within 0.03% of the sum of the devices' own capacitances read from the operating point (15.534 fF), which tests/test_model.tcl compares within 2% (make test-model on 2237dad, 2026-12-22).
 
-.. list-table:: Fitted values (make refit of 2026-12-21 on e42637f, code book of e42637f)
+.. list-table:: Fitted values (make refit of 2026-12-22 on 2237dad, code book of 2237dad)
    :header-rows: 1
 
    * - Form
@@ -190,49 +190,49 @@ The same devices in the schematic give 14.962 fF on INT1 and 14.386 fF on INT2 (
      - R1 (kohm)
      - rms residual (ps)
    * - paper
-     - 35.38 +- 2.04
-     - 103.09 +- 4.30
-     - 59.45 +- 3.64
-     - 75.36 +- 2.91
-     - 3.44 at C = 17.293 fF
-     - 4.36 at C = 17.293 fF
-     - 3.52
+     - 36.86 +- 2.71
+     - 112.61 +- 6.58
+     - 56.49 +- 6.11
+     - 65.55 +- 4.41
+     - 3.27 at C = 17.293 fF
+     - 3.79 at C = 17.293 fF
+     - 5.53
    * - cell, multiplexer 1
-     - 31.61 +- 1.78
-     - 98.95 +- 5.32
-     - 55.27
-     - 83.74
-     - 3.30 +- 0.24
-     - 5.00 +- 0.24
-     - 2.26
+     - 32.80 +- 1.89
+     - 101.80 +- 8.30
+     - 53.83
+     - 79.97
+     - 3.22 +- 0.37
+     - 4.78 +- 0.29
+     - 2.75
    * - cell, multiplexer 2
      -
      -
-     - 73.90
-     - 89.30
-     - 4.14 +- 0.43
-     - 5.00 +- 0.24
+     - 83.52
+     - 85.29
+     - 4.68 +- 0.64
+     - 4.78 +- 0.29
      -
    * - separate, multiplexer 1
-     - 30.54 +- 0.65
-     - 111.95 +- 2.39
-     - 68.99
-     - 104.81
-     - 4.12 +- 0.13
-     - 6.26 +- 0.19
-     - 0.73
+     - 29.85 +- 0.65
+     - 113.48 +- 2.92
+     - 65.79
+     - 102.77
+     - 3.93 +- 0.12
+     - 6.14 +- 0.17
+     - 0.78
    * - separate, multiplexer 2
      -
      -
-     - 53.42
-     - 60.22
-     - 2.99 +- 0.21
-     - 3.37 +- 0.24
+     - 67.38
+     - 62.52
+     - 3.78 +- 0.23
+     - 3.50 +- 0.17
      -
 
-The errors are one standard error from the fit's Jacobian. The separate form lowers the rms residual from 2.26 to 0.73 ps, and the larger standard error of its two R1 is 7% of the value, against the limit of 25%. The code book therefore resolves R1 of each multiplexer, and the comparison and the ratio study below use the separate form. Its two R1 lie 2.89 kohm apart, about 9 combined standard errors, and its two R0 lie 1.13 kohm apart, about 5 combined standard errors. The cell form, held to one R1 of 5.00 kohm, gives R0 as 3.30 kohm in multiplexer 1 and 4.14 kohm in multiplexer 2, the reverse order of the separate form's 4.12 and 2.99 kohm. The paper form gives both multiplexers one R0 C and one R1 C, and it misses the blending codes 1100 and 1101 by 7.76 ps.
+The errors are one standard error from the fit's Jacobian. The separate form lowers the rms residual from 2.75 to 0.78 ps, and the larger standard error of its two R1 is 5% of the value, against the limit of 25%. The code book therefore resolves R1 of each multiplexer, and the comparison and the ratio study below use the separate form. Its two R1 lie 2.64 kohm apart, about 11 combined standard errors, and its two R0 lie 0.15 kohm apart, within one combined standard error. The cell form, held to one R1 of 4.78 kohm, gives R0 as 3.22 kohm in multiplexer 1 and 4.68 kohm in multiplexer 2, against the separate form's 3.93 and 3.78 kohm. The paper form gives both multiplexers one R0 C and one R1 C, and it misses the blending codes 1100 and 1101 by 12.61 ps.
 
-.. list-table:: Residuals, model crossing minus code book, in ps (make refit of 2026-12-21 on e42637f, code book of e42637f)
+.. list-table:: Residuals, model crossing minus code book, in ps (make refit of 2026-12-22 on 2237dad, code book of 2237dad)
    :header-rows: 1
 
    * - Code
@@ -241,89 +241,89 @@ The errors are one standard error from the fit's Jacobian. The separate form low
      - Cell form
      - Separate form
    * - 0001
-     - 250.77
-     - +0.49
-     - -0.36
-     - +0.04
+     - 250.92
+     - +0.84
+     - -0.89
+     - +0.06
    * - 0010
-     - 180.64
-     - -0.96
-     - +1.15
-     - -1.13
+     - 191.51
+     - -2.88
+     - +0.99
+     - -1.48
    * - 0011
-     - 181.44
-     - -1.76
-     - -3.10
-     - +0.53
+     - 189.38
+     - -0.74
+     - -3.41
+     - +0.33
    * - 0100
-     - 339.84
-     - -4.13
-     - -0.87
-     - -0.02
+     - 339.97
+     - -6.75
+     - -1.10
+     - -0.03
    * - 0101
-     - 339.83
-     - -4.12
-     - -0.86
-     - -0.01
+     - 339.96
+     - -6.74
+     - -1.09
+     - -0.02
    * - 0110
-     - 180.53
-     - -0.85
+     - 191.24
+     - -2.60
      - +1.26
-     - -1.02
+     - -1.20
    * - 0111
-     - 215.68
-     - -3.01
-     - -1.43
-     - +0.10
+     - 233.32
+     - -4.98
+     - -2.91
+     - +0.12
    * - 1000
-     - 250.78
-     - +0.48
-     - -0.37
-     - +0.03
+     - 250.93
+     - +0.83
+     - -0.90
+     - +0.05
    * - 1001
-     - 250.77
-     - +0.49
-     - -0.36
-     - +0.04
+     - 250.92
+     - +0.84
+     - -0.89
+     - +0.06
    * - 1010
-     - 178.31
-     - +1.38
-     - +3.48
-     - +1.21
+     - 188.58
+     - +0.05
+     - +3.91
+     - +1.45
    * - 1011
-     - 181.44
-     - -1.76
-     - -3.10
-     - +0.53
+     - 189.38
+     - -0.74
+     - -3.41
+     - +0.33
    * - 1100
-     - 254.99
-     - +7.76
-     - +2.45
-     - -0.02
+     - 255.15
+     - +12.61
+     - +3.99
+     - -0.03
    * - 1101
-     - 254.99
-     - +7.76
-     - +2.45
-     - -0.02
+     - 255.15
+     - +12.61
+     - +3.99
+     - -0.03
    * - 1110
-     - 178.32
-     - +1.36
-     - +3.47
-     - +1.19
+     - 188.59
+     - +0.04
+     - +3.91
+     - +1.44
    * - 1111
-     - 185.00
-     - -3.14
-     - -3.79
-     - -1.46
+     - 193.50
+     - -2.39
+     - -3.45
+     - -1.05
 
-The separate form fits every code within 1.46 ps, and its largest residual is that of 1111. The next largest are those of the four codes that use only the fast gate of multiplexer 2 (0010, 0110, 1010 and 1110). They lie 2.34 ps apart in the code book, and the model gives them one crossing, so their residuals spread by that much. The cell form misses by up to 3.79 ps (1111).
+The separate form fits every code within 1.48 ps. Its largest residuals are those of the four codes that use only the fast gate of multiplexer 2 (0010, 0110, 1010 and 1110). They lie 2.93 ps apart in the code book, and the model gives them one crossing, so their residuals spread by that much. The cell form misses by up to 3.99 ps (1100 and 1101).
 
 Gates against gate-ron
 ----------------------
 
 The refit compares its R0 and R1 with ``make gate-ron``. It writes the gate-ron deck with the schematic's sizes in build/model/refit/gate_ron and runs it. The deck gives each of the four gates its own sources and prints r0_mux1_ohm, r0_mux2_ohm, r1_mux1_ohm and r1_mux2_ohm. The two measure different things. gate-ron gives the resistance of a gate alone with 10 mV across it, as the number of its 13 common-mode levels over the sum of its conductance at them (R = count / sum of G). The conductances of the two fast gates of multiplexer 2 are summed. The fitted R is all the resistance that charges INT1 or INT2 in the ideal model, so it also holds the driving inverter's output resistance and the part of the inverters' edges that the pure delays leave out. The refit therefore adds the driver's equivalent resistance, the mean V/I of its pull-down and pull-up over the half of the swing that a 50% delay spends (build/model/refit/driver_ron.sp, with the kit's models at tt and the drivers' fingers as extracted), and compares the fitted value with the sum within 30%, so that a factor of 2 fails. A fit with one R1 is compared with each slow gate and its own driver.
 
-.. list-table:: Gate resistances, separate form (make refit of 2026-12-21 on e42637f, code book of e42637f)
+.. list-table:: Gate resistances, separate form (make refit of 2026-12-22 on 2237dad, code book of 2237dad)
    :header-rows: 1
 
    * - Gate
@@ -333,44 +333,44 @@ The refit compares its R0 and R1 with ``make gate-ron``. It writes the gate-ron 
      - Fitted / gate-ron
      - Fitted / (gate-ron + driver)
    * - Multiplexer 1, fast
-     - 4.12
+     - 3.93
      - 1.07
      - 2.38 (V0)
-     - 3.84
-     - 1.193, within 30%
+     - 3.66
+     - 1.138, within 30%
    * - Multiplexer 2, fast
-     - 2.99
+     - 3.78
      - 0.64 (two gates)
-     - 1.47 (V4)
-     - 4.69
-     - 1.419, outside 30%
+     - 2.16 (V4)
+     - 5.91
+     - 1.348, outside 30%
    * - Multiplexer 1, slow
-     - 6.26
+     - 6.14
      - 3.57
      - 0.97 (V1)
-     - 1.76
-     - 1.382, outside 30%
+     - 1.72
+     - 1.355, outside 30%
    * - Multiplexer 2, slow
-     - 3.37
+     - 3.50
      - 2.12
      - 0.97 (V3)
-     - 1.59
-     - 1.094, within 30%
+     - 1.65
+     - 1.135, within 30%
 
-``make gate-ron`` on its own gives the same four values (1072.84, 638.54, 3565.62 and 2117.76 ohm) and R1/R0 of 3.32 in each multiplexer, inside its band of 3.2 to 3.5 (make gate-ron of 2026-12-21).
+``make gate-ron`` on its own gives the same four values (1072.84, 638.54, 3565.62 and 2117.76 ohm) and R1/R0 of 3.32 in each multiplexer, inside its band of 3.2 to 3.5 (make gate-ron of 2026-12-22 on 2237dad).
 
-The fast gate of multiplexer 1 and the slow gate of multiplexer 2 agree with their gates and drivers. The other two comparisons fail. R0 of multiplexer 2 is 1.419 times its two gates and V4, and R1 of multiplexer 1 is 1.382 times its gate and V1. make test-model reports both as misses (make test-model on e42637f, 2026-12-21), and they are open items in signoff/pending (rows tests:miss:refit.gate_ron.r0_mux2 and tests:miss:refit.gate_ron.r1_mux1). Those rows put the misses down to the refit's one tau0 for every inverter of the grid and one late for the rest, while the resized inverters range from 0.7/1.4 um (V2) to 2.4/4.8 um (V1C and V3). That cause has not been tested.
+The fast gate of multiplexer 1 and the slow gate of multiplexer 2 agree with their gates and drivers. The other two comparisons fail. R0 of multiplexer 2 is 1.348 times its two gates and V4, and R1 of multiplexer 1 is 1.355 times its gate and V1. make test-model reports both as misses (make test-model on 2237dad, 2026-12-22), and they are open items in signoff/pending (rows tests:miss:refit.gate_ron.r0_mux2 and tests:miss:refit.gate_ron.r1_mux1). Those rows put the misses down to the refit's one tau0 for every inverter of the grid and one late for the rest, while the resized inverters range from 0.7/1.4 um (V2) to 2.4/4.8 um (V1C and V3). That cause has not been tested.
 
-The wiring capacitance matters here. The same code book refitted on the schematic netlist, whose nodes carry 14.96 and 14.39 fF and no wiring, gives the four gates 1.33 to 1.76 times gate-ron plus driver, all four outside 30% (model/refit.tcl with ``--netlist build/xschem/delay_cell.spice`` on e42637f, 2026-12-21). A copy with the model's capacitance doubled (tests/faults/model_double_c.patch), refitted on the extracted netlist (model/refit.tcl on a patched copy of e42637f, 2026-12-21), fails three of the four gates at 0.547 to 0.691. R0 of multiplexer 2 passes at 0.709.
+The wiring capacitance matters here. The same code book refitted on the schematic netlist, whose nodes carry 14.96 and 14.39 fF and no wiring, gives the four gates 1.27 to 1.67 times gate-ron plus driver, three of them outside 30% (model/refit.tcl with ``--netlist build/xschem/delay_cell.spice`` on 2237dad, 2026-12-22). A copy with the model's capacitance doubled (tests/faults/model_double_c.patch), refitted on the extracted netlist (model/refit.tcl on a patched copy of 2237dad, 2026-12-22), fails all four gates at 0.568 to 0.677.
 
 Ratio study
 -----------
 
-``make refit`` also sets R1/R0 of multiplexer 2 to the fitted ratio and to each ratio from 1.0 to 4.0 in steps of 0.5, in the form it uses, the separate form on this code book, and prints the gap d(1001) - d(0111). It does so once holding both R0 at the fit and raising both R1, and once holding both R1 and lowering both R0 by the same factor. R1/R0 of multiplexer 1 is 1.35 times that of multiplexer 2 throughout. Each delay is the mean of the rising and falling edge, as in the column Code book mean of the residuals table.
+``make refit`` also sets R1/R0 of multiplexer 2 to the fitted ratio and to each ratio from 1.0 to 4.0 in steps of 0.5, in the form it uses, the separate form on this code book, and prints the gap d(1001) - d(0111). It does so once holding both R0 at the fit and raising both R1, and once holding both R1 and lowering both R0 by the same factor. R1/R0 of multiplexer 1 is 1.68 times that of multiplexer 2 throughout. Each delay is the mean of the rising and falling edge, as in the column Code book mean of the residuals table.
 
-The ratio is the fit's own. Each fitted R includes the gate's driver, and V4 (1.47 kohm) outweighs the two fast gates of multiplexer 2 (0.64 kohm). The fit therefore gives R1/R0 = 1.13 in multiplexer 2, where gate-ron gives 3.32 for the gates alone and 1.46 with the drivers added. You should read the cell at the first rows of the table, not at 3.32.
+The ratio is the fit's own. Each fitted R includes the gate's driver, and V4 (2.16 kohm) outweighs the two fast gates of multiplexer 2 (0.64 kohm). The fit therefore gives R1/R0 = 0.93 in multiplexer 2, where gate-ron gives 3.32 for the gates alone and 1.10 with the drivers added. You should read the cell at the first rows of the table, not at 3.32.
 
-.. list-table:: Gap d(1001) - d(0111) in ps, separate form (make refit of 2026-12-21 on e42637f, code book of e42637f)
+.. list-table:: Gap d(1001) - d(0111) in ps, separate form (make refit of 2026-12-22 on 2237dad, code book of 2237dad)
    :header-rows: 1
 
    * - R1/R0, multiplexer 2
@@ -380,69 +380,69 @@ The ratio is the fit's own. Each fitted R includes the gate's driver, and V4 (1.
      - 1001, R1 held
      - 0111, R1 held
      - Gap, R1 held
+   * - 0.93 (fit)
+     - 250.98
+     - 233.45
+     - 17.54
+     - 250.98
+     - 233.45
+     - 17.54
    * - 1.00
-     - 244.85
-     - 221.93
-     - 22.92
-     - 257.87
-     - 226.58
-     - 31.30
-   * - 1.13 (fit)
-     - 250.81
-     - 215.77
-     - 35.04
-     - 250.81
-     - 215.77
-     - 35.04
+     - 255.08
+     - 231.00
+     - 24.08
+     - 247.01
+     - 227.58
+     - 19.43
    * - 1.50
-     - 267.47
-     - 199.91
-     - 67.56
-     - 236.41
-     - 185.64
-     - 50.77
+     - 281.97
+     - 214.40
+     - 67.57
+     - 229.09
+     - 188.14
+     - 40.95
    * - 2.00
-     - 288.53
-     - 191.86
-     - 96.68
-     - 224.80
-     - 170.31
-     - 54.49
+     - 307.24
+     - 205.57
+     - 101.66
+     - 219.37
+     - 172.22
+     - 47.15
    * - 2.50
-     - 308.65
-     - 188.43
-     - 120.22
-     - 217.41
-     - 163.20
-     - 54.21
+     - 331.59
+     - 201.28
+     - 130.32
+     - 213.20
+     - 164.84
+     - 48.37
    * - 3.00
-     - 328.16
-     - 186.50
-     - 141.65
-     - 212.25
-     - 159.03
-     - 53.23
+     - 355.41
+     - 198.85
+     - 156.56
+     - 208.92
+     - 160.50
+     - 48.42
    * - 3.50
-     - 347.26
-     - 185.27
-     - 161.99
-     - 208.44
-     - 156.27
-     - 52.17
+     - 378.90
+     - 197.29
+     - 181.61
+     - 205.78
+     - 157.63
+     - 48.14
    * - 4.00
-     - 366.08
-     - 184.40
-     - 181.68
-     - 205.50
-     - 154.30
-     - 51.20
+     - 402.19
+     - 196.20
+     - 205.99
+     - 203.37
+     - 155.59
+     - 47.78
 
-At the fit the model gives a gap of 35.04 ps. The code book gives 35.10 ps on the mean, from 1001 at 258.21/243.33 ps and 0111 at 222.38/208.97 ps (rise/fall), so 35.83 ps on the rising edge and 34.36 ps on the falling edge. With R0 held, the gap grows by about 90 ps per unit of the ratio from 1.0 to 1.5 and by 39 to 47 ps per unit from 2.0 to 4.0, mostly because 1001 slows with R1. With R1 held, the gap rises to 54.49 ps at 2.0 and falls slowly to 51.20 ps at 4.0. The cell sits on the steep start of both columns. The spread of the gap over the corners is given by the corner runs of the report Delay cell sizing (section Extracted cell, Corners), not by this model.
+At the fit the model gives a gap of 17.54 ps. The code book gives 17.60 ps on the mean, from 1001 at 258.40/243.45 ps and 0111 at 236.27/230.38 ps (rise/fall), so 22.13 ps on the rising edge and 13.07 ps on the falling edge. With R0 held, the gap grows by about 90 ps per unit of the ratio from the fit to 1.5 and by 49 to 57 ps per unit from 2.0 to 4.0, mostly because 1001 slows with R1. With R1 held, the gap rises to 47.15 ps at 2.0 and stays between 47.8 and 48.4 ps from 2.5 to 4.0. The cell sits on the steep start of both columns. The spread of the gap over the corners is given by the corner runs of the report Delay cell sizing (section Extracted cell, Corners), not by this model.
 
 What is not covered
 -------------------
 
-* R0 of multiplexer 2 and R1 of multiplexer 1 lie 42% and 38% above gate-ron plus their drivers, and the refit holds one tau0 and one late for inverters from 0.7/1.4 um to 2.4/4.8 um.
-* The fit uses the mean of the two edges, so it says nothing about the rise and fall difference (14.88 ps in code 1001 and 13.41 ps in code 0111 of the code book).
-* The node capacitance leaves out the Miller charge of V3 and of the first output inverter and the wiring resistance. It counts wiring to switching nets as wiring to ground, although only 2.08 fF of the 5.04 fF of wiring on INT1 and 2.38 fF of the 6.42 fF on INT2 go to the supplies in the extracted netlist of e42637f (read on 2026-12-21).
+* R0 of multiplexer 2 and R1 of multiplexer 1 both lie 35% above gate-ron plus their drivers, and the refit holds one tau0 and one late for inverters from 0.7/1.4 um to 2.4/4.8 um.
+* The fit uses the mean of the two edges, so it says nothing about the rise and fall difference (14.95 ps in code 1001 and 5.89 ps in code 0111 of the code book).
+* The node capacitance leaves out the Miller charge of V3 and of the first output inverter and the wiring resistance. It counts wiring to switching nets as wiring to ground, although only 2.08 fF of the 5.04 fF of wiring on INT1 and 2.38 fF of the 6.42 fF on INT2 go to the supplies in the extracted netlist of 2237dad (read on 2026-12-22).
 * The refit covers tt only.
