@@ -789,7 +789,7 @@ proc measure::zero_check {wave vdd period} {
 }
 
 # Measure a swing run
-proc measure::swing_figures {dir vdd} {
+proc measure::swing_figures {dir vdd {chained 1}} {
     variable periods
     variable tstops
     variable swing_columns
@@ -813,7 +813,7 @@ proc measure::swing_figures {dir vdd} {
     set chain_failing 0
     set chain_least Inf
     set chain_figures {}
-    foreach path [class_paths $chain_class] {
+    foreach path [expr {$chained ? [class_paths $chain_class] : {}}] {
         set wave [read_wave [file join $dir swing_chain_$path] $swing_columns [dict get $tstops swing_chain]]
         set result [swing_check $wave $vdd swing_chain]
         if {![dict get $result pass]} {
@@ -854,15 +854,18 @@ proc measure::swing_figures {dir vdd} {
             zero_out_max_pct_$origin [fixed [dict get $zero out]]
     }
     incr failing $zero_failed
-    list failing_codes $failing swing_min_pct [fixed $least] zero_pass [expr {!$zero_failed}] {*}$zero_figures \
-        chain_failing_codes $chain_failing chain_swing_min_pct [fixed $chain_least] {*}$chain_figures
+    set figures [list failing_codes $failing swing_min_pct [fixed $least] zero_pass [expr {!$zero_failed}] {*}$zero_figures]
+    if {$chained} {
+        lappend figures chain_failing_codes $chain_failing chain_swing_min_pct [fixed $chain_least] {*}$chain_figures
+    }
+    return $figures
 }
 
 proc measure::main {arguments} {
     variable notes
     global env
-    if {[llength $arguments] != 1 || [lindex $arguments 0] ni {delay swing}} {
-        error "usage: tclsh bench/measure.tcl delay|swing"
+    if {$arguments ni {delay swing {swing --no-chain}}} {
+        error "usage: tclsh bench/measure.tcl delay|swing \[--no-chain\]"
     }
     foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
         if {![info exists env($name)] || $env($name) eq {}} {
@@ -882,7 +885,7 @@ proc measure::main {arguments} {
         }
         set figures [delay_figures $dir $vdd [read_codebook $path]]
     } else {
-        set figures [swing_figures $dir $vdd]
+        set figures [swing_figures $dir $vdd [expr {[lindex $arguments 1] ne "--no-chain"}]]
     }
 
     foreach {name value} $figures {

@@ -97,20 +97,47 @@ proc decks::run {dir name text} {
 
 proc decks::main {arguments} {
     global env
-    if {[llength $arguments] < 2} {
-        error "usage: tclsh bench/run_decks.tcl delay|swing DECK..."
+    set usage "usage: tclsh bench/run_decks.tcl delay|swing DECK... \[--chained-at VDD DECK\]"
+    set kind [lindex $arguments 0]
+    set decks [lrange $arguments 1 end]
+    set chained {}
+    if {[set index [lsearch -exact $decks --chained-at]] >= 0} {
+        if {$index != [llength $decks] - 3 || $kind ne "swing"} {
+            error $usage
+        }
+        set chained [lrange $decks end-1 end]
+        set decks [lrange $decks 0 end-3]
+        if {![measure::is_number [lindex $chained 0]]} {
+            error "--chained-at '[lindex $chained 0]' is not a supply voltage"
+        }
     }
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {![llength $decks]} {
+        error $usage
+    }
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
         if {![info exists env($name)] || $env($name) eq {}} {
             error "$name is not set"
         }
     }
     set dir $env(SIGNOFF_DIR)
-    foreach deck [lrange $arguments 1 end] {
+    set vdd [measure::supply SIGNOFF_VDD $env(SIGNOFF_VDD)]
+
+    # Run the chained deck only at its own supply
+    set measure [list $kind]
+    if {[llength $chained]} {
+        lassign $chained at deck
+        if {abs($vdd - $at) < 1e-6} {
+            lappend decks $deck
+        } else {
+            puts stderr "run_decks: [file tail $deck] runs at $at V only, not at $vdd V"
+            lappend measure --no-chain
+        }
+    }
+    foreach deck $decks {
         set name [file rootname [file tail $deck]]
         run $dir $name [compose $deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
     }
-    measure::main [lrange $arguments 0 0]
+    measure::main $measure
 }
 
 if {[info script] eq $::argv0} {

@@ -23,7 +23,7 @@ Findings
      - At tt, codes 0010 and 1011 pass four inverters and one fast gate. A first estimate, scaled from a slow-input inverter, gave 243 to 272 ps. A tapered path gave 171 ps rising and 164 ps falling as probe figures, and 205 ps and 196 ps with 2 to 3 fF added on each node.
      - high
      - The fast path is sized first, to at most 170 ps on the schematic and 190 ps extracted, with at most 8 fF of wiring. V2, V4, multiplexer 2 and the output stage are placed together, and the hold device is of minimum size. In the resized cell the fast gate of multiplexer 2 is two gates in parallel, because one gate primitive fits at most about 1.4/2.4 um in the frame. If the extracted figure stays over 200 ps after three recorded attempts, the row stays unmet with its best figure.
-     - Exists on the extracted cell: the delay bench of the sign-off run of 2026-12-21 on commit e42637f gives 181.54 ps for the fastest code at tt (rising, 1 GHz), under the 200 ps row and the plan's 190 ps budget. ``make wiring`` on that cell gives 21.1 fF on the fast path against the plan's 8 fF. Before the resizing the two-row cell gave 181.8 ps with 16.1 fF. The report Delay cell sizing gives the recorded attempts of the resizing in its section Attempts.
+     - Exists on the extracted cell: the delay bench of the sign-off run of 2026-12-22 on commit 2237dad gives 190.73 ps for the fastest code at tt (rising, 1 GHz), under the 200 ps row and 0.7 ps over the plan's 190 ps budget. ``make wiring`` on that cell gives 20.9 fF on the fast path against the plan's 8 fF. Before the resizing the two-row cell gave 181.8 ps with 16.1 fF. The report Delay cell sizing gives the recorded attempts of the resizing in its section Attempts.
    * - 2
      - Test cells without a device fail LVS
      - The sign-off LVS fails an analog cell whose schematic holds no device, so a bare ring, a bare tap strip or frame_array as four empty frames fails every run. The two outer VSS rails of a 2 by 2 frame array are also separate nets.
@@ -59,7 +59,7 @@ Findings
      - With the first targets, R1/R0 is pinned near 1.35, where the gap between codes 0111 and 1001 moves 52 ps per unit of the ratio. At ss_cold the ratio of slow to fast gate delay drops by 20% and the gap goes to about -10 ps. At tt and 1.08 V, a mismatch sigma of 4 ps gives about 2.8 swaps in 40 samples.
      - high
      - The revised plan sets R1/R0 between 3.2 and 3.5 in each multiplexer by mean conductance, with the slow gate drawn at a longer channel than the fast gate, and every adjacent coarse pair at least 15 ps apart at tt and 10 ps at every corner.
-     - Partly met on the extracted cell: ``make gate-ron`` gives R1/R0 of 3.32 in multiplexer 1 and 3.32 in multiplexer 2 on the schematic of commit e42637f, with slow gates at 0.18 um and fast gates at 0.13 um. coarse_swaps is 0 at every corner and both frequencies at 1.2 V in the sign-off run of 2026-12-21 on e42637f. The least adjacent coarse gap at 1.2 V is 2.5 ps (sf_cold, 1001 to 1101, rising, 1 GHz) and 3.0 ps at tt, under the 10 ps and 15 ps targets (report Delay cell sizing, section Corners). To be written: the 40-sample Monte Carlo.
+     - Partly met on the extracted cell: ``make gate-ron`` gives R1/R0 of 3.32 in multiplexer 1 and 3.32 in multiplexer 2 on the schematic of commit 2237dad, with slow gates at 0.18 um and fast gates at 0.13 um. coarse_swaps is 0 at every corner and both frequencies at 1.2 V in the sign-off run of 2026-12-22 on 2237dad. The least adjacent coarse gap at 1.2 V is 1.4 ps (sf_hot, 0111 to 1001, falling, 2 GHz) and 3.0 ps at tt, under the 10 ps and 15 ps targets (report Delay cell sizing, section Corners). To be written: the 40-sample Monte Carlo.
    * - 8
      - Own checks pass on missing input
      - Magic creates an empty cell for a missing one and exits 0 after a missing GDS, and ngspice exits 0 after a failed measure. A ring check over zero primitives finds zero open rings.
@@ -103,13 +103,13 @@ Second reading and probe
      - With 0.2 um slow gates and minimum V1 inverters, INT2 rose 10 to 90% in 258 ps at ss and 1.08 V, and codes 0101 and 1001 stopped swinging at 2 GHz.
      - high
      - The revised plan replaced this fix after finding 14. The span comes from the multiplexers, and every internal node must cross VDD/2 in every half period at ss, 1.08 V and 2 GHz, with OUT rail to rail.
-     - Open on the extracted cell: the swing bench of the sign-off run of 2026-12-21 on commit e42637f counts, at 1.08 V and 2 GHz, 3 failing codes at ss_cold and ss_hot (path 0101 and the zero test from 0101), 2 at fs_cold (path 0101) and 1 at tt_hot, fs_hot and sf_hot (the zero test from 0101, whose INT2 peaks under 90% of VDD). Before the resizing it counted 5 at ss_cold and 1 at ss_hot. The row stays in the pending list, and the report Delay cell sizing gives the counts in its section Rail to rail at 1.08 V and the attempts in its section Attempts.
+     - Open on the extracted cell: the swing bench of the sign-off run of 2026-12-22 on commit 2237dad counts, at 1.08 V and 2 GHz with either drive, 6 failing codes at ss_cold (path 0101, the zero test from 0101 and, with a delay cell driving IN, path 1001), 3 at ss_hot (path 0101 and the zero test from 0101), 2 at fs_cold (path 0101) and 1 at tt_hot, fs_hot and sf_hot (the zero test from 0101, whose INT2 peaks under 90% of VDD). Before the resizing it counted 5 at ss_cold and 1 at ss_hot with the bench's drive. The row stays in the pending list, and the report Delay cell sizing gives the counts in its section Rail to rail at 1.08 V and the attempts in its section Attempts.
    * - 13
      - Coarse pair 1001 and 1101 on a knife edge
      - The probe gave d(1101) 3.5 ps under d(1001) at tt on the rising edge, so corners or mismatch can swap them.
      - high
      - Every adjacent coarse pair at least 15 ps apart at tt and 10 ps at every corner.
-     - Open on the extracted cell: coarse_swaps is 0 at every corner and both frequencies at 1.2 V in the sign-off run of 2026-12-21 on commit e42637f, and the coarse codes keep the paper's order, but the 1001 to 1101 gap is 3.0 ps rising at tt and 2.5 ps at its least at 1.2 V (sf_cold) and 1.6 ps at 1.08 V (ss_cold). Before the resizing the 1001 to 1101 gap was 20.9 ps at tt and at least 16.8 ps at every corner. At R1/R0 of 3.3 code 1101 is only a divider's worth slower than 1001, and a weak V0, which gives wider gaps in another order, leaves V0 and INT1 unsettled at 2 GHz (report Delay cell sizing, sections Corners and Attempts). To be written: the 40-sample Monte Carlo.
+     - Open on the extracted cell: coarse_swaps is 0 at every corner and both frequencies at 1.2 V in the sign-off run of 2026-12-22 on commit 2237dad, and the coarse codes keep the paper's order, but the 1001 to 1101 gap is 3.0 ps rising at tt, the least gap at 1.2 V is 1.4 ps (sf_hot, 0111 to 1001), and at 1.08 V 1001 passes 0111 on the falling edge at sf_cold, sf_hot, ss_cold and ss_hot. Before the resizing the 1001 to 1101 gap was 20.9 ps at tt and at least 16.8 ps at every corner. At R1/R0 of 3.3 code 1101 is only a divider's worth slower than 1001, and a weak V0, which gives wider gaps in another order, leaves V0 and INT1 unsettled at 2 GHz (report Delay cell sizing, sections Corners, Low supply and Attempts). To be written: the 40-sample Monte Carlo.
 
 Work on the schematic found one more case, against the specification's fault list, and the extracted cell two more.
 
@@ -128,7 +128,7 @@ Work on the schematic found one more case, against the specification's fault lis
      - The specification's fault widens the slow transmission gate until the span drops under 80 ps. The plan takes the span from V1's extra inverters (finding 12), and a wide slow gate only loads the small inverters that drive it. Both slow gates at 2.0/4.0 um raise the span at ff_cold from 147.9 to at least 183.9 ps, so no patch of this kind can fail the span row.
      - medium
      - The revised plan takes the span from the multiplexers, with R1/R0 of 3.2 to 3.5 and slow gates at a longer channel, and holds the structure span at ff_cold to at most 65 ps with both slow gates widened at their own channel length. The fault is tests/faults/slow_tg_widened.patch, an entry of the sign-off configuration that must fail the span row.
-     - Exists: in the sign-off run of 2026-12-21 on commit e42637f the patched cell, with a second gate at 0.18 um beside each slow gate, gives a span of 72.0 ps at ff_cold and 78.8 ps at ff_hot, so the span row fails there and the fault is caught. The 65 ps structure-span target is missed on both edges (72.0 ps rising and 79.4 ps falling at ff_cold), in the report Delay cell sizing, section Slow gate fault.
+     - Exists: in the sign-off run of 2026-12-22 on commit 2237dad the patched cell, with a second gate at 0.18 um beside each slow gate, gives a span of 64.2 ps at ff_cold, 76.7 ps at tt and 73.7 ps at tt_cold, so the span row fails there and the fault is caught. The 65 ps structure-span target is met on the rising edge and missed on the falling edge (69.3 ps at ff_cold), in the report Delay cell sizing, section Slow gate fault.
    * - 15
      - Wiring of the drawn cell stops the slow paths at ss and 1.08 V
      - Every node of the drawn cell carries 1 to 5.5 fF of wiring, as much as its devices. With the schematic's sizes the fastest code rose from 149 to 238 ps and the slowest from 344 to 786 ps, and the slow codes stopped at 2 GHz even at tt. After resizing, the paths through the slow gate of multiplexer 2 and the blending codes still lose their swing at ss and 1.08 V. Code 1001 needs a strong slow gate there, and code 0111 a weak one.
@@ -168,7 +168,7 @@ The revised plan was reviewed again, and its findings are numbered from 17 after
      - The probe's half-wiring point has a coarse gap of 14.0 ps at tt, against the target of 15 ps, and 11.0 ps at ff_cold. The lumped deck reads the slow paths 4 to 5.5% slow and was never checked at half wiring.
      - high
      - The plan states the real room. The wiring is taken as low as the layout allows, below half where it can, and the sizes are tuned on the extracted layout only.
-     - Open: the sign-off run of 2026-12-21 on commit e42637f gives the coarse gaps per corner on the extracted cell, with a least gap of 3.0 ps at tt and 2.5 ps at 1.2 V (sf_cold), both between 1001 and 1101, so neither the 15 ps nor the 10 ps target is met. ``make wiring`` on that cell exits with status 1, with INT1, V3 and INT2 at 5.04, 3.48 and 6.42 fF against 2.7 fF each and the fast path at 21.1 fF against 8 fF. The sizes were tuned on extracted copies of the cell (report Delay cell sizing, sections Corners, Wiring and Attempts).
+     - Open: the sign-off run of 2026-12-22 on commit 2237dad gives the coarse gaps per corner on the extracted cell, with a least gap of 3.0 ps at tt (1001 to 1101) and 1.4 ps at 1.2 V (sf_hot, 0111 to 1001), so neither the 15 ps nor the 10 ps target is met. ``make wiring`` on that cell exits with status 1, with INT1, V3 and INT2 at 5.04, 3.48 and 6.42 fF against 2.7 fF each and the fast path at 20.9 fF against 8 fF. The sizes were tuned on extracted copies of the cell (report Delay cell sizing, sections Corners, Wiring and Attempts).
    * - 19
      - Long paths break the cycle bookkeeping
      - At ss_cold, 1.08 V and 2 GHz path 0101 takes 501 to 525 ps, over the period. A short first pulse fails a swinging path, and a lost first pulse shifts the pairing so that 0101 reads about 930 ps and the span row passes.
@@ -180,7 +180,7 @@ The revised plan was reviewed again, and its findings are numbered from 17 after
      - Copying the fast gate also shortens the slow gate's channel. Widened at its own 0.25 um to the same resistance, the gate adds about 11 fF to INT1 and V1 and 7 fF to INT2 and V3, or 10 to 15 ps on 0101 at ff_cold, and leaves the fault only 2 to 7 ps under 80 ps.
      - medium
      - The fault widens each slow gate at its own channel length, and the 65 ps structure-span target holds for that widened cell.
-     - Exists for the fault, with the structure-span target missed. The slow_tg_widened fault of ``signoff run`` puts a second gate at the slow gate's own 0.18 um beside each slow gate, each pair within 1% of its fast gate's resistance by mean conductance (1070.7 against 1072.8 ohm, 635.5 against 638.5 ohm). In the sign-off run of 2026-12-21 on commit e42637f the patched span is 72.0 ps at ff_cold and 78.8 ps at ff_hot, and the span row fails. At ff_cold the patched span is 72.0 to 72.4 ps rising and 79.0 to 79.4 ps falling, against the 65 ps target.
+     - Exists for the fault, with the structure-span target met on the rising edge only. The slow_tg_widened fault of ``signoff run`` puts a second gate at the slow gate's own 0.18 um beside each slow gate, each pair within 1% of its fast gate's resistance by mean conductance (1070.7 against 1072.8 ohm, 635.5 against 638.5 ohm). In the sign-off run of 2026-12-22 on commit 2237dad the patched span is 64.2 ps at ff_cold and 76.7 ps at tt, and the span row fails. At ff_cold the patched span is 64.2 to 64.5 ps rising and 68.9 to 69.3 ps falling, against the 65 ps target.
    * - 21
      - Three gate delays cannot hold INT2 at 0000
      - hold2 is true only at 0000 and needs about five gate levels from the pins, while the fast gate of multiplexer 2 is enabled by C1 itself. From 1011 INT2 floats four levels before hold2 rises, from 0101 one level, and the bench switched from one code only.
@@ -218,7 +218,7 @@ A second simulation of the extracted cell, with every enable net held stiff, tra
 Low supply
 ----------
 
-Runs of the extracted cell at 1.08 V, with the bench's drive and in a chain of cells, found two more cases.
+Runs of the extracted cell at 1.08 V, with the bench's drive and in a chain of cells, found three more cases.
 
 .. list-table::
    :header-rows: 1
@@ -232,16 +232,22 @@ Runs of the extracted cell at 1.08 V, with the bench's drive and in a chain of c
      - Test or run
    * - 23
      - 0111 and 1001 swap at 1.08 V
-     - At sf and ss, 1.08 V, 1001 passed 0111 on the falling edge.
+     - At sf and ss, 1.08 V, 1001 passes 0111 on the falling edge.
      - medium
-     - V4 at 1.6/3.2 um. Delay bench at 1.08 V.
-     - Exists: sign-off run of e42637f, gap at least 24.7 ps.
+     - None kept. V4 at 1.6/3.2 um was left out (finding 25).
+     - Open: sign-off run of 2237dad, row coarse_order_low_supply pending.
    * - 24
      - Two pending rows read too wide
      - With a delay cell driving IN, path 1001 fails rail to rail at ss_cold, and path 0101 in mismatch samples at tt.
      - low
      - The pending list says so.
      - Exists in the pending list.
+   * - 25
+     - Wider V4 fails 1001 in a chain
+     - With V4 at 1.6/3.2 um, 1001 peaks at 86.4% of VDD at ss_hot, 1.08 V, in a chain.
+     - low
+     - V4 back at 1.1/2.2 um, chained swing drive.
+     - Exists: swing bench, every sign-off run.
 
 Own checks
 ----------
@@ -275,4 +281,4 @@ The two relative-path helpers of the code book generator and the refit are one p
 Faults of the specification
 ---------------------------
 
-Five faults of the specification are entries of the sign-off configuration. The first four below were caught in the sign-off run of 2026-12-20. The poly spacing cut is planted in a primitive and must fail DRC. The removed guard ring drops the n+ ring of the transmission gate and must fail ``make check-rings``. The INT1 to INT2 short routes INT1 onto the input of the first output inverter, and the open output drain leaves out the Via2 between the output inverter's drain and the OUT pin, and both must fail LVS of the delay cell. The two model faults of the model check are caught there too. The widened slow gate widens both slow gates at their own 0.18 um channel and must fail the span row, which it does at ff_cold and ff_hot in the sign-off run of 2026-12-21 on commit e42637f (findings 14 and 20).
+Five faults of the specification are entries of the sign-off configuration. The first four below were caught in the sign-off run of 2026-12-20. The poly spacing cut is planted in a primitive and must fail DRC. The removed guard ring drops the n+ ring of the transmission gate and must fail ``make check-rings``. The INT1 to INT2 short routes INT1 onto the input of the first output inverter, and the open output drain leaves out the Via2 between the output inverter's drain and the OUT pin, and both must fail LVS of the delay cell. The two model faults of the model check are caught there too. The widened slow gate widens both slow gates at their own 0.18 um channel and must fail the span row, which it does at ff_cold, fs_cold, ff_hot, tt_cold, tt and sf_cold in the sign-off run of 2026-12-22 on commit 2237dad (findings 14 and 20).

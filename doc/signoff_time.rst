@@ -23,6 +23,9 @@ The fifteen non-zero codes decode onto ten distinct paths (bench/decode.csv), an
    * - swing, zero test from 1011 and from 0101
      - for each, 1.2 ns at 2 GHz to find a high phase of INT2, then 3.5 ns with the switch to 0000
      - OUT from two periods after the switch
+   * - swing, chained deck, four coarse paths
+     - 3 cycles at 1 GHz from 100 ps, then 2 GHz from 3.1 ns to 6.6 ns, with three extracted cells
+     - OUT's own cycles after three settling periods from the first IN edge after 3.1 ns, at least two of them
 
 The longest 1.2 V delay at any corner, 517.9 ps (0101 rising at ss_hot, 1 GHz, sign-off run of 2026-12-20), puts the last counted 2 GHz falling edge's OUT edge at about 5.94 ns, inside the 6 ns transient.
 
@@ -38,7 +41,7 @@ Time step
 
 The resized cell extracts to 128 transistors, 1,607 resistors and 1,237 capacitors, and the widened-slow-gate fault runs the delay bench once more at every corner on one thread. With the 5 ps step the two-core CI run would take about an hour, so CI runs every transient of both benches with a 10 ps step, which halves the time of a transient (a copy of the sign-off delay deck at tt of the cell before the resizing took 4.5 s against 7.7 s for path 1010 on one thread, ngspice ``rusage``, 2026-12-21). ``make full-forms`` runs the benches with the 5 ps step at tt and ss_cold and compares every figure with the last sign-off run, delays within 1 ps and other figures within 2%.
 
-It was run after the sign-off run of 2026-12-21 on commit e42637f, with the delay bench at 1.2 V and 1.08 V and the swing bench at 1.08 V and 1.0 V at each of the two corners. Every delay agreed within 0.82 ps (1111 falling at 1 GHz, tt, 1.2 V), and four figures differ, so the target exits 1. At ss_cold, 1.2 V, fine_swaps on the rising edge at 1 GHz is 1 with the 10 ps step and 2 with the 5 ps step, because 0010 and 1011 lie 0.08 ps apart with the one and 0.01 ps the other way with the other. At tt and 1.0 V the least swing of the stuck path 0101 is 0.39% against 0.40% of VDD, which is 2.5% of a figure near zero. The zero test from 0101 fails in both forms, because INT2 under 0101 peaks at the 90% precondition: with the 10 ps step it never reaches 90% and the code never switches, and with the 5 ps step it switches at 89.97% and fails there. failing_codes, zero_pass and every other figure of that run are equal.
+It was run after the sign-off run of 2026-12-22 on commit 2237dad, with the delay bench at 1.2 V and 1.08 V and the swing bench with both its decks at 1.08 V and 1.0 V at each of the two corners (``make full-forms``, 2026-12-22). Every delay agreed within 0.75 ps (1111 falling at 1 GHz, tt, 1.2 V), and four figures differ, so the target exits 1. At tt and 1.0 V the least swing of the stuck path 0101 is 0.40% against 0.41% of VDD, which is 2.4% of a figure near zero. The zero test from 0101 fails in both forms, because INT2 under 0101 peaks at the 90% precondition. With the 10 ps step it never reaches 90% and the code never switches, and with the 5 ps step it switches at 89.94% and fails there. At ss_cold and 1.08 V the least swing in the chain, that of the stuck path 0101, is 1.02% against 0.93%, and the chained peak of 1001 is 79.65% against 80.62%, which is within the 2%. failing_codes, chain_failing_codes, zero_pass and every other figure of those runs are equal.
 
 Short forms against the long forms
 ----------------------------------

@@ -5,7 +5,7 @@ The delay cell takes its span from two asymmetric multiplexers, as in the delay-
 
 The plan's Sizing section holds R1/R0 between 3.2 and 3.5 in each multiplexer, because at about 2.8 in multiplexer 2 code 0111 meets 1001, and at 4.2 path 0101 stops swinging at ss. It also holds the structure span at ff_cold to at most 65 ps with both slow gates widened, at their own channel length, to the resistance of the fast gates, so that the specification's widened-slow-gate fault fails the span row with room.
 
-Every figure below names its run. Most come from the sign-off run of 2026-12-21 on commit e42637f (``signoff run signoff/delay_cell.toml``, six cores, benches at a 10 ps step) on the RC-extracted cell, called the sign-off run below.
+Every figure below names its run. Most come from the sign-off run of 2026-12-22 on commit 2237dad (``signoff run signoff/delay_cell.toml``, eight cores, benches at a 10 ps step) on the RC-extracted cell, called the sign-off run below.
 
 Equations
 ---------
@@ -35,7 +35,7 @@ Each term maps onto a group of devices:
    "R1", "the slow gate of each multiplexer, at 0.18 um", "most of the span and the coarse steps"
    "C", "the gates, drains, hold device and wiring on INT1 and INT2", "every RC part"
 
-``make gate-ron`` (bench/gate_ron.tcl) reads the gates from the schematic and gives the on-resistance of each by mean conductance, with 10 mV across the gate at 13 common-mode levels at tt, 27 C, and gates in parallel summed. It exits 1 when R1/R0 of a multiplexer lies outside 3.2 to 3.5, both ends included. On the schematic of commit e42637f (2026-12-21) both multiplexers pass:
+``make gate-ron`` (bench/gate_ron.tcl) reads the gates from the schematic and gives the on-resistance of each by mean conductance, with 10 mV across the gate at 13 common-mode levels at tt, 27 C, and gates in parallel summed. It exits 1 when R1/R0 of a multiplexer lies outside 3.2 to 3.5, both ends included. On the schematic of commit 2237dad (``make gate-ron`` of 2026-12-22) both multiplexers pass:
 
 .. csv-table::
    :header: "Multiplexer", "R0 (ohm)", "R1 (ohm)", "R1/R0"
@@ -76,7 +76,7 @@ The resizing left the decode as design review finding 22 set it. Every enable an
 Wiring
 ------
 
-``make wiring`` sums, for each net, every capacitor of the extracted netlist that touches it, and holds the delay-path nets against the budget of the plan's Sizing section. A capacitor between two nets of the fast path counts once in its total. On the cell of commit e42637f (2026-12-21) it exits with status 1, because INT1, V3, INT2 and the fast path are over the budget. The fast path is 13.1 fF past its limit. The column Before gives the two-row cell before the resizing, as recorded at commit 1f8f393 (``make wiring`` of 2026-12-21).
+``make wiring`` sums, for each net, every capacitor of the extracted netlist that touches it, and holds the delay-path nets against the budget of the plan's Sizing section. A capacitor between two nets of the fast path counts once in its total. On the cell of commit 2237dad (``make wiring`` of 2026-12-22) it exits with status 1, because INT1, V3, INT2 and the fast path are over the budget. The fast path is 12.9 fF past its limit. The column Before gives the two-row cell before the resizing, as recorded at commit 1f8f393 (``make wiring`` of 2026-12-21).
 
 .. csv-table::
    :header: "Net", "Resized (fF)", "Before (fF)", "Budget (fF)"
@@ -86,14 +86,14 @@ Wiring
    "V1A", "2.710", "1.89", ""
    "V1B", "3.198", "2.07", ""
    "V1", "2.479", "2.16", ""
-   "V2", "2.512", "2.62", ""
+   "V2", "2.477", "2.62", ""
    "INT1", "5.037", "4.17", "2.7"
    "V3", "3.484", "3.17", "2.7"
-   "V4", "4.135", "2.29", ""
+   "V4", "3.991", "2.29", ""
    "INT2", "6.417", "4.56", "2.7"
    "OB", "3.414", "2.29", ""
    "OUT", "1.704", "1.01", ""
-   "fast path (IN, V2, V4, INT2, OB, OUT)", "21.089", "16.14", "8"
+   "fast path (IN, V2, V4, INT2, OB, OUT)", "20.919", "16.14", "8"
 
 Before the resizing the devices' own terminals carried most of the wiring. The resized fast path joins two fast gates of multiplexer 2, wider inverters and a second output inverter of four fingers.
 
@@ -105,87 +105,71 @@ The delay bench at 1.2 V in the sign-off run gives the figures below. Fastest is
 .. csv-table::
    :header: "Corner", "Fastest (ps)", "Least span (ps)", "Least gap (ps)", "1001 minus 0111 (ps)", "Power (uW)", "Duty (%)"
 
-   "tt", "181.54", "143.86", "3.0", "32.8", "262.06", "4.30"
-   "tt_cold", "179.24", "142.89", "2.8", "31.4", "260.29", "3.95"
-   "tt_hot", "186.05", "146.19", "3.5", "31.8", "269.58", "3.69"
-   "ff_cold", "142.61", "120.03", "2.6", "23.3", "267.56", "2.42"
-   "ff_hot", "149.27", "127.31", "3.0", "24.4", "282.65", "2.49"
-   "ss_cold", "222.08", "172.10", "2.9", "39.1", "255.10", "6.09"
-   "ss_hot", "232.94", "168.73", "3.9", "37.0", "259.67", "7.14"
-   "fs_cold", "179.70", "138.42", "2.8", "30.5", "259.65", "4.83"
-   "fs_hot", "187.73", "142.93", "3.6", "31.4", "268.38", "4.47"
-   "sf_cold", "178.39", "147.91", "2.5", "25.4", "260.65", "4.48"
-   "sf_hot", "185.23", "150.34", "3.6", "25.5", "270.36", "4.60"
+   "tt", "190.73", "135.32", "3.0", "11.6", "255.88", "4.32"
+   "tt_cold", "188.34", "134.47", "2.8", "10.1", "254.42", "3.97"
+   "tt_hot", "194.56", "138.34", "3.4", "10.1", "263.21", "3.70"
+   "ff_cold", "149.11", "113.69", "2.5", "6.9", "261.34", "2.44"
+   "ff_hot", "155.39", "121.40", "3.0", "7.3", "276.26", "2.51"
+   "ss_cold", "233.80", "161.04", "2.9", "12.1", "249.83", "6.09"
+   "ss_hot", "244.03", "158.99", "3.9", "10.6", "253.55", "7.16"
+   "fs_cold", "190.00", "129.23", "2.9", "16.6", "253.76", "4.86"
+   "fs_hot", "197.59", "133.82", "3.6", "16.1", "262.05", "4.49"
+   "sf_cold", "185.51", "141.44", "1.7", "1.7", "254.86", "4.50"
+   "sf_hot", "191.85", "144.33", "1.4", "1.4", "263.98", "4.64"
 
-The fastest code at tt is 181.54 ps (rising, 1 GHz), which meets the specification's 200 ps row and the plan's 190 ps budget. The least span is 120.03 ps at ff_cold, against the specification's 80 ps and the plan's 92 ps. coarse_swaps is 0 at every corner and both frequencies.
+The fastest code at tt is 190.73 ps (rising, 1 GHz), which meets the specification's 200 ps row and misses the plan's 190 ps budget by 0.7 ps. The least span is 113.69 ps at ff_cold, against the specification's 80 ps and the plan's 92 ps. coarse_swaps is 0 at every corner and both frequencies.
 
-At tt the code book bench/codebook.csv of commit e42637f gives 0111, 1001, 1101 and 0101 at 222.38, 258.21, 261.18 and 334.46 ps rising and 208.97, 243.33, 248.80 and 345.20 ps falling, which is the order of the paper's code book. The plan's gaps of at least 15 ps at tt and 10 ps at every corner are met between 0111 and 1001 and between 1101 and 0101, and not between 1001 and 1101. That gap is 3.0 ps at tt (rising, 1 GHz) and 2.5 ps at its least at 1.2 V (sf_cold, rising, 1 GHz).
+At tt the code book bench/codebook.csv (``make codebook`` of 2026-12-22 on 2237dad) gives 0111, 1001, 1101 and 0101 at 236.27, 258.40, 261.39 and 334.61 ps rising and 230.38, 243.45, 248.91 and 345.30 ps falling, which is the order of the paper's code book. The plan's gaps of at least 15 ps at tt and 10 ps at every corner are met between 1101 and 0101 only. The gap between 1001 and 1101 is 3.0 ps at tt (rising, 1 GHz), and the least gap at 1.2 V is 1.4 ps (sf_hot, 0111 to 1001, falling, 2 GHz).
 
 The attempts found two causes. At R1/R0 of 3.3 the slow gate barely pulls INT1 back under 1101. V0 takes INT1 through the fast gate to the divider level of 0.77 VDD before V1 arrives, so the blending code 1101 is only about 0.11 R0 C slower than 1001 (attempt 4). A weak V0 lets V1 help INT1 under 1101 and gives the order 0111, 1101, 1001, 0101 with gaps over 15 ps at 1 GHz, but that order needs V0 and INT1 to settle, and they do not settle within a 2 GHz half period (attempt 5). The cell therefore keeps V0 strong and the paper's order with a narrow gap between 1001 and 1101.
 
 Low supply
 ----------
 
-The specification holds the span and the coarse order at 1.08 V as well, so the sign-off run also runs the delay bench at 1.08 V at every corner. The table uses the columns of section Corners.
+The specification holds the span and the coarse order at 1.08 V as well, so the sign-off run also runs the delay bench at 1.08 V at every corner. Fastest and least span are as in section Corners. The table gives 1001 minus 0111 on the falling edge at each frequency, the least gap between 1001 and 1101 over both edges and frequencies, and the greatest coarse_swaps.
 
 .. csv-table::
-   :header: "Corner", "Fastest (ps)", "Least span (ps)", "Least gap (ps)", "1001 minus 0111 (ps)", "coarse_swaps"
+   :header: "Corner", "Fastest (ps)", "Least span (ps)", "1001 minus 0111, fall, 1 GHz (ps)", "1001 minus 0111, fall, 2 GHz (ps)", "1101 minus 1001 (ps)", "coarse_swaps"
 
-   "tt", "230.60", "158.17", "3.0", "36.6", "0"
-   "tt_cold", "233.58", "163.47", "1.9", "34.3", "0"
-   "tt_hot", "227.87", "164.17", "3.4", "34.2", "0"
-   "ff_cold", "180.31", "147.28", "2.5", "27.5", "0"
-   "ff_hot", "178.90", "146.89", "3.2", "28.4", "0"
-   "ss_cold", "299.85", "0", "1.6", "38.6", "1"
-   "ss_hot", "293.27", "0", "3.6", "34.6", "1"
-   "fs_cold", "234.37", "128.12", "2.6", "42.2", "0"
-   "fs_hot", "230.25", "150.58", "3.5", "40.2", "0"
-   "sf_cold", "232.78", "186.81", "1.8", "24.7", "0"
-   "sf_hot", "226.98", "178.79", "3.7", "25.4", "0"
+   "tt", "242.58", "147.65", "15.0", "10.6", "3.0", "0"
+   "tt_cold", "245.58", "152.68", "12.0", "7.7", "2.0", "0"
+   "tt_hot", "238.48", "155.06", "13.5", "9.0", "3.4", "0"
+   "ff_cold", "188.60", "139.72", "7.8", "6.4", "2.5", "0"
+   "ff_hot", "186.18", "140.48", "8.7", "7.7", "3.2", "0"
+   "ss_cold", "316.02", "0", "17.5", "-16.9", "1.7", "2"
+   "ss_hot", "307.86", "0", "17.5", "-1.1", "3.7", "2"
+   "fs_cold", "247.96", "118.00", "23.2", "19.1", "2.6", "0"
+   "fs_hot", "242.85", "141.31", "23.5", "18.3", "3.5", "0"
+   "sf_cold", "241.79", "178.80", "-0.5", "-4.6", "1.8", "1"
+   "sf_hot", "235.17", "171.91", "0.9", "-2.4", "3.7", "1"
 
-At ss_cold and ss_hot path 0101 loses its 2 GHz passage, as in the row rail_to_rail. The bench then counts it as stuck, span_ps is 0 and its pair with 1101 counts as one swap on each edge at 2 GHz, so the rows span_low_supply and coarse_order_low_supply fail at those two corners only. Every other pair keeps the tt order, and the least gap at ss_cold is taken over the paths that pass.
+At ss_cold and ss_hot path 0101 loses its 2 GHz passage, as in the row rail_to_rail. The bench then counts it as stuck, span_ps is 0 and its pair with 1101 counts as one swap on each edge at 2 GHz. 1001 also passes 0111 on the falling edge at 2 GHz at sf_cold, sf_hot, ss_cold and ss_hot, and at 1 GHz at sf_cold. The rows span_low_supply and coarse_order_low_supply therefore stay in the pending list, the first at ss_cold and ss_hot and the second at those corners and at sf_cold and sf_hot.
 
-The gap between 0111 and 1001 is set by V4. Under 0111 the fast gate of multiplexer 2 pulls INT2 from V4 while the slow gate still holds it from V3, which switches late, so 0111 crosses when V4 has won that contest. Under 1001 INT2 is driven through the slow gate alone and does not settle within a 2 GHz half period at sf and ss, 1.08 V, so its next edge starts early. With V4 at 1.1/2.2 um the nMOS of V4 lost the contest long enough at sf and ss for 1001 to pass 0111 on the falling edge (attempt 8). V4 at 1.6/3.2 um keeps 1001 behind 0111 on both edges at every corner and both frequencies, by at least 24.7 ps at 1.08 V and 23.3 ps at 1.2 V.
-
-The delay bench drives IN through two inverters sized like the output stage. In a chained line IN comes from another delay cell, whose high phase at 2 GHz is shorter, and the gap is smaller. The section Chained drive gives those runs.
-
-Chained drive
-~~~~~~~~~~~~~
-
-Outside CI the delay deck was also run with an extracted delay cell at code 0010 driving IN and a whole extracted cell as the load on OUT, every other code static, and with the transient lengthened from 6 ns to 6.6 ns, because the driving cell delays every IN edge by about 225 to 300 ps (run of 2026-12-22 on commit e42637f, ``signoff sim`` of that copy of the deck at 1.08 V). The table gives 1001 minus 0111 in ps.
-
-.. csv-table::
-   :header: "Corner, 1.08 V", "Rise, 1 GHz", "Fall, 1 GHz", "Rise, 2 GHz", "Fall, 2 GHz", "Other pairs out of order"
-
-   "tt", "50.6", "42.5", "54.2", "34.7", "none"
-   "sf_cold", "59.6", "30.8", "61.2", "22.5", "none"
-   "sf_hot", "57.3", "32.0", "58.7", "23.1", "none"
-   "ss_cold", "64.4", "55.3", "167.1", "-31.4", "1101 ahead of 1001 rising at 2 GHz (by 66.0 ps), path 0101 stuck at 2 GHz"
-   "ss_hot", "62.9", "54.0", "90.0", "-1.0", "none"
-
-At 2 GHz the driving cell holds IN high for 243.9 ps at tt and 237.0 ps at ss_cold, against 253.1 and 253.4 ps with the bench's drive (crossings of VDD/2 under code 1001), so the slow nodes of the driven cell, which do not settle within a half period at ss, start each edge from another level. 0111 stays ahead of 1001 at 1 GHz at every corner of the table and at 2 GHz at tt and sf. At ss_cold and ss_hot 1001 passes 0111 on the falling edge at 2 GHz in the chain, while with the bench's drive it stays 38.6 and 34.6 ps behind. At ss_hot path 0101 passes at 2 GHz in the chain, where it fails with the bench's drive.
+The gap between 0111 and 1001 is set by V4. Under 0111 the fast gate of multiplexer 2 pulls INT2 from V4 while the slow gate still holds it from V3, which switches late, so 0111 crosses when V4 has won that contest. Under 1001 INT2 is driven through the slow gate alone and does not settle within a 2 GHz half period at sf and ss, 1.08 V, so its next edge starts early. With V4 at 1.1/2.2 um the nMOS of V4 loses the contest long enough at sf and ss for 1001 to pass 0111 on the falling edge (attempt 8). A wider V4 keeps 1001 behind 0111 with the bench's drive (attempts 9 to 12), but it also shortens the high phase that the cell gives the next cell of a chain, whose path 1001 then loses its swing at ss_hot (attempt 12, section Rail to rail at 1.08 V). V4 therefore stays at 1.1/2.2 um, and the row coarse_order_low_supply stands unmet after attempts 9 to 12.
 
 Rail to rail at 1.08 V
 ----------------------
 
-The swing bench of the sign-off run counts failing codes at 2 GHz, each failing path once for every code that decodes onto it, and code 0000 once when either zero test fails. The row rail_to_rail (1.08 V) is not met at six corners, and the stretch row low_supply (1.0 V) at ten. The columns marked before give the sign-off run of ``make check`` of 2026-12-21 on the two-row cell before the resizing.
+The swing bench of the sign-off run runs every path with the two inverters of the swing deck and the four coarse paths with a delay cell at code 0010 driving IN and a whole cell as the load, and counts failing codes at 2 GHz. A path that fails with either drive counts once for every code that decodes onto it, and code 0000 once when either zero test fails. The table gives failing_codes at 1.08 V and the failures of each drive alone. The sign-off run also ran the chained deck at 1.0 V, which CI now leaves out (report Sign-off run time), so the stretch row low_supply (1.0 V) now counts the bench's drive alone. The row rail_to_rail (1.08 V) is not met at six corners, and the row low_supply at ten.
 
 .. csv-table::
-   :header: "Corner", "1.08 V", "1.08 V before", "1.0 V", "1.0 V before"
+   :header: "Corner", "1.08 V, bench drive", "1.08 V, chained", "1.08 V, failing_codes", "1.0 V, bench drive", "1.0 V, chained"
 
-   "tt", "0", "0", "3", "1"
-   "tt_cold", "0", "0", "2", "1"
-   "tt_hot", "1", "0", "3", "1"
-   "ff_cold", "0", "0", "0", "0"
-   "ff_hot", "0", "0", "1", "0"
-   "ss_cold", "3", "5", "9", "10"
-   "ss_hot", "3", "1", "8", "9"
-   "fs_cold", "2", "0", "2", "8"
-   "fs_hot", "1", "0", "3", "1"
-   "sf_cold", "0", "0", "6", "9"
-   "sf_hot", "1", "0", "1", "1"
+   "tt", "0", "0", "0", "3", "2"
+   "tt_cold", "0", "0", "0", "2", "2"
+   "tt_hot", "1", "0", "1", "3", "2"
+   "ff_cold", "0", "0", "0", "0", "0"
+   "ff_hot", "0", "0", "0", "1", "0"
+   "ss_cold", "3", "5", "6", "9", "8"
+   "ss_hot", "3", "2", "3", "9", "8"
+   "fs_cold", "2", "0", "2", "2", "2"
+   "fs_hot", "1", "0", "1", "3", "2"
+   "sf_cold", "0", "0", "0", "6", "6"
+   "sf_hot", "1", "0", "1", "1", "2"
 
-At 1.08 V the path 0101 (codes 0100 and 0101) fails at ss_cold, ss_hot and fs_cold. The zero test from 0101 fails at ss_cold, ss_hot, tt_hot, fs_hot and sf_hot, because INT2 under 0101 peaks under 90% of VDD at 2 GHz, so the bench never finds a high phase to switch in. Before the resizing the paths 0111 and 1001 failed at ss_cold. With the bench's drive they now pass, but with a delay cell driving IN, as in a chained line, path 1001 still fails there. The row stays in the pending list with these counts. At 1.0 V ten of the eleven corners fail.
+At 1.08 V the path 0101 (codes 0100 and 0101) fails at ss_cold and ss_hot with both drives, and at fs_cold with the bench's drive. The zero test from 0101 fails at ss_cold, ss_hot, tt_hot, fs_hot and sf_hot, because INT2 under 0101 peaks under 90% of VDD at 2 GHz, so the bench never finds a high phase to switch in. In the chain path 1001 (codes 0001, 1000 and 1001) also fails at ss_cold, where its OUT peaks at 79.65% of VDD, and at ss_hot it peaks at 97.45%. No other coarse path fails in the chain at 1.08 V. At 1.0 V ten of the eleven corners fail.
+
+The two inverters of the swing deck hold IN high for 253.4 ps of each 2 GHz period at ss_cold and 252.5 ps at ss_hot, while the driving cell at 0010 holds it high for 242.7 and 245.1 ps (VDD/2 crossings under code 1001 in the sign-off run). Path 1001 drives INT2 through the slow gate of multiplexer 2 alone, and INT2 does not settle within a half period at ss, so a shorter high phase lowers OUT's peak. With V4 at 1.6/3.2 um the driving cell's high phase fell to 238.1 and 238.8 ps, and 1001 peaked at 57.12% of VDD at ss_cold and 86.44% at ss_hot, so it failed at ss_hot as well (``signoff sim`` of the swing bench at 1.08 V and every corner on commit d95f682, 2026-12-22). Every other corner passed every coarse path in that chain.
 
 Slow gate fault
 ---------------
@@ -195,37 +179,37 @@ tests/faults/slow_tg_widened.patch widens both slow gates at their own 0.18 um c
 .. csv-table::
    :header: "Corner", "Rise, 1 GHz", "Fall, 1 GHz", "Rise, 2 GHz", "Fall, 2 GHz", "Unpatched least span"
 
-   "ff_cold", "72.37", "79.44", "72.02", "78.97", "120.03"
-   "ff_hot", "79.09", "83.59", "78.84", "83.29", "127.31"
-   "tt_cold", "84.65", "96.24", "84.93", "96.40", "142.89"
-   "tt", "87.70", "98.90", "87.75", "99.18", "143.86"
+   "ff_cold", "64.51", "69.25", "64.19", "68.87", "113.69"
+   "fs_cold", "70.69", "84.77", "71.03", "86.02", "129.23"
+   "ff_hot", "71.78", "72.45", "71.81", "72.42", "121.40"
+   "tt_cold", "73.73", "82.58", "74.17", "83.57", "134.47"
 
-The span row fails at ff_cold and ff_hot, so ``signoff run`` catches the fault in that row, with 72.02 ps at ff_cold. At every other corner the patched span is at least 83.09 ps (fs_cold, rising, 1 GHz). The plan's structure-span target of 65 ps at ff_cold is missed on both edges, by 7.4 ps rising and 14.4 ps falling at 1 GHz.
+The span row fails at these four corners and at tt (76.71 ps) and sf_cold (77.29 ps), so ``signoff run`` catches the fault in that row, with 64.19 ps at ff_cold. The plan's structure-span target of 65 ps at ff_cold is met on the rising edge (64.51 ps at 1 GHz and 64.19 ps at 2 GHz) and missed on the falling edge (69.25 ps at 1 GHz).
 
 Crossings
 ---------
 
-CI runs the delay bench at 1.2 V and 1.08 V only. At the two extreme corners both benches were also run at 1.0 V outside CI, and at 1.08 V with the 5 ps step, with ``signoff sim signoff/delay_cell.toml delay swing --corner ss_cold,ff_hot --at vdd=1.08,1.0`` and the 5 ps forms of both benches (run of 2026-12-22 on commit e42637f, folder build/cross). The delay figures are the greatest fastest_ps and the least span_ps over both edges.
+CI runs the delay bench at 1.2 V and 1.08 V only. At the two extreme corners both benches were also run outside CI at 1.08 V and 1.0 V with their 5 ps forms, with ``signoff sim signoff/delay_cell.toml delay swing --corner ss_cold,ff_hot --at vdd=1.08,1.0`` (run of 2026-12-21 on commit 38836b4, folder build/cross). That commit holds the cell and the delay and swing decks of this report, and the swing counts are those of the swing deck alone, because the chained deck came later. The delay figures are the greatest fastest_ps and the least span_ps over both edges.
 
 .. csv-table::
    :header: "Corner and supply", "Fastest, 1 GHz (ps)", "Least span, 1 GHz (ps)", "2 GHz", "Coarse swaps", "Swing failing codes"
 
-   "ss_cold, 1.08 V", "299.7", "245.5", "path 0101 stuck, span 0", "0 at 1 GHz, 1 on each edge at 2 GHz", "3"
-   "ss_cold, 1.0 V", "386.9", "310.0", "six to eight codes stuck, span 0", "0 at 1 GHz, 3 on each edge at 2 GHz", "9"
-   "ff_hot, 1.08 V", "178.4", "158.1", "every path swings, least span 146.6", "0", "0"
-   "ff_hot, 1.0 V", "206.4", "182.4", "every path swings, least span 163.9", "0", "1"
+   "ss_cold, 1.08 V", "316.0", "229.4", "path 0101 stuck, span 0", "0 at 1 GHz, 1 and 2 at 2 GHz", "3"
+   "ss_cold, 1.0 V", "408.0", "290.0", "six to eight codes stuck, span 0", "0 at 1 GHz, 3 at 2 GHz", "9"
+   "ff_hot, 1.08 V", "185.7", "151.0", "every path swings, least span 140.0", "0", "0"
+   "ff_hot, 1.0 V", "214.8", "174.1", "every path swings, least span 156.7", "0", "1"
 
 At ss_cold the cell works at 1 GHz at both supplies and loses the slow paths at 2 GHz, as in the swing bench. At ff_hot every delay figure holds at both supplies, and at 1.0 V only the zero test from 0101 fails.
 
 Power and area
 --------------
 
-Power at 1 GHz, the greatest over codes, is 262.1 uW at tt in the sign-off run, over the 200 uW of the stretch row power_1g. It was 145.2 uW before the resizing. Over the corners it lies between 255.1 and 282.7 uW. The bounding box of the resized cell is 48.31 by 18.0 um (869.6 um2), against 797.7 um2 before, the plan's 1500 um2 and the specification's 2000 um2.
+Power at 1 GHz, the greatest over codes, is 255.9 uW at tt in the sign-off run, over the 200 uW of the stretch row power_1g. It was 145.2 uW before the resizing. Over the corners it lies between 249.8 and 276.3 uW. The bounding box of the resized cell is 48.31 by 18.0 um (869.6 um2), against 797.7 um2 before, the plan's 1500 um2 and the specification's 2000 um2.
 
 Attempts
 --------
 
-The sizes were tuned on extracted copies of the cell, as the plan's Sizing section asks. The structure span is the span (or 0101 minus the fastest code) at ff_cold of a copy with both slow gates widened, rising and falling, in ps. Attempts 1 to 6 and 9 to 11 are tuning runs of 2026-12-21, of which attempt 5 also went through a full sign-off run. Attempt 7 is the sign-off run of commit ccfb1cd, attempt 8 the delay bench at 1.08 V on that cell, and attempt 12 the sign-off run of commit e42637f. Attempts 9 to 11 ran the delay bench at 1.08 V at sf_cold, sf_hot, ss_cold, ss_hot, tt and fs_cold, and the falling gap is the least 1001 minus 0111 on the falling edge there.
+The sizes were tuned on extracted copies of the cell, as the plan's Sizing section asks. The structure span is the span (or 0101 minus the fastest code) at ff_cold of a copy with both slow gates widened, rising and falling, in ps. Attempts 1 to 6 and 9 to 11 are tuning runs of 2026-12-21, of which attempt 5 also went through a full sign-off run. Attempt 7 is the sign-off run of commit ccfb1cd, whose cell is the present one, attempt 8 the delay bench at 1.08 V on that cell, and attempt 12 the sign-off run of commit e42637f with the chained swing deck run on commit d95f682, which holds the same cell. Attempts 9 to 11 ran the delay bench at 1.08 V at sf_cold, sf_hot, ss_cold, ss_hot, tt and fs_cold, and the falling gap is the least 1001 minus 0111 on the falling edge there.
 
 .. csv-table::
    :header: "Attempt", "Change", "Structure span", "What broke"
@@ -242,21 +226,22 @@ The sizes were tuned on extracted copies of the cell, as the plan's Sizing secti
    "9", "V4 at 1.6/2.2 um", "not run", "falling gap at least 31.4 ps, but the fastest code at tt, 1.08 V slower (246.7 against 242.6 ps), because the wider nMOS loads V2 and the pMOS is unchanged"
    "10", "V4 at 2.0/4.0 um", "not run", "falling gap at least 36.4 ps and the fastest code at tt, 1.08 V at 229.0 ps. Not run at 1.2 V"
    "11", "V4 at 2.4/3.2 um", "66.6, 89.5", "falling gap at least 52.6 ps, but duty distortion at tt, 1.2 V of 5.81% against 4.30%, more fine swaps and the structure span on the falling edge"
-   "12", "V4 at 1.6/3.2 um (commit e42637f)", "72.0 to 79.4", "falling gap at least 24.7 ps at 1.08 V. The faster fastest code raises the structure span, and the fault stays caught 8 ps under the span row"
+   "12", "V4 at 1.6/3.2 um (commit e42637f), left out", "72.0 to 79.4", "falling gap at least 24.7 ps at 1.08 V with the bench's drive, but in the chained swing deck path 1001 peaks at 86.44% of VDD at ss_hot and 57.12% at ss_cold, against 97.45% and 79.65%, so rail_to_rail loses three codes at ss_hot. A copy of the delay deck with the chained drive, run outside CI on 2026-12-22, still gave 1001 ahead of 0111 on the falling edge at 2 GHz at ss_cold (by 31.4 ps) and ss_hot (1.0 ps)"
 
-In attempt 5 the 2 GHz gaps of the two edges summed to about 0 at ss_hot for every V0 size that was tried.
+In attempt 5 the 2 GHz gaps of the two edges summed to about 0 at ss_hot for every V0 size that was tried. Attempts 9 to 11 widened V4 too and were never run in a chain, so none of them is taken in place of attempt 12.
 
 Not met
 -------
 
-These targets are not met on the cell of commit e42637f, by the runs above:
+These targets are not met on the cell of commit 2237dad, by the runs above:
 
-* The coarse gap between 1001 and 1101 of the plan's Sizing section, with 3.0 ps at tt against 15 ps, 2.5 ps at 1.2 V (sf_cold) against 10 ps, and 1.6 ps at 1.08 V (ss_cold).
-* The structure span, 72.0 ps rising and 79.4 ps falling at ff_cold against 65 ps.
+* The coarse gaps of the plan's Sizing section, with 3.0 ps at tt between 1001 and 1101 against 15 ps, and 1.4 ps at 1.2 V (sf_hot, 0111 to 1001) against 10 ps.
+* The structure span on the falling edge, 69.25 ps at ff_cold against 65 ps.
 * The wiring budget on INT1, V3, INT2 and the fast path.
-* The row rail_to_rail at six corners, and the rows span_low_supply and coarse_order_low_supply at ss_cold and ss_hot, where path 0101 loses its 2 GHz passage at 1.08 V.
-* The stretch row power_1g, with 262.1 uW against 200 uW.
-* The stretch row fine_order, with up to 2 fine swaps and 34 of the 44 edge and frequency figures over 0.
+* The row rail_to_rail at six corners.
+* The row coarse_order_low_supply at sf_cold, sf_hot, ss_cold and ss_hot, and the row span_low_supply at ss_cold and ss_hot.
+* The stretch row power_1g, with 255.9 uW against 200 uW.
+* The stretch row fine_order, with up to 3 fine swaps (fs_cold) and 16 of the 22 delay runs over 0.
 * The stretch row low_supply at 1.0 V, at ten corners.
 
 Bench step

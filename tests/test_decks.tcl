@@ -71,11 +71,39 @@ set env(PATH) [file normalize $out]
 harness::refuses run.no_ngspice {^ngspice good.sp failed} [list decks::run [file join $out good] good $text]
 set env(PATH) $path
 
+# Run the chained deck at its own supply only. The divider run writes no
+# waveforms, so the measure script refuses the folder after the decks ran.
+puts "-- chained deck"
+set saved [array get env SIGNOFF_*]
+foreach {case vdd pattern ran} {
+    other_supply 1.0   {^no operating point file \S*decode_0001$}          {good}
+    own_supply   1.08  {^ngspice unknown_vector.sp: Error: no such vector} {good unknown_vector}
+} {
+    set dir [file normalize [file join $out chained_$case]]
+    file mkdir $dir
+    array set env [list SIGNOFF_DIR $dir SIGNOFF_HEADER $header SIGNOFF_NETLIST $netlist SIGNOFF_VDD $vdd]
+    harness::refuses chained.$case $pattern \
+        [list decks::main [list swing [case_deck good] --chained-at 1.08 [case_deck unknown_vector]]]
+    set decks [lsort [lmap path [glob -nocomplain -directory $dir *.sp] {file rootname [file tail $path]}]]
+    harness::holds chained.$case.decks [expr {$decks eq $ran}] "decks run '$decks', expected '$ran'"
+}
+foreach {case arguments pattern} {
+    garbled_supply {swing good.spice --chained-at 1.08V chained.spice} {^--chained-at '1.08V' is not a supply voltage$}
+    no_deck        {swing good.spice --chained-at 1.08}               {^usage: }
+    not_last       {swing --chained-at 1.08 chained.spice good.spice} {^usage: }
+    delay_bench    {delay good.spice --chained-at 1.08 chained.spice} {^usage: }
+    only_chained   {swing --chained-at 1.08 chained.spice}            {^usage: }
+} {
+    harness::refuses chained.$case $pattern [list decks::main $arguments]
+}
+array unset env SIGNOFF_*
+array set env $saved
+
 # Refuse a run without the sign-off settings
 puts "-- settings"
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
     set saved [array get env SIGNOFF_*]
-    array set env [list SIGNOFF_DIR $dir SIGNOFF_HEADER $header SIGNOFF_NETLIST $netlist]
+    array set env [list SIGNOFF_DIR $dir SIGNOFF_HEADER $header SIGNOFF_NETLIST $netlist SIGNOFF_VDD 1.08]
     unset env($name)
     harness::refuses settings.[string tolower $name]_unset "^$name is not set\$" \
         [list decks::main [list swing [case_deck good]]]
@@ -84,5 +112,5 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
 }
 harness::refuses settings.no_deck {^usage: } [list decks::main swing]
 
-harness::expect 21
+harness::expect 31
 harness::finish

@@ -261,6 +261,13 @@ foreach bench {delay swing} {
         harness::holds sizes.copies.$bench [expr {$differences eq {}}] [join $differences {; }]
     }
 }
+
+# the chained swing deck copies the driver only, its load is a whole cell
+set chained [harness::accepts sizes.bench_swing_chain [list sch::sizes [file join $root bench swing_chain.sch]]]
+if {$chained ne {}} {
+    set differences [sch::copies $real $chained {xd1 xo1 xd2 xo2}]
+    harness::holds sizes.copies.swing_chain [expr {$differences eq {}}] [join $differences {; }]
+}
 set changed [dict replace $real xo1 [dict replace [dict get $real xo1] sizes {wn 0.3 wp 0.6 l 0.13 fingers 3}]]
 harness::holds sizes.copies.original_differs [expr {[llength [sch::copies $changed $found {xd1 xo1 xd2 xo2}]] == 1}] \
     "a changed original was not reported"
@@ -283,5 +290,5 @@ foreach {case expected} {layout_ok 0 layout_error 1 layout_unknown_cell 1} {
     harness::holds script.$case.gds [expr {$written == ($expected == 0)}] "GDS written: $written"
 }
 
-harness::expect 295
+harness::expect 297
 harness::finish

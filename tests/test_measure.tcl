@@ -392,6 +392,18 @@ harness::holds swing.zero_notes_name_origins [expr {[llength $stderr] == 2
     && [regexp {^measure: the zero test from 0101 fails: INT2 is at 0.0 % of VDD} [lindex $stderr 1]]}] \
     "stderr '[join $stderr { / }]'"
 
+# Leave the chained runs out at another supply: a failing chained file and
+# missing ones change nothing, and no chain figure is printed
+set dir [file join $out no_chain]
+write_swing_run $dir {0110 {high 0.899} chain_1001 {high 0.5}}
+file delete [file join $dir swing_chain_0111] [file join $dir swing_chain_1101]
+set result [run bench/measure.tcl {swing --no-chain} \
+    [dict create SIGNOFF_DIR $dir SIGNOFF_VDD $vdd CODEBOOK [file join $out codebook.csv]]]
+judge swing.no_chain $result {failing_codes 1 swing_min_pct 89.90 chain_failing_codes absent chain_peak_pct_1001 absent}
+set result [run bench/measure.tcl {swing --no-chains} [dict create SIGNOFF_DIR $dir SIGNOFF_VDD $vdd]]
+harness::holds swing.no_chain_misspelt [expr {[dict get $result status] == 1
+    && [regexp {^measure: usage: } [lindex [dict get $result stderr] 0]]}] "exit status [dict get $result status]"
+
 # Rewrite a file through a change, a script on lines and argument
 proc edit {path change {argument {}}} {
     set channel [open $path]
@@ -712,5 +724,5 @@ if {[catch {
     harness::holds ngspice.edges_differ [expr {abs($meas_rise - $meas_fall) >= 3.0}] "rise and fall differ by less than 3 ps"
 }
 
-harness::expect 177
+harness::expect 179
 harness::finish

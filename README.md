@@ -30,7 +30,7 @@ The decode turns C[3:0] into the gate enables e3 to e0 and their complements, wi
 
 Every non-zero code therefore drives INT1 or INT2 from a branch, and a minimum nMOS on each node holds it low when neither of its gates conducts. Every enable and complement that reaches a transmission gate is the output of an inverter of 1.6/3.2 um in two fingers (C2B, E2, C1B, E1, E3B, E3, E0B and E0), never of a nand2, because the pull-up of a nand2 is one or two devices depending on the code. The channel of a conducting gate couples each edge onto its enables, and with a drive that depends on the code, aliased codes would differ by up to 1.6 ps. Code 0000 holds both nodes low, so OUT stays low. hold2 is true only at 0000, so it is built as not (C3 or C2) and not (C1 or C0), five gate levels from the pins, and after a switch to 0000 it rises within 500 ps at every corner. The decode table bench/decode.csv gives, for each of the sixteen codes, the enables, the two holds and the class (blocked, coarse or fine). It is the only copy of the decode in the project: the model, the bench measurement and the benches' decode check all read it through bench/decode.tcl. Aliased codes decode to the same enables and drive the same devices, so the fifteen non-zero codes form ten distinct paths, each named by its enables (0010, 0101, 0110, 0111, 1001, 1010, 1011, 1101, 1110 and 1111).
 
-The measured code book bench/codebook.csv lists, for each of the sixteen codes, the enables, the class, the rise and fall delay at tt, 1.2 V, 27 C and 1 GHz, and the rank. It is measured on the extracted cell. The coarse codes are 0111, 1001, 1101 and 0101, in that order, and the fine codes, fastest first, are 1010, 1110, 0110, 0010, 1011 and 1111, within 6.0 ps of each other on the rising edge and 7.5 ps on the falling edge at tt. In the code book every aliased code equals its path to 0.01 ps, and `make codebook` refuses to write a book in which an alias differs from its path by more than 0.1 ps.
+The measured code book bench/codebook.csv lists, for each of the sixteen codes, the enables, the class, the rise and fall delay at tt, 1.2 V, 27 C and 1 GHz, and the rank. It is measured on the extracted cell. The coarse codes are 0111, 1001, 1101 and 0101, in that order, and the fine codes, fastest first, are 1010, 1110, 1011, 0110, 0010 and 1111, within 5.5 ps of each other on each edge at tt. In the code book every aliased code equals its path to 0.01 ps, and `make codebook` refuses to write a book in which an alias differs from its path by more than 0.1 ps.
 
 ### Layout
 
@@ -51,14 +51,14 @@ INT1 and INT2 are labelled on Metal2 at the output lines of the fast gates, with
 
 ### Benches
 
-The three bench decks are drawn in xschem (bench/delay.sch, bench/swing.sch and bench/swing_chain.sch) and netlisted by make into build/bench/, each a deck with a title line that `signoff` runs with the kit's models at every corner, with ngspice's KLU solver set in signoff/delay_cell.toml. In the delay and swing decks IN is driven through two inverters sized like the cell's output stage, OUT is loaded by one copy of the cell's input stage (V0, the first V1 inverter and V2), and the cell has its own supply source (vdut) so that its power is measured alone. The chained swing deck drives IN from a second delay cell at code 0010, which is fed through the same two inverters from a pulse with 40 ps edges, and loads OUT with a whole delay cell at code 0010 with 5 fF on its own OUT. Each of the three cells has its own supply there. Each path is its own transient in one deck, and the delay deck runs the alias 0100 as an eleventh. In CI every transient takes a 10 ps step, which halves its time. `make full-forms` runs both benches with a 5 ps step at tt and ss_cold and compares every figure with those of the last sign-off run, within 1 ps for a delay and 2% for any other figure. A deck writes IN, OUT and the supply current of each run into its run folder, and bench/measure.tcl computes the figures from those files. It is the post script of the delay bench. The swing bench is a sign-off command, bench/run_decks.tcl, because it runs two decks. For each deck it writes a run deck with the corner's header and the extracted cell that `signoff` gives in place of the deck's own copy of the cell, runs ngspice on it, fails on a non-zero exit or an error line in the log, and then calls bench/measure.tcl.
+The three bench decks are drawn in xschem (bench/delay.sch, bench/swing.sch and bench/swing_chain.sch) and netlisted by make into build/bench/, each a deck with a title line that `signoff` runs with the kit's models at every corner, with ngspice's KLU solver set in signoff/delay_cell.toml. In the delay and swing decks IN is driven through two inverters sized like the cell's output stage, OUT is loaded by one copy of the cell's input stage (V0, the first V1 inverter and V2), and the cell has its own supply source (vdut) so that its power is measured alone. The chained swing deck drives IN from a second delay cell at code 0010, which is fed through the same two inverters from a pulse with 40 ps edges, and loads OUT with a whole delay cell at code 0010 with 5 fF on its own OUT. Each of the three cells has its own supply there. Each path is its own transient in one deck, and the delay deck runs the alias 0100 as an eleventh. In CI every transient takes a 10 ps step, which halves its time. `make full-forms` runs both benches with a 5 ps step at tt and ss_cold and compares every figure with those of the last sign-off run, within 1 ps for a delay and 2% for any other figure. A deck writes IN, OUT and the supply current of each run into its run folder, and bench/measure.tcl computes the figures from those files. It is the post script of the delay bench. The swing bench is a sign-off command, bench/run_decks.tcl, because it runs two decks. For each deck it writes a run deck with the corner's header and the extracted cell that `signoff` gives in place of the deck's own copy of the cell, runs ngspice on it, fails on a non-zero exit or an error line in the log, and then calls bench/measure.tcl. The chained deck runs at 1.08 V only (`--chained-at 1.08` in signoff/delay_cell.toml), the supply of the row rail_to_rail, because at 1.0 V it would add about six minutes to two-core CI. At 1.0 V the measure script is told so and prints no chain figure.
 
 The delay and swing decks first include bench/decode_points.spice, which finds the operating point of each of the fifteen non-zero codes and writes the enables, their complements and the two holds. The measure script compares each code with the decode table, a level above 90% of VDD reading 1 and one below 10% reading 0, and exits with an error that names the code when any net is between the two or differs from the table. A wrong decode therefore voids the run and fails every row that the bench feeds, because the ten paths stand for the fifteen codes only while the decode is right.
 
 | Bench | Conditions | Transient per path | Figures |
 |---|---|---|---|
 | delay | every corner, at 1.2 V and 1.08 V | 3 cycles at 1 GHz from 100 ps, then 2 GHz from 3.1 ns to 6 ns | rise_1g_PPPP and the other per-path delays; fastest_ps, span_ps, coarse_swaps, fine_swaps and stuck_codes for each edge and frequency; power_1g_PPPP and power_max_uw at 1 GHz; duty_distortion_pct; alias_rise_1g_0100 and the other delays of the alias 0100, and alias_spread_ps |
-| swing | every corner, 2 GHz, at 1.08 V and 1.0 V, then 1011 and 0101 each switched to 0000; then the four coarse paths in the chained deck | 2 GHz from 100 ps to 3.2 ns; chained, 3 cycles at 1 GHz from 100 ps, then 2 GHz from 3.1 ns to 6.6 ns | failing_codes, swing_min_pct, zero_pass, and zero_pass_OOOO, zero_int2_at_switch_pct_OOOO and zero_out_max_pct_OOOO for each origin code; chain_failing_codes, chain_swing_min_pct and chain_peak_pct_PPPP for each coarse path |
+| swing | every corner, 2 GHz, at 1.08 V and 1.0 V, then 1011 and 0101 each switched to 0000; at 1.08 V also the four coarse paths in the chained deck | 2 GHz from 100 ps to 3.2 ns; chained, 3 cycles at 1 GHz from 100 ps, then 2 GHz from 3.1 ns to 6.6 ns | failing_codes, swing_min_pct, zero_pass, and zero_pass_OOOO, zero_int2_at_switch_pct_OOOO and zero_out_max_pct_OOOO for each origin code; at 1.08 V chain_failing_codes, chain_swing_min_pct and chain_peak_pct_PPPP for each coarse path |
 
 At 1 GHz a delay pairs the k-th IN crossing of VDD/2 with the k-th OUT crossing of the same direction, counted from the reset state. The first cycle is left out, every delay must be shorter than one period, and the delay is the mean over the later cycles. At 2 GHz the first three periods settle, and each later IN edge is paired with the one OUT edge of the same direction that lies within half a period of the path's 1 GHz delay after it. The whole periods between an IN edge and its OUT edge therefore come from the 1 GHz delay, so a delay longer than the 500 ps period is read correctly even when the first output pulse after the change of frequency is short or lost. An edge whose window the run cuts off is left out. An output that loses a pulse after settling, or has two edges in one window, gives no delay for that path, counts in stuck_codes once for each code that decodes onto it, sets span_ps to 0 and counts as a swap in every coarse or fine pair it belongs to, so the run fails its rows rather than giving no figure. coarse_swaps and fine_swaps count adjacent pairs whose delays are not in the code book's order. power_1g_PPPP is the mean supply power over the whole 1 GHz periods from the second rising IN crossing, and duty_distortion_pct is the greatest distance of OUT's duty cycle from 50% over the settled cycles of both frequencies. The delay deck also runs the alias 0100 beside its path 0101, and alias_spread_ps is the greatest difference between their delays over both edges and frequencies. The post script fails the run when this exceeds 0.1 ps or when only one of the two is stuck on an edge, and `make codebook` likewise fails and writes nothing when any alias differs from its path by more than 0.1 ps at 1 GHz.
 
