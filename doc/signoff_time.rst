@@ -56,7 +56,7 @@ The long forms ran each of the fifteen codes in two transients, 4 ns at 1 GHz an
 Budget
 ------
 
-A CI budget is the count of transients times the measured time of one. The table gives the benches as they now stand on the cell of commit e42637f, whose extracted netlist holds 128 transistors. The processor time of each bench is the sum over its runs of the time from each run's deck to its post log, in the two-core CI run of that commit below, where signoff ran two runs at a time. The operating points of the decode check take 0.2 to 0.5 s each.
+A CI budget is the count of transients times the measured time of one. The table gives the benches as they now stand on the cell of commit 25e8e8e, whose extracted netlist holds 128 transistors. The processor time of each bench is the sum over its runs of the time from each run's deck to its post log, or to the log of each deck for the swing command, in the two-core CI run of that commit below, where signoff ran two runs at a time. The operating points of the decode check take 0.2 to 0.5 s each.
 
 .. list-table::
    :header-rows: 1
@@ -66,21 +66,26 @@ A CI budget is the count of transients times the measured time of one. The table
      - Processor time in CI (min)
    * - delay bench: ten paths and the alias 0100, both frequencies in one transient, 11 corners, 1.2 V
      - 121, and 165 operating points
-     - 8.2 (42 to 49 s a corner)
+     - 8.8 (44 to 60 s a corner)
    * - delay bench as above at 1.08 V
      - 121, and 165 operating points
-     - 8.2 (43 to 47 s a corner)
-   * - swing bench: ten paths and the zero test from 1011 and from 0101 (two transients each), 11 corners, 1.08 V and 1.0 V
+     - 9.6 (47 to 60 s a corner)
+   * - swing bench, swing deck: ten paths and the zero test from 1011 and from 0101 (two transients each), 11 corners, 1.08 V and 1.0 V
      - 308, and 330 operating points
-     - 13.9 (33 to 47 s a corner and supply)
+     - 15.0 (37 to 48 s a corner and supply)
+   * - swing bench, chained deck: four coarse paths with three extracted cells, 11 corners, 1.08 V
+     - 44
+     - 10.6 (52 to 68 s a corner)
    * - widened-slow-gate fault: the delay bench on the patched cell, 11 corners, 1.2 V
      - 121, and 165 operating points
-     - 19.0 (59 to 171 s a corner)
+     - 21.3 (51 to 165 s a corner)
    * - Monte Carlo, ring bench
      - not built
      -
 
-Each of the fault's runs took longer than the same bench in the spec check, and the faults check took 614 s for 19.0 processor minutes of these runs, so signoff ran them beside one another. Why each took longer was not measured.
+Each of the fault's runs took longer than the same bench in the spec check, and the faults check took 689 s for 21.3 processor minutes of these runs, so signoff ran them beside one another. Why each took longer was not measured.
+
+The chained deck also ran at 1.0 V in the two-core run of commit 156f40d, where it took 12.5 processor minutes (54 to 83 s a corner) against 10.0 at 1.08 V, and make check took 43 min 17 s. The row it serves, rail_to_rail, is at 1.08 V, so it now runs at that supply only.
 
 Measured runs
 -------------
@@ -90,7 +95,7 @@ Each ``make check`` prints the wall time of every own test target and of the sig
 .. list-table::
    :header-rows: 1
 
-   * - Run (2026-12-21)
+   * - Run (2026-12-21 unless given)
      - make check
      - signoff run
      - spec
@@ -140,9 +145,19 @@ Each ``make check`` prints the wall time of every own test target and of the sig
      - 1528 s
      - 914 s
      - 614 s
+   * - clean clone with V4 at 1.1/2.2 um and the chained swing deck at 1.08 V and 1.0 V, two cores (``taskset -c 0,1 bash .ci/run``, commit 156f40d, 2026-12-22)
+     - 43 min 17 s
+     - 2520 s
+     - 1753 s
+     - 767 s
+   * - clean clone with the chained swing deck at 1.08 V only, two cores (``taskset -c 0,1 bash .ci/run``, commit 25e8e8e, 2026-12-22)
+     - 35 min 17 s
+     - 2026 s
+     - 1337 s
+     - 689 s
 
 In the first two-core run the own test targets took 95 s together (test-rings 26 s, test-measure 28 s, check-model 27 s, check-rings 10 s, test-lib 3 s, test-compare 1 s), and DRC, LVS and extraction 69 s. The whole CI used 38.0 processor minutes. In the two-core run of the two-row cell the own targets took 125 s (test-measure 52 s, check-model 27 s, test-rings 26 s, check-rings 15 s, test-lib 4 s, test-compare 1 s), and the whole CI used 74.1 processor minutes. The two-core runs of 2026-12-21 ran beside other jobs on the six other cores, which share the memory, so they may read a little slow.
 
-In the two-core run of commit e42637f the whole of .ci/run took 26 min 31 s and 43.0 processor minutes, within the 60 minutes of CI and within the plan's 30 minutes for the benches before Monte Carlo and the ring bench, the span fault included. The delay bench now runs at 1.08 V as well as 1.2 V, which adds 8.2 processor minutes. The own test targets took 53 s (test-measure 21 s, test-rings 12 s, check-model 11 s, check-rings 7 s, test-lib 1 s, test-gate-ron 1 s), and DRC, LVS and extraction 51 to 52 s each. The run shared the machine with other simulations on the six other cores throughout.
+In the two-core run of commit 25e8e8e the whole of .ci/run took 35 min 19 s, within the 60 minutes of CI and about 20 minutes inside the 55-minute time-out of ``make check``. Without the faults check (689 s) it took about 24 minutes, within the plan's 30 minutes for .ci/run on two cores before Monte Carlo, the span fault and the ring bench. The chained swing deck adds 10.6 processor minutes to the 33.4 of the delay bench and the swing deck. The own test targets took 83 s (test-measure 44 s, test-rings 16 s, check-model 14 s, check-rings 7 s, test-lib 1 s, test-gate-ron 1 s), and DRC, LVS and extraction 106 to 108 s each. The two-core run of 156f40d shared the machine with other simulations on the six other cores, and that of 25e8e8e ran beside no other simulation. In the two-core run of commit e42637f, before the chained deck, the whole of .ci/run took 26 min 31 s and 43.0 processor minutes.
 
-The two-core run of the resized cell on commit 2aa241b took 48 min 3 s, of which 1342 s went to the faults check. Why that run was slower was not measured. The 400 transients of the 40-sample Monte Carlo, at about 4 s each as a transient of the delay bench in the run of e42637f, would add about 13 minutes on two cores.
+The two-core run of the resized cell on commit 2aa241b took 48 min 3 s, of which 1342 s went to the faults check. Why that run was slower was not measured. The 400 transients of the 40-sample Monte Carlo, at about 4 s each as a transient of the delay bench in the run of e42637f, would add about 13 minutes on two cores, which leaves about 12 minutes of the hour.

@@ -225,7 +225,7 @@ The sizes were tuned on extracted copies of the cell, as the plan's Sizing secti
    "8", "As 7, with the delay bench at 1.08 V", "64.2 to 69.3", "1001 passes 0111 on the falling edge at sf_cold (by 0.5 ps at 1 GHz and 4.6 ps at 2 GHz) and at 2 GHz at sf_hot (2.4 ps), ss_cold (16.9 ps) and ss_hot (1.1 ps)"
    "9", "V4 at 1.6/2.2 um", "not run", "falling gap at least 31.4 ps, but the fastest code at tt, 1.08 V slower (246.7 against 242.6 ps), because the wider nMOS loads V2 and the pMOS is unchanged"
    "10", "V4 at 2.0/4.0 um", "not run", "falling gap at least 36.4 ps and the fastest code at tt, 1.08 V at 229.0 ps. Not run at 1.2 V"
-   "11", "V4 at 2.4/3.2 um", "66.6, 89.5", "falling gap at least 52.6 ps, but duty distortion at tt, 1.2 V of 5.81% against 4.30%, more fine swaps and the structure span on the falling edge"
+   "11", "V4 at 2.4/3.2 um", "66.6, 89.5", "falling gap at least 52.6 ps, but duty distortion at tt, 1.2 V of 5.81% against 4.30% with V4 at 1.6/3.2 um, more fine swaps and the structure span on the falling edge"
    "12", "V4 at 1.6/3.2 um (commit e42637f), left out", "72.0 to 79.4", "falling gap at least 24.7 ps at 1.08 V with the bench's drive, but in the chained swing deck path 1001 peaks at 86.44% of VDD at ss_hot and 57.12% at ss_cold, against 97.45% and 79.65%, so rail_to_rail loses three codes at ss_hot. A copy of the delay deck with the chained drive, run outside CI on 2026-12-22, still gave 1001 ahead of 0111 on the falling edge at 2 GHz at ss_cold (by 31.4 ps) and ss_hot (1.0 ps)"
 
 In attempt 5 the 2 GHz gaps of the two edges summed to about 0 at ss_hot for every V0 size that was tried. Attempts 9 to 11 widened V4 too and were never run in a chain, so none of them is taken in place of attempt 12.
