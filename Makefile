@@ -124,7 +124,7 @@ build/bench/%_full.spice: build/bench/%.spice
 # full forms with the 5 ps step. A delay may move by up to 1 ps and any
 # other figure by up to 2%, which a wrong step or a factor of 2 exceeds.
 # signoff sim exits non-zero when a row is missed, so only the comparison
-# decides, and a run that printed nothing fails it for want of a post log.
+# decides, and a run that printed nothing fails it for want of its log.
 FULL_CORNERS := tt ss_cold
 full-forms: netlists build/bench/delay_full.spice build/bench/swing_full.spice build/bench/swing_chain_full.spice
 	@mkdir -p build/full
@@ -138,7 +138,7 @@ full-forms: netlists build/bench/delay_full.spice build/bench/swing_full.spice b
 # Every figure of the last sign-off run at tt and ss_cold, against the same
 # benches run with ngspice's default solver (SPARSE) in place of KLU. signoff
 # sim exits non-zero when a row is missed, so only the comparison decides,
-# and a run that printed nothing fails it for want of a post log.
+# and a run that printed nothing fails it for want of its log.
 SOLVER_CORNERS := tt ss_cold
 solver-check: netlists
 	@mkdir -p build/solver
